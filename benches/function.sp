@@ -1,0 +1,630 @@
+Wramsa function, two words and the dummy under the controller
+
+* =============================================================================
+* function.sp  Write and search of two words through the controller
+* =============================================================================
+
+.include sg13g2_stdcell.spice
+.include $ROOT/cells/word.spice
+.include $ROOT/cells/dummy_sense.spice
+.include $ROOT/cells/load_word.spice
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+* The controller's output buffers and flip-flop loads run from VIO.
+
+VDD vdda 0 {vdd}
+VIO vio 0 {vdd}
+VSS vss 0 0
+
+* -----------------------------------------------------------------------------
+* Clock and reset
+* -----------------------------------------------------------------------------
+
+VCLK clk   0 pulse(0 {vdd} 1.25n 20p 20p 1.23n 2.5n)
+VRST rst_n 0 pwl(0 0 10n 0 10.02n {vdd})
+
+* -----------------------------------------------------------------------------
+* Controller in d_cosim
+* -----------------------------------------------------------------------------
+* Bridges and the cosimulation get explicit 10 to 20 ps delays and ramps,
+* because their 1 ns defaults move the latch point. The adc threshold has no
+* band, so the clock never passes through x and double-steps the controller.
+* The controller ports are listed in declaration order, each vector from its
+* top bit.
+
+.model adc_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model dac_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
++                          t_rise=20p t_fall=20p
+.model ctrl    d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/function_top.vvp"] delay=10p
+
+* The flags of the fourteen words that are not simulated are held at miss.
+AIN [clk rst_n vss vss vss vss
++    vss vss vss vss vss vss vss vss
++    vss vss mlso1 mlso0
++ ] [clk_d rst_n_d mlso15_d mlso14_d mlso13_d mlso12_d
++    mlso11_d mlso10_d mlso9_d mlso8_d mlso7_d mlso6_d mlso5_d mlso4_d
++    mlso3_d mlso2_d mlso1_d mlso0_d
++ ] adc_in
+
+ACTRL [clk_d rst_n_d mlso15_d mlso14_d mlso13_d mlso12_d
++      mlso11_d mlso10_d mlso9_d mlso8_d mlso7_d mlso6_d mlso5_d mlso4_d
++      mlso3_d mlso2_d mlso1_d mlso0_d
++ ] [
++      wl15_d wl14_d wl13_d wl12_d wl11_d wl10_d wl9_d wl8_d
++      wl7_d wl6_d wl5_d wl4_d wl3_d wl2_d wl1_d wl0_d
++      we_d data1_15_d data1_14_d data1_13_d data1_12_d data1_11_d data1_10_d data1_9_d
++      data1_8_d data1_7_d data1_6_d data1_5_d data1_4_d data1_3_d data1_2_d data1_1_d
++      data1_0_d data2_15_d data2_14_d data2_13_d data2_12_d data2_11_d data2_10_d data2_9_d
++      data2_8_d data2_7_d data2_6_d data2_5_d data2_4_d data2_3_d data2_2_d data2_1_d
++      data2_0_d sl1_15_d sl1_14_d sl1_13_d sl1_12_d sl1_11_d sl1_10_d sl1_9_d
++      sl1_8_d sl1_7_d sl1_6_d sl1_5_d sl1_4_d sl1_3_d sl1_2_d sl1_1_d
++      sl1_0_d sl2_15_d sl2_14_d sl2_13_d sl2_12_d sl2_11_d sl2_10_d sl2_9_d
++      sl2_8_d sl2_7_d sl2_6_d sl2_5_d sl2_4_d sl2_3_d sl2_2_d sl2_1_d
++      sl2_0_d mlen_d mlrst_d match1_d match0_d hit_d hit_addr3_d hit_addr2_d
++      hit_addr1_d hit_addr0_d result_valid_d exp_match1_d exp_match0_d exp_hit_d exp_addr3_d exp_addr2_d
++      exp_addr1_d exp_addr0_d exp_valid_d op_index4_d op_index3_d op_index2_d op_index1_d op_index0_d
++ ] ctrl
+
+* Only the outputs that the bench uses are bridged.
+AOUT [
++     wl1_d wl0_d we_d data1_15_d data1_14_d data1_13_d data1_12_d data1_11_d
++     data1_10_d data1_9_d data1_8_d data1_7_d data1_6_d data1_5_d data1_4_d data1_3_d
++     data1_2_d data1_1_d data1_0_d data2_15_d data2_14_d data2_13_d data2_12_d data2_11_d
++     data2_10_d data2_9_d data2_8_d data2_7_d data2_6_d data2_5_d data2_4_d data2_3_d
++     data2_2_d data2_1_d data2_0_d sl1_15_d sl1_14_d sl1_13_d sl1_12_d sl1_11_d
++     sl1_10_d sl1_9_d sl1_8_d sl1_7_d sl1_6_d sl1_5_d sl1_4_d sl1_3_d
++     sl1_2_d sl1_1_d sl1_0_d sl2_15_d sl2_14_d sl2_13_d sl2_12_d sl2_11_d
++     sl2_10_d sl2_9_d sl2_8_d sl2_7_d sl2_6_d sl2_5_d sl2_4_d sl2_3_d
++     sl2_2_d sl2_1_d sl2_0_d mlen_d mlrst_d match1_d match0_d hit_d
++     hit_addr3_d hit_addr2_d hit_addr1_d hit_addr0_d exp_match1_d exp_match0_d exp_hit_d exp_addr3_d
++     exp_addr2_d exp_addr1_d exp_addr0_d
++ ] [
++     wl1_a wl0_a we_a data1_15_a data1_14_a data1_13_a data1_12_a data1_11_a
++     data1_10_a data1_9_a data1_8_a data1_7_a data1_6_a data1_5_a data1_4_a data1_3_a
++     data1_2_a data1_1_a data1_0_a data2_15_a data2_14_a data2_13_a data2_12_a data2_11_a
++     data2_10_a data2_9_a data2_8_a data2_7_a data2_6_a data2_5_a data2_4_a data2_3_a
++     data2_2_a data2_1_a data2_0_a sl1_15_a sl1_14_a sl1_13_a sl1_12_a sl1_11_a
++     sl1_10_a sl1_9_a sl1_8_a sl1_7_a sl1_6_a sl1_5_a sl1_4_a sl1_3_a
++     sl1_2_a sl1_1_a sl1_0_a sl2_15_a sl2_14_a sl2_13_a sl2_12_a sl2_11_a
++     sl2_10_a sl2_9_a sl2_8_a sl2_7_a sl2_6_a sl2_5_a sl2_4_a sl2_3_a
++     sl2_2_a sl2_1_a sl2_0_a mlen_a mlrst_a match1_a match0_a hit_a
++     hit_addr3_a hit_addr2_a hit_addr1_a hit_addr0_a exp_match1_a exp_match0_a exp_hit_a exp_addr3_a
++     exp_addr2_a exp_addr1_a exp_addr0_a
++ ] dac_out
+
+* -----------------------------------------------------------------------------
+* Controller output buffers
+* -----------------------------------------------------------------------------
+* Kit buffers give every macro pin a real source impedance and real edges.
+
+XBWLIN0     wlin0     wl0_a       vio vss sg13g2_buf_1
+XBWLIN1     wlin1     wl1_a       vio vss sg13g2_buf_1
+XBWE        we        we_a        vio vss sg13g2_buf_1
+XBDATA1_0   data1_0   data1_0_a   vio vss sg13g2_buf_1
+XBDATA1_1   data1_1   data1_1_a   vio vss sg13g2_buf_1
+XBDATA1_2   data1_2   data1_2_a   vio vss sg13g2_buf_1
+XBDATA1_3   data1_3   data1_3_a   vio vss sg13g2_buf_1
+XBDATA1_4   data1_4   data1_4_a   vio vss sg13g2_buf_1
+XBDATA1_5   data1_5   data1_5_a   vio vss sg13g2_buf_1
+XBDATA1_6   data1_6   data1_6_a   vio vss sg13g2_buf_1
+XBDATA1_7   data1_7   data1_7_a   vio vss sg13g2_buf_1
+XBDATA1_8   data1_8   data1_8_a   vio vss sg13g2_buf_1
+XBDATA1_9   data1_9   data1_9_a   vio vss sg13g2_buf_1
+XBDATA1_10  data1_10  data1_10_a  vio vss sg13g2_buf_1
+XBDATA1_11  data1_11  data1_11_a  vio vss sg13g2_buf_1
+XBDATA1_12  data1_12  data1_12_a  vio vss sg13g2_buf_1
+XBDATA1_13  data1_13  data1_13_a  vio vss sg13g2_buf_1
+XBDATA1_14  data1_14  data1_14_a  vio vss sg13g2_buf_1
+XBDATA1_15  data1_15  data1_15_a  vio vss sg13g2_buf_1
+XBDATA2_0   data2_0   data2_0_a   vio vss sg13g2_buf_1
+XBDATA2_1   data2_1   data2_1_a   vio vss sg13g2_buf_1
+XBDATA2_2   data2_2   data2_2_a   vio vss sg13g2_buf_1
+XBDATA2_3   data2_3   data2_3_a   vio vss sg13g2_buf_1
+XBDATA2_4   data2_4   data2_4_a   vio vss sg13g2_buf_1
+XBDATA2_5   data2_5   data2_5_a   vio vss sg13g2_buf_1
+XBDATA2_6   data2_6   data2_6_a   vio vss sg13g2_buf_1
+XBDATA2_7   data2_7   data2_7_a   vio vss sg13g2_buf_1
+XBDATA2_8   data2_8   data2_8_a   vio vss sg13g2_buf_1
+XBDATA2_9   data2_9   data2_9_a   vio vss sg13g2_buf_1
+XBDATA2_10  data2_10  data2_10_a  vio vss sg13g2_buf_1
+XBDATA2_11  data2_11  data2_11_a  vio vss sg13g2_buf_1
+XBDATA2_12  data2_12  data2_12_a  vio vss sg13g2_buf_1
+XBDATA2_13  data2_13  data2_13_a  vio vss sg13g2_buf_1
+XBDATA2_14  data2_14  data2_14_a  vio vss sg13g2_buf_1
+XBDATA2_15  data2_15  data2_15_a  vio vss sg13g2_buf_1
+XBSLIN1_0   slin1_0   sl1_0_a     vio vss sg13g2_buf_1
+XBSLIN1_1   slin1_1   sl1_1_a     vio vss sg13g2_buf_1
+XBSLIN1_2   slin1_2   sl1_2_a     vio vss sg13g2_buf_1
+XBSLIN1_3   slin1_3   sl1_3_a     vio vss sg13g2_buf_1
+XBSLIN1_4   slin1_4   sl1_4_a     vio vss sg13g2_buf_1
+XBSLIN1_5   slin1_5   sl1_5_a     vio vss sg13g2_buf_1
+XBSLIN1_6   slin1_6   sl1_6_a     vio vss sg13g2_buf_1
+XBSLIN1_7   slin1_7   sl1_7_a     vio vss sg13g2_buf_1
+XBSLIN1_8   slin1_8   sl1_8_a     vio vss sg13g2_buf_1
+XBSLIN1_9   slin1_9   sl1_9_a     vio vss sg13g2_buf_1
+XBSLIN1_10  slin1_10  sl1_10_a    vio vss sg13g2_buf_1
+XBSLIN1_11  slin1_11  sl1_11_a    vio vss sg13g2_buf_1
+XBSLIN1_12  slin1_12  sl1_12_a    vio vss sg13g2_buf_1
+XBSLIN1_13  slin1_13  sl1_13_a    vio vss sg13g2_buf_1
+XBSLIN1_14  slin1_14  sl1_14_a    vio vss sg13g2_buf_1
+XBSLIN1_15  slin1_15  sl1_15_a    vio vss sg13g2_buf_1
+XBSLIN2_0   slin2_0   sl2_0_a     vio vss sg13g2_buf_1
+XBSLIN2_1   slin2_1   sl2_1_a     vio vss sg13g2_buf_1
+XBSLIN2_2   slin2_2   sl2_2_a     vio vss sg13g2_buf_1
+XBSLIN2_3   slin2_3   sl2_3_a     vio vss sg13g2_buf_1
+XBSLIN2_4   slin2_4   sl2_4_a     vio vss sg13g2_buf_1
+XBSLIN2_5   slin2_5   sl2_5_a     vio vss sg13g2_buf_1
+XBSLIN2_6   slin2_6   sl2_6_a     vio vss sg13g2_buf_1
+XBSLIN2_7   slin2_7   sl2_7_a     vio vss sg13g2_buf_1
+XBSLIN2_8   slin2_8   sl2_8_a     vio vss sg13g2_buf_1
+XBSLIN2_9   slin2_9   sl2_9_a     vio vss sg13g2_buf_1
+XBSLIN2_10  slin2_10  sl2_10_a    vio vss sg13g2_buf_1
+XBSLIN2_11  slin2_11  sl2_11_a    vio vss sg13g2_buf_1
+XBSLIN2_12  slin2_12  sl2_12_a    vio vss sg13g2_buf_1
+XBSLIN2_13  slin2_13  sl2_13_a    vio vss sg13g2_buf_1
+XBSLIN2_14  slin2_14  sl2_14_a    vio vss sg13g2_buf_1
+XBSLIN2_15  slin2_15  sl2_15_a    vio vss sg13g2_buf_1
+XBMLEN      mlen      mlen_a      vio vss sg13g2_buf_1
+XBMLRST     mlrst     mlrst_a     vio vss sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+* Word-line drivers
+* -----------------------------------------------------------------------------
+
+XWLD0 wlin0 wl0 vdda vss wl_driver
+XWLD1 wlin1 wl1 vdda vss wl_driver
+
+* -----------------------------------------------------------------------------
+* Write drivers and bit-line wires
+* -----------------------------------------------------------------------------
+
+XWD1_0   we data1_0   bl1_0   blb1_0   vdda vss write_driver
+XWD1_1   we data1_1   bl1_1   blb1_1   vdda vss write_driver
+XWD1_2   we data1_2   bl1_2   blb1_2   vdda vss write_driver
+XWD1_3   we data1_3   bl1_3   blb1_3   vdda vss write_driver
+XWD1_4   we data1_4   bl1_4   blb1_4   vdda vss write_driver
+XWD1_5   we data1_5   bl1_5   blb1_5   vdda vss write_driver
+XWD1_6   we data1_6   bl1_6   blb1_6   vdda vss write_driver
+XWD1_7   we data1_7   bl1_7   blb1_7   vdda vss write_driver
+XWD1_8   we data1_8   bl1_8   blb1_8   vdda vss write_driver
+XWD1_9   we data1_9   bl1_9   blb1_9   vdda vss write_driver
+XWD1_10  we data1_10  bl1_10  blb1_10  vdda vss write_driver
+XWD1_11  we data1_11  bl1_11  blb1_11  vdda vss write_driver
+XWD1_12  we data1_12  bl1_12  blb1_12  vdda vss write_driver
+XWD1_13  we data1_13  bl1_13  blb1_13  vdda vss write_driver
+XWD1_14  we data1_14  bl1_14  blb1_14  vdda vss write_driver
+XWD1_15  we data1_15  bl1_15  blb1_15  vdda vss write_driver
+XWD2_0   we data2_0   bl2_0   blb2_0   vdda vss write_driver
+XWD2_1   we data2_1   bl2_1   blb2_1   vdda vss write_driver
+XWD2_2   we data2_2   bl2_2   blb2_2   vdda vss write_driver
+XWD2_3   we data2_3   bl2_3   blb2_3   vdda vss write_driver
+XWD2_4   we data2_4   bl2_4   blb2_4   vdda vss write_driver
+XWD2_5   we data2_5   bl2_5   blb2_5   vdda vss write_driver
+XWD2_6   we data2_6   bl2_6   blb2_6   vdda vss write_driver
+XWD2_7   we data2_7   bl2_7   blb2_7   vdda vss write_driver
+XWD2_8   we data2_8   bl2_8   blb2_8   vdda vss write_driver
+XWD2_9   we data2_9   bl2_9   blb2_9   vdda vss write_driver
+XWD2_10  we data2_10  bl2_10  blb2_10  vdda vss write_driver
+XWD2_11  we data2_11  bl2_11  blb2_11  vdda vss write_driver
+XWD2_12  we data2_12  bl2_12  blb2_12  vdda vss write_driver
+XWD2_13  we data2_13  bl2_13  blb2_13  vdda vss write_driver
+XWD2_14  we data2_14  bl2_14  blb2_14  vdda vss write_driver
+XWD2_15  we data2_15  bl2_15  blb2_15  vdda vss write_driver
+
+XCBL1_0    bl1_0    vss cparasitic c=13f
+XCBLB1_0   blb1_0   vss cparasitic c=13f
+XCBL1_1    bl1_1    vss cparasitic c=13f
+XCBLB1_1   blb1_1   vss cparasitic c=13f
+XCBL1_2    bl1_2    vss cparasitic c=13f
+XCBLB1_2   blb1_2   vss cparasitic c=13f
+XCBL1_3    bl1_3    vss cparasitic c=13f
+XCBLB1_3   blb1_3   vss cparasitic c=13f
+XCBL1_4    bl1_4    vss cparasitic c=13f
+XCBLB1_4   blb1_4   vss cparasitic c=13f
+XCBL1_5    bl1_5    vss cparasitic c=13f
+XCBLB1_5   blb1_5   vss cparasitic c=13f
+XCBL1_6    bl1_6    vss cparasitic c=13f
+XCBLB1_6   blb1_6   vss cparasitic c=13f
+XCBL1_7    bl1_7    vss cparasitic c=13f
+XCBLB1_7   blb1_7   vss cparasitic c=13f
+XCBL1_8    bl1_8    vss cparasitic c=13f
+XCBLB1_8   blb1_8   vss cparasitic c=13f
+XCBL1_9    bl1_9    vss cparasitic c=13f
+XCBLB1_9   blb1_9   vss cparasitic c=13f
+XCBL1_10   bl1_10   vss cparasitic c=13f
+XCBLB1_10  blb1_10  vss cparasitic c=13f
+XCBL1_11   bl1_11   vss cparasitic c=13f
+XCBLB1_11  blb1_11  vss cparasitic c=13f
+XCBL1_12   bl1_12   vss cparasitic c=13f
+XCBLB1_12  blb1_12  vss cparasitic c=13f
+XCBL1_13   bl1_13   vss cparasitic c=13f
+XCBLB1_13  blb1_13  vss cparasitic c=13f
+XCBL1_14   bl1_14   vss cparasitic c=13f
+XCBLB1_14  blb1_14  vss cparasitic c=13f
+XCBL1_15   bl1_15   vss cparasitic c=13f
+XCBLB1_15  blb1_15  vss cparasitic c=13f
+XCBL2_0    bl2_0    vss cparasitic c=13f
+XCBLB2_0   blb2_0   vss cparasitic c=13f
+XCBL2_1    bl2_1    vss cparasitic c=13f
+XCBLB2_1   blb2_1   vss cparasitic c=13f
+XCBL2_2    bl2_2    vss cparasitic c=13f
+XCBLB2_2   blb2_2   vss cparasitic c=13f
+XCBL2_3    bl2_3    vss cparasitic c=13f
+XCBLB2_3   blb2_3   vss cparasitic c=13f
+XCBL2_4    bl2_4    vss cparasitic c=13f
+XCBLB2_4   blb2_4   vss cparasitic c=13f
+XCBL2_5    bl2_5    vss cparasitic c=13f
+XCBLB2_5   blb2_5   vss cparasitic c=13f
+XCBL2_6    bl2_6    vss cparasitic c=13f
+XCBLB2_6   blb2_6   vss cparasitic c=13f
+XCBL2_7    bl2_7    vss cparasitic c=13f
+XCBLB2_7   blb2_7   vss cparasitic c=13f
+XCBL2_8    bl2_8    vss cparasitic c=13f
+XCBLB2_8   blb2_8   vss cparasitic c=13f
+XCBL2_9    bl2_9    vss cparasitic c=13f
+XCBLB2_9   blb2_9   vss cparasitic c=13f
+XCBL2_10   bl2_10   vss cparasitic c=13f
+XCBLB2_10  blb2_10  vss cparasitic c=13f
+XCBL2_11   bl2_11   vss cparasitic c=13f
+XCBLB2_11  blb2_11  vss cparasitic c=13f
+XCBL2_12   bl2_12   vss cparasitic c=13f
+XCBLB2_12  blb2_12  vss cparasitic c=13f
+XCBL2_13   bl2_13   vss cparasitic c=13f
+XCBLB2_13  blb2_13  vss cparasitic c=13f
+XCBL2_14   bl2_14   vss cparasitic c=13f
+XCBLB2_14  blb2_14  vss cparasitic c=13f
+XCBL2_15   bl2_15   vss cparasitic c=13f
+XCBLB2_15  blb2_15  vss cparasitic c=13f
+
+* -----------------------------------------------------------------------------
+* Search-line drivers and wires
+* -----------------------------------------------------------------------------
+
+XSLD1_0   slin1_0   sl1_0   vdda vss sl_driver
+XSLD1_1   slin1_1   sl1_1   vdda vss sl_driver
+XSLD1_2   slin1_2   sl1_2   vdda vss sl_driver
+XSLD1_3   slin1_3   sl1_3   vdda vss sl_driver
+XSLD1_4   slin1_4   sl1_4   vdda vss sl_driver
+XSLD1_5   slin1_5   sl1_5   vdda vss sl_driver
+XSLD1_6   slin1_6   sl1_6   vdda vss sl_driver
+XSLD1_7   slin1_7   sl1_7   vdda vss sl_driver
+XSLD1_8   slin1_8   sl1_8   vdda vss sl_driver
+XSLD1_9   slin1_9   sl1_9   vdda vss sl_driver
+XSLD1_10  slin1_10  sl1_10  vdda vss sl_driver
+XSLD1_11  slin1_11  sl1_11  vdda vss sl_driver
+XSLD1_12  slin1_12  sl1_12  vdda vss sl_driver
+XSLD1_13  slin1_13  sl1_13  vdda vss sl_driver
+XSLD1_14  slin1_14  sl1_14  vdda vss sl_driver
+XSLD1_15  slin1_15  sl1_15  vdda vss sl_driver
+XSLD2_0   slin2_0   sl2_0   vdda vss sl_driver
+XSLD2_1   slin2_1   sl2_1   vdda vss sl_driver
+XSLD2_2   slin2_2   sl2_2   vdda vss sl_driver
+XSLD2_3   slin2_3   sl2_3   vdda vss sl_driver
+XSLD2_4   slin2_4   sl2_4   vdda vss sl_driver
+XSLD2_5   slin2_5   sl2_5   vdda vss sl_driver
+XSLD2_6   slin2_6   sl2_6   vdda vss sl_driver
+XSLD2_7   slin2_7   sl2_7   vdda vss sl_driver
+XSLD2_8   slin2_8   sl2_8   vdda vss sl_driver
+XSLD2_9   slin2_9   sl2_9   vdda vss sl_driver
+XSLD2_10  slin2_10  sl2_10  vdda vss sl_driver
+XSLD2_11  slin2_11  sl2_11  vdda vss sl_driver
+XSLD2_12  slin2_12  sl2_12  vdda vss sl_driver
+XSLD2_13  slin2_13  sl2_13  vdda vss sl_driver
+XSLD2_14  slin2_14  sl2_14  vdda vss sl_driver
+XSLD2_15  slin2_15  sl2_15  vdda vss sl_driver
+
+XCSL1_0   sl1_0   vss cparasitic c=14f
+XCSL1_1   sl1_1   vss cparasitic c=14f
+XCSL1_2   sl1_2   vss cparasitic c=14f
+XCSL1_3   sl1_3   vss cparasitic c=14f
+XCSL1_4   sl1_4   vss cparasitic c=14f
+XCSL1_5   sl1_5   vss cparasitic c=14f
+XCSL1_6   sl1_6   vss cparasitic c=14f
+XCSL1_7   sl1_7   vss cparasitic c=14f
+XCSL1_8   sl1_8   vss cparasitic c=14f
+XCSL1_9   sl1_9   vss cparasitic c=14f
+XCSL1_10  sl1_10  vss cparasitic c=14f
+XCSL1_11  sl1_11  vss cparasitic c=14f
+XCSL1_12  sl1_12  vss cparasitic c=14f
+XCSL1_13  sl1_13  vss cparasitic c=14f
+XCSL1_14  sl1_14  vss cparasitic c=14f
+XCSL1_15  sl1_15  vss cparasitic c=14f
+XCSL2_0   sl2_0   vss cparasitic c=14f
+XCSL2_1   sl2_1   vss cparasitic c=14f
+XCSL2_2   sl2_2   vss cparasitic c=14f
+XCSL2_3   sl2_3   vss cparasitic c=14f
+XCSL2_4   sl2_4   vss cparasitic c=14f
+XCSL2_5   sl2_5   vss cparasitic c=14f
+XCSL2_6   sl2_6   vss cparasitic c=14f
+XCSL2_7   sl2_7   vss cparasitic c=14f
+XCSL2_8   sl2_8   vss cparasitic c=14f
+XCSL2_9   sl2_9   vss cparasitic c=14f
+XCSL2_10  sl2_10  vss cparasitic c=14f
+XCSL2_11  sl2_11  vss cparasitic c=14f
+XCSL2_12  sl2_12  vss cparasitic c=14f
+XCSL2_13  sl2_13  vss cparasitic c=14f
+XCSL2_14  sl2_14  vss cparasitic c=14f
+XCSL2_15  sl2_15  vss cparasitic c=14f
+
+* -----------------------------------------------------------------------------
+* Match-line control
+* -----------------------------------------------------------------------------
+
+XEND mlen  mlen_b vdda vss en_driver
+XRSD mlrst mlrst_l vdda vss rst_driver
+XCEN  mlen_b  vss cparasitic c=14f
+XCRST mlrst_l vss cparasitic c=14f
+XCOFF mloff   vss cparasitic c=14f
+
+* -----------------------------------------------------------------------------
+* Words
+* -----------------------------------------------------------------------------
+
+XWORD0 wl0 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8
++ bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1 blb1_2
++ blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11 blb1_12
++ blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5 bl2_6
++ bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15 blb2_0
++ blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9 blb2_10
++ blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4
++ sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14
++ sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8
++ sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mloff mlrst_l
++ ml0 trig0 mlso0 vdda vss
++ word
+
+XWORD1 wl1 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8
++ bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1 blb1_2
++ blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11 blb1_12
++ blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5 bl2_6
++ bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15 blb2_0
++ blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9 blb2_10
++ blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4
++ sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14
++ sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8
++ sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mloff mlrst_l
++ ml1 trig1 mlso1 vdda vss
++ word
+
+XDUMMY sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 mlen_b mlrst_l mld trigd mloff vdda vss
++ dummy_sense
+
+* Fourteen words that are not simulated load the search lines, bit lines and
+* match-line controls.
+XLOAD2 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD3 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD4 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD5 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD6 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD7 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD8 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD9 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD10 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD11 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD12 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD13 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD14 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+XLOAD15 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
++ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
++ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
++ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
++ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
++ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
++ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
++ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
++ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
++ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
++ vss
++ load_word
+
+* -----------------------------------------------------------------------------
+* Sense outputs
+* -----------------------------------------------------------------------------
+* Each MLSO is loaded by a kit flip-flop input, as at the controller.
+
+XFF0 q0 qn0 vss mlso0 vio vio vss sg13g2_dfrbp_1
+XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+* After reset the controller's first e0 is the clock edge at 11.25 ns, and
+* each operation takes one 10 ns slot: four writes, then twelve searches.
+* The result of search k is registered at e1 of the slot after it and is
+* read 5 ns later, at 68.75 + 10 (k - 1) ns.
+
+.tran 20p 180n
+
+.control
+save vdda clk mlen wl0 wl1 mlso0 mlso1 match0_a match1_a hit_a
++    hit_addr3_a hit_addr2_a hit_addr1_a hit_addr0_a exp_match0_a exp_match1_a
++    exp_hit_a exp_addr3_a exp_addr2_a exp_addr1_a exp_addr0_a
+run
+
+* effective latch point of the first search
+let vmid = v(vdda)[0] / 2
+meas tran t_mlen when v(mlen)=$&vmid rise=1
+let t_after = t_mlen + 4n
+meas tran t_latch when v(clk)=$&vmid rise=1 td=$&t_after
+let latch_ns = (t_latch - t_mlen) * 1e9
+echo "latch_ns = $&latch_ns"
+
+* flags, hit and address against the expected values
+let correct = 0
+let key = 1
+repeat 12
+  let t_read = 68.75n + (key - 1) * 10n
+  meas tran flag0  find v(match0_a)     at=$&t_read
+  meas tran flag1  find v(match1_a)     at=$&t_read
+  meas tran hit    find v(hit_a)        at=$&t_read
+  meas tran addr3  find v(hit_addr3_a)  at=$&t_read
+  meas tran addr2  find v(hit_addr2_a)  at=$&t_read
+  meas tran addr1  find v(hit_addr1_a)  at=$&t_read
+  meas tran addr0  find v(hit_addr0_a)  at=$&t_read
+  meas tran want0  find v(exp_match0_a) at=$&t_read
+  meas tran want1  find v(exp_match1_a) at=$&t_read
+  meas tran wanth  find v(exp_hit_a)    at=$&t_read
+  meas tran wanta3 find v(exp_addr3_a)  at=$&t_read
+  meas tran wanta2 find v(exp_addr2_a)  at=$&t_read
+  meas tran wanta1 find v(exp_addr1_a)  at=$&t_read
+  meas tran wanta0 find v(exp_addr0_a)  at=$&t_read
+  let right0 = abs(flag0 - want0) lt vmid
+  let right1 = abs(flag1 - want1) lt vmid
+  let righth = abs(hit - wanth) lt vmid
+  let righta = abs(addr3 - wanta3) lt vmid and abs(addr2 - wanta2) lt vmid and abs(addr1 - wanta1) lt vmid and abs(addr0 - wanta0) lt vmid
+  let correct = correct + right0 + right1 + righth + righta
+  echo "key $&key: flags $&right0 $&right1 hit $&righth address $&righta (1 is right)"
+  let key = key + 1
+end
+echo "correct = $&correct"
+.endc
+
+.end

@@ -1,0 +1,456 @@
+Wramsa write bench
+* =============================================================================
+* write.sp  One word written against its stored value
+* =============================================================================
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/cells/word.spice
+.include $ROOT/cells/write_driver.spice
+.include $ROOT/cells/wl_driver.spice
+
+.options num_threads=1
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+* The macro supply net is VDDM, never VDD. ngspice puts braces around a node
+* that is named like a .param (vdd) when it stands past the 99th node of an
+* instance line, which leaves it floating, and the word has 105 ports.
+
+VDDM VDDM 0 {vdd}
+VSS  VSS  0 0
+VCTL VCTL 0 {vdd}
+
+* -----------------------------------------------------------------------------
+* Controller edges
+* -----------------------------------------------------------------------------
+* e0 at 1.0 ns (WE and data), e1 at 3.5 ns (WL high), e3 at 8.5 ns (WL low),
+* next e0 at 11.0 ns (WE low). Even digits are written 0 and odd digits 1.
+
+VWE   WE_S   0 PWL(0 0 1.0n 0 1.05n {vdd} 11.0n {vdd} 11.05n 0)
+VWL   WL_S   0 PWL(0 0 3.5n 0 3.55n {vdd} 8.5n {vdd} 8.55n 0)
+VODD  ODD_S  0 PWL(0 0 1.0n 0 1.05n {vdd})
+VEVEN EVEN_S 0 0
+
+* controller output buffers
+XBWE WE   WE_S VCTL VSS sg13g2_buf_1
+XBWL WLIN WL_S VCTL VSS sg13g2_buf_1
+XBD1_0    DATA1_0   EVEN_S VCTL VSS sg13g2_buf_1
+XBD2_0    DATA2_0   ODD_S  VCTL VSS sg13g2_buf_1
+XBD1_1    DATA1_1   ODD_S  VCTL VSS sg13g2_buf_1
+XBD2_1    DATA2_1   EVEN_S VCTL VSS sg13g2_buf_1
+XBD1_2    DATA1_2   EVEN_S VCTL VSS sg13g2_buf_1
+XBD2_2    DATA2_2   ODD_S  VCTL VSS sg13g2_buf_1
+XBD1_3    DATA1_3   ODD_S  VCTL VSS sg13g2_buf_1
+XBD2_3    DATA2_3   EVEN_S VCTL VSS sg13g2_buf_1
+XBD1_4    DATA1_4   EVEN_S VCTL VSS sg13g2_buf_1
+XBD2_4    DATA2_4   ODD_S  VCTL VSS sg13g2_buf_1
+XBD1_5    DATA1_5   ODD_S  VCTL VSS sg13g2_buf_1
+XBD2_5    DATA2_5   EVEN_S VCTL VSS sg13g2_buf_1
+XBD1_6    DATA1_6   EVEN_S VCTL VSS sg13g2_buf_1
+XBD2_6    DATA2_6   ODD_S  VCTL VSS sg13g2_buf_1
+XBD1_7    DATA1_7   ODD_S  VCTL VSS sg13g2_buf_1
+XBD2_7    DATA2_7   EVEN_S VCTL VSS sg13g2_buf_1
+XBD1_8    DATA1_8   EVEN_S VCTL VSS sg13g2_buf_1
+XBD2_8    DATA2_8   ODD_S  VCTL VSS sg13g2_buf_1
+XBD1_9    DATA1_9   ODD_S  VCTL VSS sg13g2_buf_1
+XBD2_9    DATA2_9   EVEN_S VCTL VSS sg13g2_buf_1
+XBD1_10   DATA1_10  EVEN_S VCTL VSS sg13g2_buf_1
+XBD2_10   DATA2_10  ODD_S  VCTL VSS sg13g2_buf_1
+XBD1_11   DATA1_11  ODD_S  VCTL VSS sg13g2_buf_1
+XBD2_11   DATA2_11  EVEN_S VCTL VSS sg13g2_buf_1
+XBD1_12   DATA1_12  EVEN_S VCTL VSS sg13g2_buf_1
+XBD2_12   DATA2_12  ODD_S  VCTL VSS sg13g2_buf_1
+XBD1_13   DATA1_13  ODD_S  VCTL VSS sg13g2_buf_1
+XBD2_13   DATA2_13  EVEN_S VCTL VSS sg13g2_buf_1
+XBD1_14   DATA1_14  EVEN_S VCTL VSS sg13g2_buf_1
+XBD2_14   DATA2_14  ODD_S  VCTL VSS sg13g2_buf_1
+XBD1_15   DATA1_15  ODD_S  VCTL VSS sg13g2_buf_1
+XBD2_15   DATA2_15  EVEN_S VCTL VSS sg13g2_buf_1
+
+* -----------------------------------------------------------------------------
+* Write path
+* -----------------------------------------------------------------------------
+
+XWLD WLIN WL VDDM VSS wl_driver
+
+XWD1_0   WE DATA1_0   BL1_0   BLB1_0   VDDM VSS write_driver
+XWD2_0   WE DATA2_0   BL2_0   BLB2_0   VDDM VSS write_driver
+XWD1_1   WE DATA1_1   BL1_1   BLB1_1   VDDM VSS write_driver
+XWD2_1   WE DATA2_1   BL2_1   BLB2_1   VDDM VSS write_driver
+XWD1_2   WE DATA1_2   BL1_2   BLB1_2   VDDM VSS write_driver
+XWD2_2   WE DATA2_2   BL2_2   BLB2_2   VDDM VSS write_driver
+XWD1_3   WE DATA1_3   BL1_3   BLB1_3   VDDM VSS write_driver
+XWD2_3   WE DATA2_3   BL2_3   BLB2_3   VDDM VSS write_driver
+XWD1_4   WE DATA1_4   BL1_4   BLB1_4   VDDM VSS write_driver
+XWD2_4   WE DATA2_4   BL2_4   BLB2_4   VDDM VSS write_driver
+XWD1_5   WE DATA1_5   BL1_5   BLB1_5   VDDM VSS write_driver
+XWD2_5   WE DATA2_5   BL2_5   BLB2_5   VDDM VSS write_driver
+XWD1_6   WE DATA1_6   BL1_6   BLB1_6   VDDM VSS write_driver
+XWD2_6   WE DATA2_6   BL2_6   BLB2_6   VDDM VSS write_driver
+XWD1_7   WE DATA1_7   BL1_7   BLB1_7   VDDM VSS write_driver
+XWD2_7   WE DATA2_7   BL2_7   BLB2_7   VDDM VSS write_driver
+XWD1_8   WE DATA1_8   BL1_8   BLB1_8   VDDM VSS write_driver
+XWD2_8   WE DATA2_8   BL2_8   BLB2_8   VDDM VSS write_driver
+XWD1_9   WE DATA1_9   BL1_9   BLB1_9   VDDM VSS write_driver
+XWD2_9   WE DATA2_9   BL2_9   BLB2_9   VDDM VSS write_driver
+XWD1_10  WE DATA1_10  BL1_10  BLB1_10  VDDM VSS write_driver
+XWD2_10  WE DATA2_10  BL2_10  BLB2_10  VDDM VSS write_driver
+XWD1_11  WE DATA1_11  BL1_11  BLB1_11  VDDM VSS write_driver
+XWD2_11  WE DATA2_11  BL2_11  BLB2_11  VDDM VSS write_driver
+XWD1_12  WE DATA1_12  BL1_12  BLB1_12  VDDM VSS write_driver
+XWD2_12  WE DATA2_12  BL2_12  BLB2_12  VDDM VSS write_driver
+XWD1_13  WE DATA1_13  BL1_13  BLB1_13  VDDM VSS write_driver
+XWD2_13  WE DATA2_13  BL2_13  BLB2_13  VDDM VSS write_driver
+XWD1_14  WE DATA1_14  BL1_14  BLB1_14  VDDM VSS write_driver
+XWD2_14  WE DATA2_14  BL2_14  BLB2_14  VDDM VSS write_driver
+XWD1_15  WE DATA1_15  BL1_15  BLB1_15  VDDM VSS write_driver
+XWD2_15  WE DATA2_15  BL2_15  BLB2_15  VDDM VSS write_driver
+
+* bit-line loads
+* Each line carries 13 fF of wire and the access drains of the 15 words not
+* simulated, 15 x 0.29 fF (junction and overlap, averaged over 0 to 1.2 V).
+
+XCWBL1_0   BL1_0    VSS cparasitic c=13f
+XCJBL1_0   BL1_0    VSS cparasitic c=4.3f
+XCWBLB1_0  BLB1_0   VSS cparasitic c=13f
+XCJBLB1_0  BLB1_0   VSS cparasitic c=4.3f
+XCWBL1_1   BL1_1    VSS cparasitic c=13f
+XCJBL1_1   BL1_1    VSS cparasitic c=4.3f
+XCWBLB1_1  BLB1_1   VSS cparasitic c=13f
+XCJBLB1_1  BLB1_1   VSS cparasitic c=4.3f
+XCWBL1_2   BL1_2    VSS cparasitic c=13f
+XCJBL1_2   BL1_2    VSS cparasitic c=4.3f
+XCWBLB1_2  BLB1_2   VSS cparasitic c=13f
+XCJBLB1_2  BLB1_2   VSS cparasitic c=4.3f
+XCWBL1_3   BL1_3    VSS cparasitic c=13f
+XCJBL1_3   BL1_3    VSS cparasitic c=4.3f
+XCWBLB1_3  BLB1_3   VSS cparasitic c=13f
+XCJBLB1_3  BLB1_3   VSS cparasitic c=4.3f
+XCWBL1_4   BL1_4    VSS cparasitic c=13f
+XCJBL1_4   BL1_4    VSS cparasitic c=4.3f
+XCWBLB1_4  BLB1_4   VSS cparasitic c=13f
+XCJBLB1_4  BLB1_4   VSS cparasitic c=4.3f
+XCWBL1_5   BL1_5    VSS cparasitic c=13f
+XCJBL1_5   BL1_5    VSS cparasitic c=4.3f
+XCWBLB1_5  BLB1_5   VSS cparasitic c=13f
+XCJBLB1_5  BLB1_5   VSS cparasitic c=4.3f
+XCWBL1_6   BL1_6    VSS cparasitic c=13f
+XCJBL1_6   BL1_6    VSS cparasitic c=4.3f
+XCWBLB1_6  BLB1_6   VSS cparasitic c=13f
+XCJBLB1_6  BLB1_6   VSS cparasitic c=4.3f
+XCWBL1_7   BL1_7    VSS cparasitic c=13f
+XCJBL1_7   BL1_7    VSS cparasitic c=4.3f
+XCWBLB1_7  BLB1_7   VSS cparasitic c=13f
+XCJBLB1_7  BLB1_7   VSS cparasitic c=4.3f
+XCWBL1_8   BL1_8    VSS cparasitic c=13f
+XCJBL1_8   BL1_8    VSS cparasitic c=4.3f
+XCWBLB1_8  BLB1_8   VSS cparasitic c=13f
+XCJBLB1_8  BLB1_8   VSS cparasitic c=4.3f
+XCWBL1_9   BL1_9    VSS cparasitic c=13f
+XCJBL1_9   BL1_9    VSS cparasitic c=4.3f
+XCWBLB1_9  BLB1_9   VSS cparasitic c=13f
+XCJBLB1_9  BLB1_9   VSS cparasitic c=4.3f
+XCWBL1_10  BL1_10   VSS cparasitic c=13f
+XCJBL1_10  BL1_10   VSS cparasitic c=4.3f
+XCWBLB1_10 BLB1_10  VSS cparasitic c=13f
+XCJBLB1_10 BLB1_10  VSS cparasitic c=4.3f
+XCWBL1_11  BL1_11   VSS cparasitic c=13f
+XCJBL1_11  BL1_11   VSS cparasitic c=4.3f
+XCWBLB1_11 BLB1_11  VSS cparasitic c=13f
+XCJBLB1_11 BLB1_11  VSS cparasitic c=4.3f
+XCWBL1_12  BL1_12   VSS cparasitic c=13f
+XCJBL1_12  BL1_12   VSS cparasitic c=4.3f
+XCWBLB1_12 BLB1_12  VSS cparasitic c=13f
+XCJBLB1_12 BLB1_12  VSS cparasitic c=4.3f
+XCWBL1_13  BL1_13   VSS cparasitic c=13f
+XCJBL1_13  BL1_13   VSS cparasitic c=4.3f
+XCWBLB1_13 BLB1_13  VSS cparasitic c=13f
+XCJBLB1_13 BLB1_13  VSS cparasitic c=4.3f
+XCWBL1_14  BL1_14   VSS cparasitic c=13f
+XCJBL1_14  BL1_14   VSS cparasitic c=4.3f
+XCWBLB1_14 BLB1_14  VSS cparasitic c=13f
+XCJBLB1_14 BLB1_14  VSS cparasitic c=4.3f
+XCWBL1_15  BL1_15   VSS cparasitic c=13f
+XCJBL1_15  BL1_15   VSS cparasitic c=4.3f
+XCWBLB1_15 BLB1_15  VSS cparasitic c=13f
+XCJBLB1_15 BLB1_15  VSS cparasitic c=4.3f
+XCWBL2_0   BL2_0    VSS cparasitic c=13f
+XCJBL2_0   BL2_0    VSS cparasitic c=4.3f
+XCWBLB2_0  BLB2_0   VSS cparasitic c=13f
+XCJBLB2_0  BLB2_0   VSS cparasitic c=4.3f
+XCWBL2_1   BL2_1    VSS cparasitic c=13f
+XCJBL2_1   BL2_1    VSS cparasitic c=4.3f
+XCWBLB2_1  BLB2_1   VSS cparasitic c=13f
+XCJBLB2_1  BLB2_1   VSS cparasitic c=4.3f
+XCWBL2_2   BL2_2    VSS cparasitic c=13f
+XCJBL2_2   BL2_2    VSS cparasitic c=4.3f
+XCWBLB2_2  BLB2_2   VSS cparasitic c=13f
+XCJBLB2_2  BLB2_2   VSS cparasitic c=4.3f
+XCWBL2_3   BL2_3    VSS cparasitic c=13f
+XCJBL2_3   BL2_3    VSS cparasitic c=4.3f
+XCWBLB2_3  BLB2_3   VSS cparasitic c=13f
+XCJBLB2_3  BLB2_3   VSS cparasitic c=4.3f
+XCWBL2_4   BL2_4    VSS cparasitic c=13f
+XCJBL2_4   BL2_4    VSS cparasitic c=4.3f
+XCWBLB2_4  BLB2_4   VSS cparasitic c=13f
+XCJBLB2_4  BLB2_4   VSS cparasitic c=4.3f
+XCWBL2_5   BL2_5    VSS cparasitic c=13f
+XCJBL2_5   BL2_5    VSS cparasitic c=4.3f
+XCWBLB2_5  BLB2_5   VSS cparasitic c=13f
+XCJBLB2_5  BLB2_5   VSS cparasitic c=4.3f
+XCWBL2_6   BL2_6    VSS cparasitic c=13f
+XCJBL2_6   BL2_6    VSS cparasitic c=4.3f
+XCWBLB2_6  BLB2_6   VSS cparasitic c=13f
+XCJBLB2_6  BLB2_6   VSS cparasitic c=4.3f
+XCWBL2_7   BL2_7    VSS cparasitic c=13f
+XCJBL2_7   BL2_7    VSS cparasitic c=4.3f
+XCWBLB2_7  BLB2_7   VSS cparasitic c=13f
+XCJBLB2_7  BLB2_7   VSS cparasitic c=4.3f
+XCWBL2_8   BL2_8    VSS cparasitic c=13f
+XCJBL2_8   BL2_8    VSS cparasitic c=4.3f
+XCWBLB2_8  BLB2_8   VSS cparasitic c=13f
+XCJBLB2_8  BLB2_8   VSS cparasitic c=4.3f
+XCWBL2_9   BL2_9    VSS cparasitic c=13f
+XCJBL2_9   BL2_9    VSS cparasitic c=4.3f
+XCWBLB2_9  BLB2_9   VSS cparasitic c=13f
+XCJBLB2_9  BLB2_9   VSS cparasitic c=4.3f
+XCWBL2_10  BL2_10   VSS cparasitic c=13f
+XCJBL2_10  BL2_10   VSS cparasitic c=4.3f
+XCWBLB2_10 BLB2_10  VSS cparasitic c=13f
+XCJBLB2_10 BLB2_10  VSS cparasitic c=4.3f
+XCWBL2_11  BL2_11   VSS cparasitic c=13f
+XCJBL2_11  BL2_11   VSS cparasitic c=4.3f
+XCWBLB2_11 BLB2_11  VSS cparasitic c=13f
+XCJBLB2_11 BLB2_11  VSS cparasitic c=4.3f
+XCWBL2_12  BL2_12   VSS cparasitic c=13f
+XCJBL2_12  BL2_12   VSS cparasitic c=4.3f
+XCWBLB2_12 BLB2_12  VSS cparasitic c=13f
+XCJBLB2_12 BLB2_12  VSS cparasitic c=4.3f
+XCWBL2_13  BL2_13   VSS cparasitic c=13f
+XCJBL2_13  BL2_13   VSS cparasitic c=4.3f
+XCWBLB2_13 BLB2_13  VSS cparasitic c=13f
+XCJBLB2_13 BLB2_13  VSS cparasitic c=4.3f
+XCWBL2_14  BL2_14   VSS cparasitic c=13f
+XCJBL2_14  BL2_14   VSS cparasitic c=4.3f
+XCWBLB2_14 BLB2_14  VSS cparasitic c=13f
+XCJBLB2_14 BLB2_14  VSS cparasitic c=4.3f
+XCWBL2_15  BL2_15   VSS cparasitic c=13f
+XCJBL2_15  BL2_15   VSS cparasitic c=4.3f
+XCWBLB2_15 BLB2_15  VSS cparasitic c=13f
+XCJBLB2_15 BLB2_15  VSS cparasitic c=4.3f
+
+* -----------------------------------------------------------------------------
+* Word
+* -----------------------------------------------------------------------------
+* The sense path idles: ML held in reset, feed off, search lines low.
+
+XWORD WL
++ BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11 BL1_12 BL1_13 BL1_14 BL1_15
++ BLB1_0 BLB1_1 BLB1_2 BLB1_3 BLB1_4 BLB1_5 BLB1_6 BLB1_7 BLB1_8 BLB1_9 BLB1_10 BLB1_11 BLB1_12 BLB1_13 BLB1_14 BLB1_15
++ BL2_0 BL2_1 BL2_2 BL2_3 BL2_4 BL2_5 BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11 BL2_12 BL2_13 BL2_14 BL2_15
++ BLB2_0 BLB2_1 BLB2_2 BLB2_3 BLB2_4 BLB2_5 BLB2_6 BLB2_7 BLB2_8 BLB2_9 BLB2_10 BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VDDM VSS VDDM ML TRIG MLSO VDDM VSS word
+
+* stored values, the complement of the data
+.ic v(xword.d1_0)={vdd} v(xword.xd1_0.qb)=0
+.ic v(xword.d2_0)=0 v(xword.xd2_0.qb)={vdd}
+.ic v(xword.d1_1)=0 v(xword.xd1_1.qb)={vdd}
+.ic v(xword.d2_1)={vdd} v(xword.xd2_1.qb)=0
+.ic v(xword.d1_2)={vdd} v(xword.xd1_2.qb)=0
+.ic v(xword.d2_2)=0 v(xword.xd2_2.qb)={vdd}
+.ic v(xword.d1_3)=0 v(xword.xd1_3.qb)={vdd}
+.ic v(xword.d2_3)={vdd} v(xword.xd2_3.qb)=0
+.ic v(xword.d1_4)={vdd} v(xword.xd1_4.qb)=0
+.ic v(xword.d2_4)=0 v(xword.xd2_4.qb)={vdd}
+.ic v(xword.d1_5)=0 v(xword.xd1_5.qb)={vdd}
+.ic v(xword.d2_5)={vdd} v(xword.xd2_5.qb)=0
+.ic v(xword.d1_6)={vdd} v(xword.xd1_6.qb)=0
+.ic v(xword.d2_6)=0 v(xword.xd2_6.qb)={vdd}
+.ic v(xword.d1_7)=0 v(xword.xd1_7.qb)={vdd}
+.ic v(xword.d2_7)={vdd} v(xword.xd2_7.qb)=0
+.ic v(xword.d1_8)={vdd} v(xword.xd1_8.qb)=0
+.ic v(xword.d2_8)=0 v(xword.xd2_8.qb)={vdd}
+.ic v(xword.d1_9)=0 v(xword.xd1_9.qb)={vdd}
+.ic v(xword.d2_9)={vdd} v(xword.xd2_9.qb)=0
+.ic v(xword.d1_10)={vdd} v(xword.xd1_10.qb)=0
+.ic v(xword.d2_10)=0 v(xword.xd2_10.qb)={vdd}
+.ic v(xword.d1_11)=0 v(xword.xd1_11.qb)={vdd}
+.ic v(xword.d2_11)={vdd} v(xword.xd2_11.qb)=0
+.ic v(xword.d1_12)={vdd} v(xword.xd1_12.qb)=0
+.ic v(xword.d2_12)=0 v(xword.xd2_12.qb)={vdd}
+.ic v(xword.d1_13)=0 v(xword.xd1_13.qb)={vdd}
+.ic v(xword.d2_13)={vdd} v(xword.xd2_13.qb)=0
+.ic v(xword.d1_14)={vdd} v(xword.xd1_14.qb)=0
+.ic v(xword.d2_14)=0 v(xword.xd2_14.qb)={vdd}
+.ic v(xword.d1_15)=0 v(xword.xd1_15.qb)={vdd}
+.ic v(xword.d2_15)={vdd} v(xword.xd2_15.qb)=0
+
+* -----------------------------------------------------------------------------
+* Run and figures
+* -----------------------------------------------------------------------------
+* A cell is written when Q is within 10% of its new rail. The worst cell is
+* folded from the per-cell margins with min(a, b) = (a + b - abs(a - b)) / 2,
+* and its |Q - QB| is read after WL has fallen.
+
+.control
+set num_threads=1
+save v(vddm) v(wlin)
+save v(xword.d1_0) v(xword.xd1_0.qb) v(xword.d2_0) v(xword.xd2_0.qb)
+save v(xword.d1_1) v(xword.xd1_1.qb) v(xword.d2_1) v(xword.xd2_1.qb)
+save v(xword.d1_2) v(xword.xd1_2.qb) v(xword.d2_2) v(xword.xd2_2.qb)
+save v(xword.d1_3) v(xword.xd1_3.qb) v(xword.d2_3) v(xword.xd2_3.qb)
+save v(xword.d1_4) v(xword.xd1_4.qb) v(xword.d2_4) v(xword.xd2_4.qb)
+save v(xword.d1_5) v(xword.xd1_5.qb) v(xword.d2_5) v(xword.xd2_5.qb)
+save v(xword.d1_6) v(xword.xd1_6.qb) v(xword.d2_6) v(xword.xd2_6.qb)
+save v(xword.d1_7) v(xword.xd1_7.qb) v(xword.d2_7) v(xword.xd2_7.qb)
+save v(xword.d1_8) v(xword.xd1_8.qb) v(xword.d2_8) v(xword.xd2_8.qb)
+save v(xword.d1_9) v(xword.xd1_9.qb) v(xword.d2_9) v(xword.xd2_9.qb)
+save v(xword.d1_10) v(xword.xd1_10.qb) v(xword.d2_10) v(xword.xd2_10.qb)
+save v(xword.d1_11) v(xword.xd1_11.qb) v(xword.d2_11) v(xword.xd2_11.qb)
+save v(xword.d1_12) v(xword.xd1_12.qb) v(xword.d2_12) v(xword.xd2_12.qb)
+save v(xword.d1_13) v(xword.xd1_13.qb) v(xword.d2_13) v(xword.xd2_13.qb)
+save v(xword.d1_14) v(xword.xd1_14.qb) v(xword.d2_14) v(xword.xd2_14.qb)
+save v(xword.d1_15) v(xword.xd1_15.qb) v(xword.d2_15) v(xword.xd2_15.qb)
+tran 20p 12n
+
+let wl_norm = v(wlin) / v(vddm)
+let margin = 0.1 * v(vddm) - v(xword.d1_0)
+let split  = v(xword.xd1_0.qb) - v(xword.d1_0)
+let next   = v(xword.d2_0) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d2_0) - v(xword.xd2_0.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d1_1) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d1_1) - v(xword.xd1_1.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d2_1)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd2_1.qb) - v(xword.d2_1)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d1_2)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd1_2.qb) - v(xword.d1_2)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d2_2) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d2_2) - v(xword.xd2_2.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d1_3) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d1_3) - v(xword.xd1_3.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d2_3)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd2_3.qb) - v(xword.d2_3)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d1_4)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd1_4.qb) - v(xword.d1_4)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d2_4) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d2_4) - v(xword.xd2_4.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d1_5) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d1_5) - v(xword.xd1_5.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d2_5)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd2_5.qb) - v(xword.d2_5)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d1_6)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd1_6.qb) - v(xword.d1_6)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d2_6) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d2_6) - v(xword.xd2_6.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d1_7) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d1_7) - v(xword.xd1_7.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d2_7)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd2_7.qb) - v(xword.d2_7)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d1_8)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd1_8.qb) - v(xword.d1_8)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d2_8) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d2_8) - v(xword.xd2_8.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d1_9) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d1_9) - v(xword.xd1_9.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d2_9)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd2_9.qb) - v(xword.d2_9)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d1_10)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd1_10.qb) - v(xword.d1_10)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d2_10) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d2_10) - v(xword.xd2_10.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d1_11) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d1_11) - v(xword.xd1_11.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d2_11)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd2_11.qb) - v(xword.d2_11)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d1_12)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd1_12.qb) - v(xword.d1_12)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d2_12) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d2_12) - v(xword.xd2_12.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d1_13) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d1_13) - v(xword.xd1_13.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d2_13)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd2_13.qb) - v(xword.d2_13)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d1_14)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd1_14.qb) - v(xword.d1_14)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d2_14) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d2_14) - v(xword.xd2_14.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = v(xword.d1_15) - 0.9 * v(vddm)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.d1_15) - v(xword.xd1_15.qb)
+let split  = (split + next - abs(split - next)) / 2
+let next   = 0.1 * v(vddm) - v(xword.d2_15)
+let margin = (margin + next - abs(margin - next)) / 2
+let next   = v(xword.xd2_15.qb) - v(xword.d2_15)
+let split  = (split + next - abs(split - next)) / 2
+
+meas tran t_wl      when wl_norm=0.5 rise=1
+meas tran t_write   when margin=0 rise=1
+meas tran split_end find split at=11.9n
+let write_ns    = (t_write - t_wl) * 1e9
+let min_cell_mv = split_end * 1e3
+print write_ns
+print min_cell_mv
+.endc
+
+.end

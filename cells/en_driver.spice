@@ -1,0 +1,21 @@
+* =============================================================================
+* en_driver.spice  MLEN to MLEN_B for 17 sense amplifiers
+* =============================================================================
+* Inverting, so that a rising MLEN at the pin turns every feed on through
+* the nMOS, which is the faster edge.
+
+.subckt en_driver IN OUT VDD VSS
+
+* input stage
+XMN1 MID IN  VSS VSS sg13_lv_nmos w=1.0u  l=0.13u   ; MID falls first on the timed edge
+XMP1 MID IN  VDD VDD sg13_lv_pmos w=1.0u  l=0.13u
+
+* middle stage
+XMN2 MIDB MID VSS VSS sg13_lv_nmos w=1.0u  l=0.13u   ; skewed toward the rising MIDB
+XMP2 MIDB MID VDD VDD sg13_lv_pmos w=4.0u  l=0.13u
+
+* output stage, 17 MPE gates and 14 fF of wire
+XMN3 OUT MIDB VSS VSS sg13_lv_nmos w=4.0u  l=0.13u ng=2   ; MLEN_B falls within the t_EN budget
+XMP3 OUT MIDB VDD VDD sg13_lv_pmos w=6.0u  l=0.13u ng=2   ; turn-off edge is not timed
+
+.ends en_driver

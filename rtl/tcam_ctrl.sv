@@ -1,0 +1,159 @@
+// =============================================================================
+// tcam_ctrl.sv  Search controller of the Wramsa macro
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module tcam_ctrl #(
+  parameter int WORDS  = 16,
+  parameter int DIGITS = 16
+) (
+  input  logic                     clk,
+  input  logic                     rst_n,
+
+  // Requests
+  input  logic                     req_valid,
+  output logic                     req_ready,
+  input  logic                     req_write,
+  input  logic [$clog2(WORDS)-1:0] req_addr,
+  input  logic [DIGITS-1:0]        req_d1,
+  input  logic [DIGITS-1:0]        req_d2,
+  input  logic [DIGITS-1:0]        req_key,
+  input  logic [DIGITS-1:0]        req_mask,
+
+  // Macro
+  output logic [WORDS-1:0]         wl,
+  output logic                     we,
+  output logic [DIGITS-1:0]        data1,
+  output logic [DIGITS-1:0]        data2,
+  output logic [DIGITS-1:0]        sl1,
+  output logic [DIGITS-1:0]        sl2,
+  output logic                     mlen,
+  output logic                     mlrst,
+  input  logic [WORDS-1:0]         mlso,
+
+  // Results
+  output logic [WORDS-1:0]         match,
+  output logic                     hit,
+  output logic [$clog2(WORDS)-1:0] hit_addr,
+  output logic                     result_valid
+);
+
+  localparam int ADDR_BITS = $clog2(WORDS);
+
+  localparam logic [1:0] E0 = 2'd0;
+  localparam logic [1:0] E1 = 2'd1;
+  localparam logic [1:0] E2 = 2'd2;
+  localparam logic [1:0] E3 = 2'd3;
+
+  // ---------------------------------------------------------------------------
+  // Slot state
+  // ---------------------------------------------------------------------------
+  // slot_edge is the edge of the slot that the next rising clock edge makes.
+
+  logic [1:0]           slot_edge;
+  logic                 slot_search;
+  logic                 slot_write;
+  logic [ADDR_BITS-1:0] slot_addr;
+  logic [DIGITS-1:0]    key_held;
+  logic [DIGITS-1:0]    mask_held;
+  logic                 result_due;
+
+  // ---------------------------------------------------------------------------
+  // Priority encoder
+  // ---------------------------------------------------------------------------
+
+  function automatic logic [ADDR_BITS-1:0] lowest_set(input logic [WORDS-1:0] flags);
+    lowest_set = '0;
+    for (int w = WORDS - 1; w >= 0; w--)
+      if (flags[w])
+        lowest_set = w[ADDR_BITS-1:0];
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Sequencer
+  // ---------------------------------------------------------------------------
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      slot_edge    <= E0;
+      slot_search  <= 1'b0;
+      slot_write   <= 1'b0;
+      slot_addr    <= '0;
+      key_held     <= '0;
+      mask_held    <= '0;
+      result_due   <= 1'b0;
+      req_ready    <= 1'b1;
+      wl           <= '0;
+      we           <= 1'b0;
+      data1        <= '0;
+      data2        <= '0;
+      sl1          <= '0;
+      sl2          <= '0;
+      mlen         <= 1'b0;
+      mlrst        <= 1'b1;
+      match        <= '0;
+      hit          <= 1'b0;
+      hit_addr     <= '0;
+      result_valid <= 1'b0;
+    end else begin
+      slot_edge    <= slot_edge + 2'd1;
+      req_ready    <= (slot_edge == E3);
+      result_valid <= (slot_edge == E1) && result_due;
+
+      case (slot_edge)
+        E0: begin
+          mlen <= 1'b0;
+          if (slot_search) begin
+            match      <= mlso;
+            result_due <= 1'b1;
+          end
+
+          slot_search <= req_valid && !req_write;
+          slot_write  <= req_valid && req_write;
+
+          if (req_valid && !req_write) begin
+            key_held  <= req_key;
+            mask_held <= req_mask;
+          end
+
+          // WE stays high through back-to-back writes, because the drivers
+          // hold the bit lines and no precharge is needed between them.
+          we <= req_valid && req_write;
+          if (req_valid && req_write) begin
+            slot_addr <= req_addr;
+            data1     <= req_d1;
+            data2     <= req_d2;
+          end
+        end
+
+        E1: begin
+          mlrst <= 1'b1;
+          if (slot_search) begin
+            sl1 <= ~key_held & ~mask_held;
+            sl2 <=  key_held & ~mask_held;
+          end
+          if (slot_write)
+            wl <= {{(WORDS - 1){1'b0}}, 1'b1} << slot_addr;
+          if (result_due) begin
+            hit        <= |match;
+            hit_addr   <= lowest_set(match);
+            result_due <= 1'b0;
+          end
+        end
+
+        E2: begin
+          if (slot_search) begin
+            mlrst <= 1'b0;
+            mlen  <= 1'b1;
+          end
+        end
+
+        default: begin
+          wl <= '0;
+        end
+      endcase
+    end
+  end
+
+endmodule

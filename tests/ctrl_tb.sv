@@ -1,0 +1,498 @@
+// =============================================================================
+// ctrl_tb.sv  Self-checking testbench of the search controller
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+
+  localparam int  WORDS       = 16;
+  localparam int  DIGITS      = 16;
+  localparam int  KEYS        = 20;
+  localparam real PERIOD      = 2.5;
+  localparam real SEARCH_TIME = 1.6;
+  localparam real TOLERANCE   = 0.001;
+
+  typedef enum logic [1:0] {IDLE, SEARCH, WRITE} slot_kind_t;
+
+  // ---------------------------------------------------------------------------
+  // Clock, reset and requests
+  // ---------------------------------------------------------------------------
+
+  logic              clk   = 1'b0;
+  logic              rst_n = 1'b1;
+  logic              req_valid;
+  logic              req_ready;
+  logic              req_write;
+  logic [3:0]        req_addr;
+  logic [DIGITS-1:0] req_d1;
+  logic [DIGITS-1:0] req_d2;
+  logic [DIGITS-1:0] req_key;
+  logic [DIGITS-1:0] req_mask;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // ---------------------------------------------------------------------------
+  // Controller
+  // ---------------------------------------------------------------------------
+
+  logic [WORDS-1:0]  wl;
+  logic              we;
+  logic [DIGITS-1:0] data1;
+  logic [DIGITS-1:0] data2;
+  logic [DIGITS-1:0] sl1;
+  logic [DIGITS-1:0] sl2;
+  logic              mlen;
+  logic              mlrst;
+  logic [WORDS-1:0]  mlso;
+  logic [WORDS-1:0]  match;
+  logic              hit;
+  logic [3:0]        hit_addr;
+  logic              result_valid;
+
+  tcam_ctrl dut (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .req_valid    (req_valid),
+    .req_ready    (req_ready),
+    .req_write    (req_write),
+    .req_addr     (req_addr),
+    .req_d1       (req_d1),
+    .req_d2       (req_d2),
+    .req_key      (req_key),
+    .req_mask     (req_mask),
+    .wl           (wl),
+    .we           (we),
+    .data1        (data1),
+    .data2        (data2),
+    .sl1          (sl1),
+    .sl2          (sl2),
+    .mlen         (mlen),
+    .mlrst        (mlrst),
+    .mlso         (mlso),
+    .match        (match),
+    .hit          (hit),
+    .hit_addr     (hit_addr),
+    .result_valid (result_valid)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Macro stub
+  // ---------------------------------------------------------------------------
+  // Cells power up random. A word reads as matched when no digit has
+  // SL1 D1 or SL2 D2 high, and its MLSO rises SEARCH_TIME after MLEN.
+
+  logic [DIGITS-1:0] cell_d1 [WORDS];
+  logic [DIGITS-1:0] cell_d2 [WORDS];
+
+  initial begin
+    for (int w = 0; w < WORDS; w++) begin
+      cell_d1[w] = DIGITS'($urandom);
+      cell_d2[w] = DIGITS'($urandom);
+    end
+    mlso = '0;
+  end
+
+  always @(wl or we or data1 or data2)
+    for (int w = 0; w < WORDS; w++)
+      if (we && wl[w]) begin
+        cell_d1[w] = data1;
+        cell_d2[w] = data2;
+      end
+
+  function automatic logic [WORDS-1:0] stub_flags(input logic [DIGITS-1:0] s1,
+                                                  input logic [DIGITS-1:0] s2);
+    for (int w = 0; w < WORDS; w++)
+      stub_flags[w] = ~|((s1 & cell_d1[w]) | (s2 & cell_d2[w]));
+  endfunction
+
+  always @(posedge mlrst)
+    mlso = '0;
+
+  always @(posedge mlen) begin : sense
+    logic [WORDS-1:0] flags;
+    flags = stub_flags(sl1, sl2);
+    #(SEARCH_TIME);
+    if (mlen && !mlrst)
+      mlso = flags;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Reference table
+  // ---------------------------------------------------------------------------
+
+  logic [DIGITS-1:0] ref_d1 [WORDS];
+  logic [DIGITS-1:0] ref_d2 [WORDS];
+
+  // Ternary text, digit 15 first: 0, 1, X (don't-care), I (invalid, D1 = D2 = 1)
+  task automatic parse_entry(input string text, output logic [DIGITS-1:0] d1,
+                             output logic [DIGITS-1:0] d2);
+    d1 = '0;
+    d2 = '0;
+    for (int i = 0; i < text.len(); i++)
+      if (text[i] != " ") begin
+        d1 = {d1[DIGITS-2:0], text[i] == "1" || text[i] == "I"};
+        d2 = {d2[DIGITS-2:0], text[i] == "0" || text[i] == "I"};
+      end
+  endtask
+
+  // Key text, digit 15 first: 0, 1, M (masked)
+  task automatic parse_key(input string text, output logic [DIGITS-1:0] key,
+                           output logic [DIGITS-1:0] mask);
+    key  = '0;
+    mask = '0;
+    for (int i = 0; i < text.len(); i++)
+      if (text[i] != " ") begin
+        key  = {key[DIGITS-2:0], text[i] == "1"};
+        mask = {mask[DIGITS-2:0], text[i] == "M"};
+      end
+  endtask
+
+  function automatic logic [WORDS-1:0] ref_flags(input logic [DIGITS-1:0] key,
+                                                 input logic [DIGITS-1:0] mask);
+    logic [DIGITS-1:0] s1;
+    logic [DIGITS-1:0] s2;
+    s1 = ~key & ~mask;
+    s2 = key & ~mask;
+    for (int w = 0; w < WORDS; w++)
+      ref_flags[w] = ~|((s1 & ref_d1[w]) | (s2 & ref_d2[w]));
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Request driver
+  // ---------------------------------------------------------------------------
+  // Requests change at the falling edge of the cycle before e0. Fields that
+  // the operation does not use, and key digits under the mask, carry random
+  // values.
+
+  logic [WORDS-1:0] expected_flags [$];
+  int               expected_key   [$];
+  int               key_number = 0;
+
+  task automatic wait_boundary();
+    do @(negedge clk); while (!req_ready);
+    req_write = 1'($urandom);
+    req_addr  = 4'($urandom);
+    req_d1    = DIGITS'($urandom);
+    req_d2    = DIGITS'($urandom);
+    req_key   = DIGITS'($urandom);
+    req_mask  = DIGITS'($urandom);
+  endtask
+
+  task automatic idle_slot();
+    wait_boundary();
+    req_valid = 1'b0;
+    @(posedge clk);
+  endtask
+
+  task automatic write_raw(input int addr, input logic [DIGITS-1:0] d1,
+                           input logic [DIGITS-1:0] d2);
+    wait_boundary();
+    req_valid = 1'b1;
+    req_write = 1'b1;
+    req_addr  = 4'(addr);
+    req_d1    = d1;
+    req_d2    = d2;
+    ref_d1[addr] = d1;
+    ref_d2[addr] = d2;
+    @(posedge clk);
+    #0.1 req_valid = 1'bx;
+  endtask
+
+  task automatic write_entry(input int addr, input string text);
+    logic [DIGITS-1:0] d1;
+    logic [DIGITS-1:0] d2;
+    parse_entry(text, d1, d2);
+    write_raw(addr, d1, d2);
+  endtask
+
+  // Writes every cell against its entry: 0 and 1 swapped, don't-care invalid
+  task automatic write_complement(input int addr, input string text);
+    logic [DIGITS-1:0] d1;
+    logic [DIGITS-1:0] d2;
+    parse_entry(text, d1, d2);
+    write_raw(addr, ~d1, ~d2);
+  endtask
+
+  task automatic search(input string text);
+    logic [DIGITS-1:0] key;
+    logic [DIGITS-1:0] mask;
+    parse_key(text, key, mask);
+    wait_boundary();
+    req_valid = 1'b1;
+    req_write = 1'b0;
+    req_key   = key ^ (DIGITS'($urandom) & mask);
+    req_mask  = mask;
+    key_number++;
+    expected_flags.push_back(ref_flags(req_key, mask));
+    expected_key.push_back(key_number);
+    @(posedge clk);
+    #0.1 req_valid = 1'bx;
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Result checker
+  // ---------------------------------------------------------------------------
+  // Keys 1 to 12 are also held to the function table (flags of words 0 and 1,
+  // hit, address). A search without a hit must report address 0.
+
+  logic [4:0] table_result [1:12];
+
+  initial begin
+    //               flag 1, flag 0, hit, address
+    table_result[1]  = {1'b1, 1'b1, 1'b1, 2'd0};
+    table_result[2]  = {1'b0, 1'b1, 1'b1, 2'd0};
+    table_result[3]  = {1'b1, 1'b0, 1'b1, 2'd1};
+    table_result[4]  = {1'b1, 1'b0, 1'b1, 2'd1};
+    table_result[5]  = {1'b0, 1'b1, 1'b1, 2'd0};
+    table_result[6]  = {1'b0, 1'b0, 1'b0, 2'd0};
+    table_result[7]  = {1'b0, 1'b0, 1'b0, 2'd0};
+    table_result[8]  = {1'b0, 1'b0, 1'b0, 2'd0};
+    table_result[9]  = {1'b1, 1'b1, 1'b1, 2'd0};
+    table_result[10] = {1'b1, 1'b0, 1'b1, 2'd1};
+    table_result[11] = {1'b0, 1'b0, 1'b0, 2'd0};
+    table_result[12] = {1'b1, 1'b0, 1'b1, 2'd1};
+  end
+
+  int keys_passed     = 0;
+  int results_seen    = 0;
+  int schedule_errors = 0;
+
+  function automatic logic [3:0] lowest(input logic [WORDS-1:0] flags);
+    lowest = 4'd0;
+    for (int w = WORDS - 1; w >= 0; w--)
+      if (flags[w])
+        lowest = 4'(w);
+  endfunction
+
+  always @(negedge clk) begin : results
+    logic [WORDS-1:0] flags;
+    int               number;
+    logic             right;
+    if (rst_n && result_valid) begin
+      results_seen++;
+      if (expected_flags.size() == 0) begin
+        $display("error: result without a search at %0.3f ns", $realtime);
+        schedule_errors++;
+      end else begin
+        flags  = expected_flags.pop_front();
+        number = expected_key.pop_front();
+        right  = match === flags && hit === |flags && hit_addr === lowest(flags);
+        if (number <= 12)
+          right = right && {match[1:0], hit, hit_addr} ===
+                  {table_result[number][4:2], 2'b00, table_result[number][1:0]};
+        if (right)
+          keys_passed++;
+        else
+          $display("error: key %0d gave match %h hit %b address %0d, expected match %h",
+                   number, match, hit, hit_addr, flags);
+      end
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Schedule checker
+  // ---------------------------------------------------------------------------
+  // The checker follows the slot from req_ready and the request taken at e0,
+  // then holds every macro output to its level between edges and every
+  // transition to its edge.
+
+  int               edge_index = 3;
+  slot_kind_t       slot_kind  = IDLE;
+  slot_kind_t       prev_kind  = IDLE;
+  logic [3:0]       slot_addr  = '0;
+  logic             tracking   = 1'b0;
+  logic [WORDS-1:0] mlso_at_latch;
+  real              e0_time;
+  real              mlen_rise_time;
+  real              wl_rise_time;
+  logic [WORDS-1:0] wl_before = '0;
+
+  task automatic schedule_error(input string what);
+    schedule_errors++;
+    if (schedule_errors <= 20)
+      $display("error: %s at %0.3f ns (edge e%0d)", what, $realtime, edge_index);
+  endtask
+
+  function automatic logic near(input real value, input real target);
+    near = value > target - TOLERANCE && value < target + TOLERANCE;
+  endfunction
+
+  always @(posedge clk) begin
+    if (!rst_n) begin
+      tracking = 1'b0;
+    end else if (req_ready) begin
+      tracking   = 1'b1;
+      edge_index = 0;
+      e0_time    = $realtime;
+      prev_kind  = slot_kind;
+      if (!req_valid)
+        slot_kind = IDLE;
+      else if (req_write)
+        slot_kind = WRITE;
+      else
+        slot_kind = SEARCH;
+      slot_addr  = req_addr;
+      mlso_at_latch = mlso;
+    end else begin
+      edge_index++;
+      if (tracking && edge_index > 3)
+        schedule_error("slot longer than four cycles");
+    end
+  end
+
+  // Levels between edges
+  always @(negedge clk) begin : levels
+    logic             mlen_level;
+    logic             mlrst_level;
+    logic [WORDS-1:0] wl_level;
+    if (tracking) begin
+      mlen_level  = slot_kind == SEARCH && edge_index >= 2;
+      mlrst_level = !(mlen_level || (prev_kind == SEARCH && edge_index == 0));
+      wl_level    = slot_kind == WRITE && (edge_index == 1 || edge_index == 2)
+                  ? WORDS'(1) << slot_addr : '0;
+      if (mlen !== mlen_level)
+        schedule_error("MLEN level");
+      if (mlrst !== mlrst_level)
+        schedule_error("MLRST level");
+      if (we !== (slot_kind == WRITE))
+        schedule_error("WE level");
+      if (wl !== wl_level)
+        schedule_error("WL level");
+      if (req_ready !== (edge_index == 3))
+        schedule_error("req_ready level");
+      if (result_valid !== (prev_kind == SEARCH && edge_index == 1))
+        schedule_error("result_valid level");
+      if (prev_kind == SEARCH && edge_index == 0 && match !== mlso_at_latch)
+        schedule_error("MLSO not latched at e0");
+    end
+  end
+
+  // Transitions
+  always @(posedge mlen) begin
+    mlen_rise_time = $realtime;
+    if (slot_kind != SEARCH || edge_index != 2 || !near($realtime - e0_time, 2 * PERIOD))
+      schedule_error("MLEN rise off e2 of a search");
+  end
+
+  always @(negedge mlen)
+    if (tracking && (edge_index != 0 || !near($realtime - mlen_rise_time, 2 * PERIOD)))
+      schedule_error("latch not 5.0 ns after MLEN");
+
+  always @(negedge mlrst)
+    if (tracking && (slot_kind != SEARCH || edge_index != 2))
+      schedule_error("MLRST fall off e2 of a search");
+
+  always @(posedge mlrst)
+    if (tracking && (prev_kind != SEARCH || edge_index != 1))
+      schedule_error("MLRST rise off e1 after a search");
+
+  always @(posedge we)
+    if (tracking && (slot_kind != WRITE || edge_index != 0))
+      schedule_error("WE rise off e0 of a write");
+
+  always @(negedge we)
+    if (tracking && (slot_kind == WRITE || prev_kind != WRITE || edge_index != 0))
+      schedule_error("WE fall off e0 after a write");
+
+  always @(data1 or data2)
+    if (tracking && (slot_kind != WRITE || edge_index != 0))
+      schedule_error("write data change off e0 of a write");
+
+  always @(sl1 or sl2)
+    if (tracking && (slot_kind != SEARCH || edge_index != 1))
+      schedule_error("search line change off e1 of a search");
+
+  always @(wl) begin
+    for (int w = 0; w < WORDS; w++) begin
+      if (wl[w] && !wl_before[w]) begin
+        wl_rise_time = $realtime;
+        if (slot_kind != WRITE || edge_index != 1 || w != slot_addr
+            || !near($realtime - e0_time, PERIOD))
+          schedule_error("WL rise off e1 of a write");
+      end
+      if (!wl[w] && wl_before[w])
+        if (edge_index != 3 || !near($realtime - wl_rise_time, 2 * PERIOD))
+          schedule_error("WL pulse not 5.0 ns");
+    end
+    wl_before = wl;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Operations
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    req_valid = 1'b0;
+    wait_boundary();
+
+    #1 rst_n = 1'b0;
+    repeat (4) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+
+    // Table load, words 2 to 15, with idle slots between some writes
+    write_entry(2,  "0000 0000 0000 0000");
+    write_entry(3,  "1111 1111 1111 1111");
+    idle_slot();
+    write_entry(4,  "1010 0101 1001 10X0");
+    write_entry(5,  "IIII IIII IIII IIII");
+    write_entry(6,  "0110 1001 XXXX 0110");
+    idle_slot();
+    idle_slot();
+    write_entry(7,  "0110 1001 1100 011X");
+    write_entry(8,  "1001 0110 X0X0 X1X1");
+    write_entry(9,  "1100 0011 1X1X 0X0X");
+    write_entry(10, "0101 0101 0101 0101");
+    write_entry(11, "XXXX 0000 1111 XXXX");
+    write_entry(12, "1100 0011 1010 0000");
+    write_entry(13, "1000 0000 0000 0001");
+    write_entry(14, "0111 1111 1111 111X");
+    write_entry(15, "0011 1100 0011 11XX");
+    idle_slot();
+
+    // Function sequence, back to back
+    write_complement(0, "1010 0101 1X0X 1X11");
+    write_complement(1, "1010 0101 X001 XX1X");
+    write_entry(0,      "1010 0101 1X0X 1X11");
+    write_entry(1,      "1010 0101 X001 XX1X");
+    search("1010 0101 1001 1011");
+    search("1010 0101 1101 1011");
+    search("1010 0101 0001 1011");
+    search("1010 0101 1001 0011");
+    search("1010 0101 1000 1011");
+    search("0010 0101 1001 1011");
+    search("1010 0101 1001 1001");
+    search("0101 1010 0110 0100");
+    search("1010 0101 1001 1111");
+    search("1010 0101 1001 1010");
+    search("1010 0101 1011 1011");
+    search("1010 0101 0001 1010");
+
+    // Higher addresses, masks, idle slots and writes just before a search
+    idle_slot();
+    search("0110 1001 1100 0110");
+    search("0110 1001 1100 0111");
+    idle_slot();
+    search("1100 0011 MMMM MMMM");
+    search("0011 1100 0011 1101");
+    search("0011 1100 0111 1101");
+    idle_slot();
+    idle_slot();
+    search("1MMM MMMM MMMM MMMM");
+    write_entry(0, "IIII IIII IIII IIII");
+    search("1MMM MMMM MMMM MMMM");
+    write_entry(2, "0101 1010 0110 0100");
+    search("0101 1010 0110 0100");
+
+    repeat (3) idle_slot();
+
+    if (expected_flags.size() != 0 || results_seen != KEYS)
+      schedule_error("results missing");
+    $display("keys_passed = %0d", keys_passed);
+    $display("schedule_errors = %0d", schedule_errors);
+    if (keys_passed != KEYS || schedule_errors != 0)
+      $fatal(1, "controller testbench failed");
+    $finish;
+  end
+
+endmodule
