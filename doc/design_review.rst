@@ -115,7 +115,7 @@ covers it.
      - serious
      - The sense deck ties D to the rails. Circuit faults are aimed at sense
        rows. search_tt and search_all share their typical run.
-     - CI wall time printed by .ci/run.
+     - CI wall time printed by .ci/run and kept in the README.
    * - S1
      - The trigger margin is a cliff. With V_SW - V_MISS at 3 sigma, a
        30-sample run shows a margin near 1 V with a sigma of millivolts, and

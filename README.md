@@ -42,21 +42,33 @@ Cells power up with random contents, so every entry must be written, or written 
 
 ## 3 Results
 
-The table below gives each row of the specification as it stood in the last run named beside it. Every figure is from the schematic: the sense core is not drawn yet, so no row runs on an extracted layout, and the model is not built.
+The table below gives each row of the specification from `signoff run signoff/wramsa.toml` in `.ci/run` on a clean clone of commit 610c57e. Every figure is from the schematic: the sense core is not drawn yet, so no row runs on an extracted layout, and the model is not built. The worst corner is the one that sets the figure.
 
-| Row | Limit | Figure | Worst corner | Run |
-|---|---|---|---|---|
-| search_tt, correct flags, hit and address | 48 of 48 | 48 | tt | `signoff sim signoff/wramsa.toml function --corner tt` |
-| search_all, the same at every corner | 48 of 48 | 48 at tt, ss_hot, sf_cold | | `signoff sim ... function --corner ss_hot` and `sf_cold` |
-| search_time | at most 2.0 ns | 1.645 ns | ss_hot | `signoff sim ... sense --corner ss_hot` |
-| trigger_margin | at least 400 mV | 1152 mV | ss_hot | `signoff sim ... sense --corner ss_hot` |
-| mismatch, mean - 4 sigma | at least 150 mV | 1154 mV | ss_cold | `signoff sim ... mismatch --samples 30` |
-| energy_miss | at most 250 fJ | 66.4 fJ | tt | `signoff sim ... sense --corner tt` |
-| macro_power | at most 0.8 mW | 0.218 mW | tt | `signoff sim ... power --corner tt` |
-| standby_leakage (stretch) | at most 2 uA | 7.13 uA, unmet | ff_hot | `signoff sim ... leakage --corner ff_hot` |
-| mismatch, mean - 4 sigma (stretch) | at least 250 mV | 1154 mV | ss_cold | `signoff sim ... mismatch --samples 30` |
-| model_search_time | within 15% | not built | | |
-| controller rows | | reset test met (0 unknown bits); bench around the model and flow not built | | `make reset-test` |
+| Row | Limit | Figure | Worst corner |
+|---|---|---|---|
+| search_tt, correct flags, hit and address over 12 keys | 48 of 48 | 48 | tt |
+| search_all, the same at every corner | 48 of 48 | 48 at all five corners | |
+| search_time, MLEN at the pin to MLSO | at most 2.0 ns | 1.645 ns | ss_hot |
+| trigger_margin at MLOFF | at least 400 mV | 1152 mV | ss_hot |
+| mismatch margin, mean - 4 sigma over 30 samples | at least 150 mV | 1154 mV | ss_cold |
+| energy_miss, one-digit-miss word and its amplifier | at most 250 fJ | 66.5 fJ | tt |
+| macro_power, back-to-back searches at 100 MHz | at most 0.8 mW | 0.218 mW | tt |
+| standby_leakage (stretch) | at most 2 uA | 7.13 uA, unmet | ff_hot |
+| mismatch margin (stretch) | at least 250 mV | 1154 mV | ss_cold |
+| model_search_time | within 15% | not built | |
+| controller_bench, 20 keys around the model | 20 of 20 | not built | |
+| controller_reset, unknown output bits | 0 | 0 | |
+| controller flow rows, slack and route | | not built | |
+
+The project holds more rows of its own in the same run. They are listed below.
+
+| Row | Limit | Figure | Worst corner |
+|---|---|---|---|
+| write_time, WL at the pin to the last of 32 cells written | at most 5.0 ns | 0.442 ns | ss_hot |
+| miss headroom to the switching point, mean - 4 sigma | above 0 mV | 286 mV | ss_cold |
+| lag of MLOFF behind the matched TRIG, mean - 4 sigma | above 0 ps | 164 ps | ff_hot |
+
+That run took 1951 s of wall time on 8 cores, over the 30-minute aim. The function bench at five corners and the power bench are the longest runs.
 
 Rows that are not met or not built, and parts of the specification that are not built, are listed with their reasons in signoff/pending, which CI prints.
 
