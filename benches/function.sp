@@ -579,11 +579,22 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * After reset the controller's first e0 is the clock edge at 11.25 ns, and
 * each operation takes one 10 ns slot: four writes, then twelve searches.
 * The result of search k is registered at e1 of the slot after it and is
-* read 5 ns later, at 68.75 + 10 (k - 1) ns.
+* read 5 ns later, at 68.75 + 10 (k - 1) ns. The KLU solver took the
+* ss_cold run from 19.0 to 9.2 min of CPU with the same figures.
+*
+* d_cosim gives the controller's outputs as low at the operating point, before
+* Icarus has applied the reset, so MLRST is low there and each match line, its
+* feed nodes and its TRIG float on leakage. At ss_cold ngspice then reaches
+* the operating point only by its transient fallback, which signoff notes.
+* .ic on every cell and .nodeset on the match lines did not change that. The
+* reset sets MLRST high by the first clock edge at the latest, long before
+* the first write.
 
+.options num_threads=1 klu
 .tran 20p 180n
 
 .control
+set num_threads=1
 save vdda clk mlen wl0 wl1 mlso0 mlso1 match0_a match1_a hit_a
 +    hit_addr3_a hit_addr2_a hit_addr1_a hit_addr0_a exp_match0_a exp_match1_a
 +    exp_hit_a exp_addr3_a exp_addr2_a exp_addr1_a exp_addr0_a
