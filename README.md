@@ -42,7 +42,7 @@ Cells power up with random contents, so every entry must be written, or written 
 
 ## 3 Results
 
-The table below gives each row of the specification from `signoff run signoff/wramsa.toml` in `.ci/run` on a clean clone of commit 610c57e. Every figure is from the schematic: the sense core is not drawn yet, so no row runs on an extracted layout, and the model is not built. The worst corner is the one that sets the figure.
+The table below gives each row of the specification from `signoff run signoff/wramsa.toml` in `.ci/run` on a clean clone of commit 3386fad. Every figure is from the schematic: the sense core is not drawn yet, so no row runs on an extracted layout, and the model is not built. The worst corner is the one that sets the figure.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
@@ -68,7 +68,7 @@ The project holds more rows of its own in the same run. They are listed below.
 | miss headroom to the switching point, mean - 4 sigma | above 0 mV | 286 mV | ss_cold |
 | lag of MLOFF behind the matched TRIG, mean - 4 sigma | above 0 ps | 164 ps | ff_hot |
 
-That run took 1951 s of wall time on 8 cores, over the 30-minute aim. The function bench at five corners and the power bench are the longest runs.
+That run took 1306 s of wall time on 8 cores, within the 30-minute aim. The power bench, which starts after the mismatch samples, and the function bench at five corners are the longest runs. The function, power and leakage benches use ngspice's KLU solver, which cut their run times at one corner by 30 to 52% with the same figures.
 
 Rows that are not met or not built, and parts of the specification that are not built, are listed with their reasons in signoff/pending, which CI prints.
 
