@@ -579,17 +579,17 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * After reset the controller's first e0 is the clock edge at 11.25 ns, and
 * each operation takes one 10 ns slot: four writes, then twelve searches.
 * The result of search k is registered at e1 of the slot after it and is
-* read 5 ns later, at 68.75 + 10 (k - 1) ns. The KLU solver took the
-* ss_cold run from 19.0 to 9.2 min of CPU with the same figures.
+* read 5 ns later, at 68.75 + 10 (k - 1) ns.
 *
 * d_cosim gives the controller's outputs as low at the operating point, before
-* Icarus has applied the reset, so MLRST is low there and each match line, its
-* feed nodes and its TRIG float on leakage. At ss_cold ngspice then reaches
-* the operating point only by its transient fallback, which signoff notes.
-* .ic on every cell and .nodeset on the match lines did not change that. The
-* reset sets MLRST high by the first clock edge at the latest, long before
-* the first write.
+* Icarus has applied the reset, so each match line, its feed nodes and its
+* TRIG float on leakage there. At ss_cold ngspice reaches that point only by
+* its transient fallback, which signoff notes; .ic on the cells and .nodeset
+* on the lines do not avoid it. The reset sets MLRST high by the first clock
+* edge, long before the first write.
 
+* The KLU solver took the ss_cold run from 19.0 to 9.2 min of CPU with the
+* same figures.
 .options num_threads=1 klu
 .tran 20p 180n
 
