@@ -8,6 +8,7 @@ Wramsa function, two words and the dummy under the controller
 .include $ROOT/cells/word.spice
 .include $ROOT/cells/dummy_sense.spice
 .include $ROOT/cells/load_word.spice
+.include $ROOT/cells/periphery.spice
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -23,7 +24,7 @@ VSS vss 0 0
 * -----------------------------------------------------------------------------
 
 VCLK clk   0 pulse(0 {vdd} 1.25n 20p 20p 1.23n 2.5n)
-VRST rst_n 0 pwl(0 0 10n 0 10.02n {vdd})
+VRST rst_n 0 pwl(0 0 2.5n 0 2.52n {vdd})
 
 * -----------------------------------------------------------------------------
 * Controller in d_cosim
@@ -170,193 +171,36 @@ XBMLEN      mlen      mlen_a      vio vss sg13g2_buf_1
 XBMLRST     mlrst     mlrst_a     vio vss sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
-* Word-line drivers
+* Drivers and line wires
 * -----------------------------------------------------------------------------
+* The macro's periphery. Word lines 2 to 15 stay low.
 
-XWLD0 wlin0 wl0 vdda vss wl_driver
-XWLD1 wlin1 wl1 vdda vss wl_driver
+XSEARCH
++ slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8
++ slin1_9 slin1_10 slin1_11 slin1_12 slin1_13 slin1_14 slin1_15 slin2_0
++ slin2_1 slin2_2 slin2_3 slin2_4 slin2_5 slin2_6 slin2_7 slin2_8 slin2_9
++ slin2_10 slin2_11 slin2_12 slin2_13 slin2_14 slin2_15 mlen mlrst sl1_0
++ sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
++ sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8
++ sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mlrst_l mloff vdda
++ vss
++ search_periphery
 
-* -----------------------------------------------------------------------------
-* Write drivers and bit-line wires
-* -----------------------------------------------------------------------------
-
-XWD1_0   we data1_0   bl1_0   blb1_0   vdda vss write_driver
-XWD1_1   we data1_1   bl1_1   blb1_1   vdda vss write_driver
-XWD1_2   we data1_2   bl1_2   blb1_2   vdda vss write_driver
-XWD1_3   we data1_3   bl1_3   blb1_3   vdda vss write_driver
-XWD1_4   we data1_4   bl1_4   blb1_4   vdda vss write_driver
-XWD1_5   we data1_5   bl1_5   blb1_5   vdda vss write_driver
-XWD1_6   we data1_6   bl1_6   blb1_6   vdda vss write_driver
-XWD1_7   we data1_7   bl1_7   blb1_7   vdda vss write_driver
-XWD1_8   we data1_8   bl1_8   blb1_8   vdda vss write_driver
-XWD1_9   we data1_9   bl1_9   blb1_9   vdda vss write_driver
-XWD1_10  we data1_10  bl1_10  blb1_10  vdda vss write_driver
-XWD1_11  we data1_11  bl1_11  blb1_11  vdda vss write_driver
-XWD1_12  we data1_12  bl1_12  blb1_12  vdda vss write_driver
-XWD1_13  we data1_13  bl1_13  blb1_13  vdda vss write_driver
-XWD1_14  we data1_14  bl1_14  blb1_14  vdda vss write_driver
-XWD1_15  we data1_15  bl1_15  blb1_15  vdda vss write_driver
-XWD2_0   we data2_0   bl2_0   blb2_0   vdda vss write_driver
-XWD2_1   we data2_1   bl2_1   blb2_1   vdda vss write_driver
-XWD2_2   we data2_2   bl2_2   blb2_2   vdda vss write_driver
-XWD2_3   we data2_3   bl2_3   blb2_3   vdda vss write_driver
-XWD2_4   we data2_4   bl2_4   blb2_4   vdda vss write_driver
-XWD2_5   we data2_5   bl2_5   blb2_5   vdda vss write_driver
-XWD2_6   we data2_6   bl2_6   blb2_6   vdda vss write_driver
-XWD2_7   we data2_7   bl2_7   blb2_7   vdda vss write_driver
-XWD2_8   we data2_8   bl2_8   blb2_8   vdda vss write_driver
-XWD2_9   we data2_9   bl2_9   blb2_9   vdda vss write_driver
-XWD2_10  we data2_10  bl2_10  blb2_10  vdda vss write_driver
-XWD2_11  we data2_11  bl2_11  blb2_11  vdda vss write_driver
-XWD2_12  we data2_12  bl2_12  blb2_12  vdda vss write_driver
-XWD2_13  we data2_13  bl2_13  blb2_13  vdda vss write_driver
-XWD2_14  we data2_14  bl2_14  blb2_14  vdda vss write_driver
-XWD2_15  we data2_15  bl2_15  blb2_15  vdda vss write_driver
-
-XCBL1_0    bl1_0    vss cparasitic c=13f
-XCBLB1_0   blb1_0   vss cparasitic c=13f
-XCBL1_1    bl1_1    vss cparasitic c=13f
-XCBLB1_1   blb1_1   vss cparasitic c=13f
-XCBL1_2    bl1_2    vss cparasitic c=13f
-XCBLB1_2   blb1_2   vss cparasitic c=13f
-XCBL1_3    bl1_3    vss cparasitic c=13f
-XCBLB1_3   blb1_3   vss cparasitic c=13f
-XCBL1_4    bl1_4    vss cparasitic c=13f
-XCBLB1_4   blb1_4   vss cparasitic c=13f
-XCBL1_5    bl1_5    vss cparasitic c=13f
-XCBLB1_5   blb1_5   vss cparasitic c=13f
-XCBL1_6    bl1_6    vss cparasitic c=13f
-XCBLB1_6   blb1_6   vss cparasitic c=13f
-XCBL1_7    bl1_7    vss cparasitic c=13f
-XCBLB1_7   blb1_7   vss cparasitic c=13f
-XCBL1_8    bl1_8    vss cparasitic c=13f
-XCBLB1_8   blb1_8   vss cparasitic c=13f
-XCBL1_9    bl1_9    vss cparasitic c=13f
-XCBLB1_9   blb1_9   vss cparasitic c=13f
-XCBL1_10   bl1_10   vss cparasitic c=13f
-XCBLB1_10  blb1_10  vss cparasitic c=13f
-XCBL1_11   bl1_11   vss cparasitic c=13f
-XCBLB1_11  blb1_11  vss cparasitic c=13f
-XCBL1_12   bl1_12   vss cparasitic c=13f
-XCBLB1_12  blb1_12  vss cparasitic c=13f
-XCBL1_13   bl1_13   vss cparasitic c=13f
-XCBLB1_13  blb1_13  vss cparasitic c=13f
-XCBL1_14   bl1_14   vss cparasitic c=13f
-XCBLB1_14  blb1_14  vss cparasitic c=13f
-XCBL1_15   bl1_15   vss cparasitic c=13f
-XCBLB1_15  blb1_15  vss cparasitic c=13f
-XCBL2_0    bl2_0    vss cparasitic c=13f
-XCBLB2_0   blb2_0   vss cparasitic c=13f
-XCBL2_1    bl2_1    vss cparasitic c=13f
-XCBLB2_1   blb2_1   vss cparasitic c=13f
-XCBL2_2    bl2_2    vss cparasitic c=13f
-XCBLB2_2   blb2_2   vss cparasitic c=13f
-XCBL2_3    bl2_3    vss cparasitic c=13f
-XCBLB2_3   blb2_3   vss cparasitic c=13f
-XCBL2_4    bl2_4    vss cparasitic c=13f
-XCBLB2_4   blb2_4   vss cparasitic c=13f
-XCBL2_5    bl2_5    vss cparasitic c=13f
-XCBLB2_5   blb2_5   vss cparasitic c=13f
-XCBL2_6    bl2_6    vss cparasitic c=13f
-XCBLB2_6   blb2_6   vss cparasitic c=13f
-XCBL2_7    bl2_7    vss cparasitic c=13f
-XCBLB2_7   blb2_7   vss cparasitic c=13f
-XCBL2_8    bl2_8    vss cparasitic c=13f
-XCBLB2_8   blb2_8   vss cparasitic c=13f
-XCBL2_9    bl2_9    vss cparasitic c=13f
-XCBLB2_9   blb2_9   vss cparasitic c=13f
-XCBL2_10   bl2_10   vss cparasitic c=13f
-XCBLB2_10  blb2_10  vss cparasitic c=13f
-XCBL2_11   bl2_11   vss cparasitic c=13f
-XCBLB2_11  blb2_11  vss cparasitic c=13f
-XCBL2_12   bl2_12   vss cparasitic c=13f
-XCBLB2_12  blb2_12  vss cparasitic c=13f
-XCBL2_13   bl2_13   vss cparasitic c=13f
-XCBLB2_13  blb2_13  vss cparasitic c=13f
-XCBL2_14   bl2_14   vss cparasitic c=13f
-XCBLB2_14  blb2_14  vss cparasitic c=13f
-XCBL2_15   bl2_15   vss cparasitic c=13f
-XCBLB2_15  blb2_15  vss cparasitic c=13f
-
-* -----------------------------------------------------------------------------
-* Search-line drivers and wires
-* -----------------------------------------------------------------------------
-
-XSLD1_0   slin1_0   sl1_0   vdda vss sl_driver
-XSLD1_1   slin1_1   sl1_1   vdda vss sl_driver
-XSLD1_2   slin1_2   sl1_2   vdda vss sl_driver
-XSLD1_3   slin1_3   sl1_3   vdda vss sl_driver
-XSLD1_4   slin1_4   sl1_4   vdda vss sl_driver
-XSLD1_5   slin1_5   sl1_5   vdda vss sl_driver
-XSLD1_6   slin1_6   sl1_6   vdda vss sl_driver
-XSLD1_7   slin1_7   sl1_7   vdda vss sl_driver
-XSLD1_8   slin1_8   sl1_8   vdda vss sl_driver
-XSLD1_9   slin1_9   sl1_9   vdda vss sl_driver
-XSLD1_10  slin1_10  sl1_10  vdda vss sl_driver
-XSLD1_11  slin1_11  sl1_11  vdda vss sl_driver
-XSLD1_12  slin1_12  sl1_12  vdda vss sl_driver
-XSLD1_13  slin1_13  sl1_13  vdda vss sl_driver
-XSLD1_14  slin1_14  sl1_14  vdda vss sl_driver
-XSLD1_15  slin1_15  sl1_15  vdda vss sl_driver
-XSLD2_0   slin2_0   sl2_0   vdda vss sl_driver
-XSLD2_1   slin2_1   sl2_1   vdda vss sl_driver
-XSLD2_2   slin2_2   sl2_2   vdda vss sl_driver
-XSLD2_3   slin2_3   sl2_3   vdda vss sl_driver
-XSLD2_4   slin2_4   sl2_4   vdda vss sl_driver
-XSLD2_5   slin2_5   sl2_5   vdda vss sl_driver
-XSLD2_6   slin2_6   sl2_6   vdda vss sl_driver
-XSLD2_7   slin2_7   sl2_7   vdda vss sl_driver
-XSLD2_8   slin2_8   sl2_8   vdda vss sl_driver
-XSLD2_9   slin2_9   sl2_9   vdda vss sl_driver
-XSLD2_10  slin2_10  sl2_10  vdda vss sl_driver
-XSLD2_11  slin2_11  sl2_11  vdda vss sl_driver
-XSLD2_12  slin2_12  sl2_12  vdda vss sl_driver
-XSLD2_13  slin2_13  sl2_13  vdda vss sl_driver
-XSLD2_14  slin2_14  sl2_14  vdda vss sl_driver
-XSLD2_15  slin2_15  sl2_15  vdda vss sl_driver
-
-XCSL1_0   sl1_0   vss cparasitic c=14f
-XCSL1_1   sl1_1   vss cparasitic c=14f
-XCSL1_2   sl1_2   vss cparasitic c=14f
-XCSL1_3   sl1_3   vss cparasitic c=14f
-XCSL1_4   sl1_4   vss cparasitic c=14f
-XCSL1_5   sl1_5   vss cparasitic c=14f
-XCSL1_6   sl1_6   vss cparasitic c=14f
-XCSL1_7   sl1_7   vss cparasitic c=14f
-XCSL1_8   sl1_8   vss cparasitic c=14f
-XCSL1_9   sl1_9   vss cparasitic c=14f
-XCSL1_10  sl1_10  vss cparasitic c=14f
-XCSL1_11  sl1_11  vss cparasitic c=14f
-XCSL1_12  sl1_12  vss cparasitic c=14f
-XCSL1_13  sl1_13  vss cparasitic c=14f
-XCSL1_14  sl1_14  vss cparasitic c=14f
-XCSL1_15  sl1_15  vss cparasitic c=14f
-XCSL2_0   sl2_0   vss cparasitic c=14f
-XCSL2_1   sl2_1   vss cparasitic c=14f
-XCSL2_2   sl2_2   vss cparasitic c=14f
-XCSL2_3   sl2_3   vss cparasitic c=14f
-XCSL2_4   sl2_4   vss cparasitic c=14f
-XCSL2_5   sl2_5   vss cparasitic c=14f
-XCSL2_6   sl2_6   vss cparasitic c=14f
-XCSL2_7   sl2_7   vss cparasitic c=14f
-XCSL2_8   sl2_8   vss cparasitic c=14f
-XCSL2_9   sl2_9   vss cparasitic c=14f
-XCSL2_10  sl2_10  vss cparasitic c=14f
-XCSL2_11  sl2_11  vss cparasitic c=14f
-XCSL2_12  sl2_12  vss cparasitic c=14f
-XCSL2_13  sl2_13  vss cparasitic c=14f
-XCSL2_14  sl2_14  vss cparasitic c=14f
-XCSL2_15  sl2_15  vss cparasitic c=14f
-
-* -----------------------------------------------------------------------------
-* Match-line control
-* -----------------------------------------------------------------------------
-
-XEND mlen  mlen_b vdda vss en_driver
-XRSD mlrst mlrst_l vdda vss rst_driver
-XCEN  mlen_b  vss cparasitic c=14f
-XCRST mlrst_l vss cparasitic c=14f
-XCOFF mloff   vss cparasitic c=14f
+XWRITE
++ wlin0 wlin1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss we
++ data1_0 data1_1 data1_2 data1_3 data1_4 data1_5 data1_6 data1_7 data1_8
++ data1_9 data1_10 data1_11 data1_12 data1_13 data1_14 data1_15 data2_0
++ data2_1 data2_2 data2_3 data2_4 data2_5 data2_6 data2_7 data2_8 data2_9
++ data2_10 data2_11 data2_12 data2_13 data2_14 data2_15 wl0 wl1 wl_idle2
++ wl_idle3 wl_idle4 wl_idle5 wl_idle6 wl_idle7 wl_idle8 wl_idle9 wl_idle10
++ wl_idle11 wl_idle12 wl_idle13 wl_idle14 wl_idle15 bl1_0 bl1_1 bl1_2 bl1_3
++ bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14
++ bl1_15 blb1_0 blb1_1 blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8
++ blb1_9 blb1_10 blb1_11 blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2
++ bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13
++ bl2_14 bl2_15 blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7
++ blb2_8 blb2_9 blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 vdda vss
++ write_periphery
 
 * -----------------------------------------------------------------------------
 * Words
@@ -576,10 +420,10 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* After reset the controller's first e0 is the clock edge at 11.25 ns, and
+* After reset the controller's first e0 is the clock edge at 3.75 ns, and
 * each operation takes one 10 ns slot: four writes, then twelve searches.
 * The result of search k is registered at e1 of the slot after it and is
-* read 5 ns later, at 68.75 + 10 (k - 1) ns.
+* read 5 ns later, at 61.25 + 10 (k - 1) ns.
 *
 * d_cosim gives the controller's outputs as low at the operating point, before
 * Icarus has applied the reset, so each match line, its feed nodes and its
@@ -591,7 +435,7 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * The KLU solver took the ss_cold run from 19.0 to 9.2 min of CPU with the
 * same figures.
 .options num_threads=1 klu
-.tran 20p 180n
+.tran 20p 172n
 
 .control
 set num_threads=1
@@ -612,7 +456,7 @@ echo "latch_ns = $&latch_ns"
 let correct = 0
 let key = 1
 repeat 12
-  let t_read = 68.75n + (key - 1) * 10n
+  let t_read = 61.25n + (key - 1) * 10n
   meas tran flag0  find v(match0_a)     at=$&t_read
   meas tran flag1  find v(match1_a)     at=$&t_read
   meas tran hit    find v(hit_a)        at=$&t_read

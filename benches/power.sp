@@ -1,4 +1,4 @@
-Wramsa macro power, eight back-to-back searches at 100 MHz
+Wramsa macro power, back-to-back searches at 100 MHz
 
 * =============================================================================
 * power.sp  Macro supply power over back-to-back searches
@@ -7,6 +7,7 @@ Wramsa macro power, eight back-to-back searches at 100 MHz
 .include sg13g2_stdcell.spice
 .include $ROOT/cells/tcam16x16.spice
 .include $ROOT/build/leakage_ic.spice
+.include $ROOT/build/power_flags.spice
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -131,15 +132,15 @@ XFF15 q15 qn15 vss mlso_15 vctl vctl vss sg13g2_dfrbp_1
 * Run and figures
 * -----------------------------------------------------------------------------
 * Every cell is set by .ic from build/leakage_ic.spice and held there while
-* the operating point is found, and slot 0 settles the lines. Power is
-* averaged over slots 1 to 8 (10 to 90 ns). A cell whose |Q - QB| is below
-* 0.8 VDD when the window opens voids power_mw. Newton iteration does not
-* converge with 1024 held nodes, so noopiter goes straight to gmin stepping.
-* The KLU solver took the tt run from 19.0 to 13.4 min of CPU with the same
-* power.
+* the operating point is found. Slot 0 starts from the reset state, so power
+* is averaged over slots 1 and 2 (10 to 30 ns). The flags of all three slots
+* are checked, and every word matches in one of them.
+* A cell whose |Q - QB| is below 0.8 VDD when the window opens voids
+* power_mw. Newton iteration does not converge with 1024 held nodes, so
+* noopiter goes straight to gmin stepping.
 
 .options num_threads=1 noopiter klu
-.tran 20p 90n
+.tran 20p 30n
 
 .control
 set num_threads=1
@@ -156,15 +157,20 @@ foreach w $words
 end
 run
 
-meas tran i_search avg vddm#branch from=10n to=90n
+meas tran i_search avg vddm#branch from=10n to=30n
 let vsupply  = mean(v(vddm))
 let power_mw = -i_search * vsupply * 1e3
 
-* words that match in slot 1, read just before MLEN falls
-let matched_words = 0
-foreach w $words
-  meas tran flag find v(mlso_{$w}) at=19.9n
-  let matched_words = matched_words + (flag gt vsupply / 2)
+* every flag against build/power_flags.spice, read just before MLEN falls
+set searches = ( 0 1 2 )
+let flags_correct = 0
+foreach n $searches
+  let t_read = $n * 10n + 9.9n
+  foreach w $words
+    meas tran flag find v(mlso_{$w}) at=$&t_read
+    let right = (flag gt vsupply / 2) eq expect_{$n}_{$w}
+    let flags_correct = flags_correct + right
+  end
 end
 
 * smallest |Q - QB| over all cells, min(a, b) = (a + b - abs(a - b)) / 2
@@ -189,7 +195,7 @@ if min_cell_mv < floor_mv
 end
 
 print power_mw
-print matched_words
+print flags_correct
 print min_cell_mv
 .endc
 

@@ -5,8 +5,7 @@ Wramsa write bench
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/word.spice
-.include $ROOT/cells/write_driver.spice
-.include $ROOT/cells/wl_driver.spice
+.include $ROOT/cells/periphery.spice
 
 .options num_threads=1
 
@@ -72,172 +71,91 @@ XBD2_15   DATA2_15  EVEN_S VCTL VSS sg13g2_buf_1
 * Write path
 * -----------------------------------------------------------------------------
 
-XWLD WLIN WL VDDM VSS wl_driver
-
-XWD1_0   WE DATA1_0   BL1_0   BLB1_0   VDDM VSS write_driver
-XWD2_0   WE DATA2_0   BL2_0   BLB2_0   VDDM VSS write_driver
-XWD1_1   WE DATA1_1   BL1_1   BLB1_1   VDDM VSS write_driver
-XWD2_1   WE DATA2_1   BL2_1   BLB2_1   VDDM VSS write_driver
-XWD1_2   WE DATA1_2   BL1_2   BLB1_2   VDDM VSS write_driver
-XWD2_2   WE DATA2_2   BL2_2   BLB2_2   VDDM VSS write_driver
-XWD1_3   WE DATA1_3   BL1_3   BLB1_3   VDDM VSS write_driver
-XWD2_3   WE DATA2_3   BL2_3   BLB2_3   VDDM VSS write_driver
-XWD1_4   WE DATA1_4   BL1_4   BLB1_4   VDDM VSS write_driver
-XWD2_4   WE DATA2_4   BL2_4   BLB2_4   VDDM VSS write_driver
-XWD1_5   WE DATA1_5   BL1_5   BLB1_5   VDDM VSS write_driver
-XWD2_5   WE DATA2_5   BL2_5   BLB2_5   VDDM VSS write_driver
-XWD1_6   WE DATA1_6   BL1_6   BLB1_6   VDDM VSS write_driver
-XWD2_6   WE DATA2_6   BL2_6   BLB2_6   VDDM VSS write_driver
-XWD1_7   WE DATA1_7   BL1_7   BLB1_7   VDDM VSS write_driver
-XWD2_7   WE DATA2_7   BL2_7   BLB2_7   VDDM VSS write_driver
-XWD1_8   WE DATA1_8   BL1_8   BLB1_8   VDDM VSS write_driver
-XWD2_8   WE DATA2_8   BL2_8   BLB2_8   VDDM VSS write_driver
-XWD1_9   WE DATA1_9   BL1_9   BLB1_9   VDDM VSS write_driver
-XWD2_9   WE DATA2_9   BL2_9   BLB2_9   VDDM VSS write_driver
-XWD1_10  WE DATA1_10  BL1_10  BLB1_10  VDDM VSS write_driver
-XWD2_10  WE DATA2_10  BL2_10  BLB2_10  VDDM VSS write_driver
-XWD1_11  WE DATA1_11  BL1_11  BLB1_11  VDDM VSS write_driver
-XWD2_11  WE DATA2_11  BL2_11  BLB2_11  VDDM VSS write_driver
-XWD1_12  WE DATA1_12  BL1_12  BLB1_12  VDDM VSS write_driver
-XWD2_12  WE DATA2_12  BL2_12  BLB2_12  VDDM VSS write_driver
-XWD1_13  WE DATA1_13  BL1_13  BLB1_13  VDDM VSS write_driver
-XWD2_13  WE DATA2_13  BL2_13  BLB2_13  VDDM VSS write_driver
-XWD1_14  WE DATA1_14  BL1_14  BLB1_14  VDDM VSS write_driver
-XWD2_14  WE DATA2_14  BL2_14  BLB2_14  VDDM VSS write_driver
-XWD1_15  WE DATA1_15  BL1_15  BLB1_15  VDDM VSS write_driver
-XWD2_15  WE DATA2_15  BL2_15  BLB2_15  VDDM VSS write_driver
+* Word lines 1 to 15 stay low.
+XWRITE
++ WLIN VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS WE DATA1_0
++ DATA1_1 DATA1_2 DATA1_3 DATA1_4 DATA1_5 DATA1_6 DATA1_7 DATA1_8 DATA1_9
++ DATA1_10 DATA1_11 DATA1_12 DATA1_13 DATA1_14 DATA1_15 DATA2_0 DATA2_1
++ DATA2_2 DATA2_3 DATA2_4 DATA2_5 DATA2_6 DATA2_7 DATA2_8 DATA2_9 DATA2_10
++ DATA2_11 DATA2_12 DATA2_13 DATA2_14 DATA2_15 WL WL_IDLE1 WL_IDLE2 WL_IDLE3
++ WL_IDLE4 WL_IDLE5 WL_IDLE6 WL_IDLE7 WL_IDLE8 WL_IDLE9 WL_IDLE10 WL_IDLE11
++ WL_IDLE12 WL_IDLE13 WL_IDLE14 WL_IDLE15 BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5
++ BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11 BL1_12 BL1_13 BL1_14 BL1_15 BLB1_0
++ BLB1_1 BLB1_2 BLB1_3 BLB1_4 BLB1_5 BLB1_6 BLB1_7 BLB1_8 BLB1_9 BLB1_10
++ BLB1_11 BLB1_12 BLB1_13 BLB1_14 BLB1_15 BL2_0 BL2_1 BL2_2 BL2_3 BL2_4 BL2_5
++ BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11 BL2_12 BL2_13 BL2_14 BL2_15 BLB2_0
++ BLB2_1 BLB2_2 BLB2_3 BLB2_4 BLB2_5 BLB2_6 BLB2_7 BLB2_8 BLB2_9 BLB2_10
++ BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15 VDDM VSS
++ write_periphery
 
 * bit-line loads
-* Each line carries 13 fF of wire and the access drains of the 15 words not
-* simulated, 15 x 0.29 fF (junction and overlap, averaged over 0 to 1.2 V).
+* Each line carries the access drains of the 15 words not simulated,
+* 15 x 0.29 fF (junction and overlap, averaged over 0 to 1.2 V), besides its
+* wire in the periphery.
 
-XCWBL1_0   BL1_0    VSS cparasitic c=13f
 XCJBL1_0   BL1_0    VSS cparasitic c=4.3f
-XCWBLB1_0  BLB1_0   VSS cparasitic c=13f
 XCJBLB1_0  BLB1_0   VSS cparasitic c=4.3f
-XCWBL1_1   BL1_1    VSS cparasitic c=13f
 XCJBL1_1   BL1_1    VSS cparasitic c=4.3f
-XCWBLB1_1  BLB1_1   VSS cparasitic c=13f
 XCJBLB1_1  BLB1_1   VSS cparasitic c=4.3f
-XCWBL1_2   BL1_2    VSS cparasitic c=13f
 XCJBL1_2   BL1_2    VSS cparasitic c=4.3f
-XCWBLB1_2  BLB1_2   VSS cparasitic c=13f
 XCJBLB1_2  BLB1_2   VSS cparasitic c=4.3f
-XCWBL1_3   BL1_3    VSS cparasitic c=13f
 XCJBL1_3   BL1_3    VSS cparasitic c=4.3f
-XCWBLB1_3  BLB1_3   VSS cparasitic c=13f
 XCJBLB1_3  BLB1_3   VSS cparasitic c=4.3f
-XCWBL1_4   BL1_4    VSS cparasitic c=13f
 XCJBL1_4   BL1_4    VSS cparasitic c=4.3f
-XCWBLB1_4  BLB1_4   VSS cparasitic c=13f
 XCJBLB1_4  BLB1_4   VSS cparasitic c=4.3f
-XCWBL1_5   BL1_5    VSS cparasitic c=13f
 XCJBL1_5   BL1_5    VSS cparasitic c=4.3f
-XCWBLB1_5  BLB1_5   VSS cparasitic c=13f
 XCJBLB1_5  BLB1_5   VSS cparasitic c=4.3f
-XCWBL1_6   BL1_6    VSS cparasitic c=13f
 XCJBL1_6   BL1_6    VSS cparasitic c=4.3f
-XCWBLB1_6  BLB1_6   VSS cparasitic c=13f
 XCJBLB1_6  BLB1_6   VSS cparasitic c=4.3f
-XCWBL1_7   BL1_7    VSS cparasitic c=13f
 XCJBL1_7   BL1_7    VSS cparasitic c=4.3f
-XCWBLB1_7  BLB1_7   VSS cparasitic c=13f
 XCJBLB1_7  BLB1_7   VSS cparasitic c=4.3f
-XCWBL1_8   BL1_8    VSS cparasitic c=13f
 XCJBL1_8   BL1_8    VSS cparasitic c=4.3f
-XCWBLB1_8  BLB1_8   VSS cparasitic c=13f
 XCJBLB1_8  BLB1_8   VSS cparasitic c=4.3f
-XCWBL1_9   BL1_9    VSS cparasitic c=13f
 XCJBL1_9   BL1_9    VSS cparasitic c=4.3f
-XCWBLB1_9  BLB1_9   VSS cparasitic c=13f
 XCJBLB1_9  BLB1_9   VSS cparasitic c=4.3f
-XCWBL1_10  BL1_10   VSS cparasitic c=13f
 XCJBL1_10  BL1_10   VSS cparasitic c=4.3f
-XCWBLB1_10 BLB1_10  VSS cparasitic c=13f
 XCJBLB1_10 BLB1_10  VSS cparasitic c=4.3f
-XCWBL1_11  BL1_11   VSS cparasitic c=13f
 XCJBL1_11  BL1_11   VSS cparasitic c=4.3f
-XCWBLB1_11 BLB1_11  VSS cparasitic c=13f
 XCJBLB1_11 BLB1_11  VSS cparasitic c=4.3f
-XCWBL1_12  BL1_12   VSS cparasitic c=13f
 XCJBL1_12  BL1_12   VSS cparasitic c=4.3f
-XCWBLB1_12 BLB1_12  VSS cparasitic c=13f
 XCJBLB1_12 BLB1_12  VSS cparasitic c=4.3f
-XCWBL1_13  BL1_13   VSS cparasitic c=13f
 XCJBL1_13  BL1_13   VSS cparasitic c=4.3f
-XCWBLB1_13 BLB1_13  VSS cparasitic c=13f
 XCJBLB1_13 BLB1_13  VSS cparasitic c=4.3f
-XCWBL1_14  BL1_14   VSS cparasitic c=13f
 XCJBL1_14  BL1_14   VSS cparasitic c=4.3f
-XCWBLB1_14 BLB1_14  VSS cparasitic c=13f
 XCJBLB1_14 BLB1_14  VSS cparasitic c=4.3f
-XCWBL1_15  BL1_15   VSS cparasitic c=13f
 XCJBL1_15  BL1_15   VSS cparasitic c=4.3f
-XCWBLB1_15 BLB1_15  VSS cparasitic c=13f
 XCJBLB1_15 BLB1_15  VSS cparasitic c=4.3f
-XCWBL2_0   BL2_0    VSS cparasitic c=13f
 XCJBL2_0   BL2_0    VSS cparasitic c=4.3f
-XCWBLB2_0  BLB2_0   VSS cparasitic c=13f
 XCJBLB2_0  BLB2_0   VSS cparasitic c=4.3f
-XCWBL2_1   BL2_1    VSS cparasitic c=13f
 XCJBL2_1   BL2_1    VSS cparasitic c=4.3f
-XCWBLB2_1  BLB2_1   VSS cparasitic c=13f
 XCJBLB2_1  BLB2_1   VSS cparasitic c=4.3f
-XCWBL2_2   BL2_2    VSS cparasitic c=13f
 XCJBL2_2   BL2_2    VSS cparasitic c=4.3f
-XCWBLB2_2  BLB2_2   VSS cparasitic c=13f
 XCJBLB2_2  BLB2_2   VSS cparasitic c=4.3f
-XCWBL2_3   BL2_3    VSS cparasitic c=13f
 XCJBL2_3   BL2_3    VSS cparasitic c=4.3f
-XCWBLB2_3  BLB2_3   VSS cparasitic c=13f
 XCJBLB2_3  BLB2_3   VSS cparasitic c=4.3f
-XCWBL2_4   BL2_4    VSS cparasitic c=13f
 XCJBL2_4   BL2_4    VSS cparasitic c=4.3f
-XCWBLB2_4  BLB2_4   VSS cparasitic c=13f
 XCJBLB2_4  BLB2_4   VSS cparasitic c=4.3f
-XCWBL2_5   BL2_5    VSS cparasitic c=13f
 XCJBL2_5   BL2_5    VSS cparasitic c=4.3f
-XCWBLB2_5  BLB2_5   VSS cparasitic c=13f
 XCJBLB2_5  BLB2_5   VSS cparasitic c=4.3f
-XCWBL2_6   BL2_6    VSS cparasitic c=13f
 XCJBL2_6   BL2_6    VSS cparasitic c=4.3f
-XCWBLB2_6  BLB2_6   VSS cparasitic c=13f
 XCJBLB2_6  BLB2_6   VSS cparasitic c=4.3f
-XCWBL2_7   BL2_7    VSS cparasitic c=13f
 XCJBL2_7   BL2_7    VSS cparasitic c=4.3f
-XCWBLB2_7  BLB2_7   VSS cparasitic c=13f
 XCJBLB2_7  BLB2_7   VSS cparasitic c=4.3f
-XCWBL2_8   BL2_8    VSS cparasitic c=13f
 XCJBL2_8   BL2_8    VSS cparasitic c=4.3f
-XCWBLB2_8  BLB2_8   VSS cparasitic c=13f
 XCJBLB2_8  BLB2_8   VSS cparasitic c=4.3f
-XCWBL2_9   BL2_9    VSS cparasitic c=13f
 XCJBL2_9   BL2_9    VSS cparasitic c=4.3f
-XCWBLB2_9  BLB2_9   VSS cparasitic c=13f
 XCJBLB2_9  BLB2_9   VSS cparasitic c=4.3f
-XCWBL2_10  BL2_10   VSS cparasitic c=13f
 XCJBL2_10  BL2_10   VSS cparasitic c=4.3f
-XCWBLB2_10 BLB2_10  VSS cparasitic c=13f
 XCJBLB2_10 BLB2_10  VSS cparasitic c=4.3f
-XCWBL2_11  BL2_11   VSS cparasitic c=13f
 XCJBL2_11  BL2_11   VSS cparasitic c=4.3f
-XCWBLB2_11 BLB2_11  VSS cparasitic c=13f
 XCJBLB2_11 BLB2_11  VSS cparasitic c=4.3f
-XCWBL2_12  BL2_12   VSS cparasitic c=13f
 XCJBL2_12  BL2_12   VSS cparasitic c=4.3f
-XCWBLB2_12 BLB2_12  VSS cparasitic c=13f
 XCJBLB2_12 BLB2_12  VSS cparasitic c=4.3f
-XCWBL2_13  BL2_13   VSS cparasitic c=13f
 XCJBL2_13  BL2_13   VSS cparasitic c=4.3f
-XCWBLB2_13 BLB2_13  VSS cparasitic c=13f
 XCJBLB2_13 BLB2_13  VSS cparasitic c=4.3f
-XCWBL2_14  BL2_14   VSS cparasitic c=13f
 XCJBL2_14  BL2_14   VSS cparasitic c=4.3f
-XCWBLB2_14 BLB2_14  VSS cparasitic c=13f
 XCJBLB2_14 BLB2_14  VSS cparasitic c=4.3f
-XCWBL2_15  BL2_15   VSS cparasitic c=13f
 XCJBL2_15  BL2_15   VSS cparasitic c=4.3f
-XCWBLB2_15 BLB2_15  VSS cparasitic c=13f
 XCJBLB2_15 BLB2_15  VSS cparasitic c=4.3f
 
 * -----------------------------------------------------------------------------
@@ -297,152 +215,40 @@ XWORD WL
 
 .control
 set num_threads=1
+set evens = ( 0 2 4 6 8 10 12 14 )
+set odds  = ( 1 3 5 7 9 11 13 15 )
+set digits = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+
 save v(vddm) v(wlin)
-save v(xword.d1_0) v(xword.xd1_0.qb) v(xword.d2_0) v(xword.xd2_0.qb)
-save v(xword.d1_1) v(xword.xd1_1.qb) v(xword.d2_1) v(xword.xd2_1.qb)
-save v(xword.d1_2) v(xword.xd1_2.qb) v(xword.d2_2) v(xword.xd2_2.qb)
-save v(xword.d1_3) v(xword.xd1_3.qb) v(xword.d2_3) v(xword.xd2_3.qb)
-save v(xword.d1_4) v(xword.xd1_4.qb) v(xword.d2_4) v(xword.xd2_4.qb)
-save v(xword.d1_5) v(xword.xd1_5.qb) v(xword.d2_5) v(xword.xd2_5.qb)
-save v(xword.d1_6) v(xword.xd1_6.qb) v(xword.d2_6) v(xword.xd2_6.qb)
-save v(xword.d1_7) v(xword.xd1_7.qb) v(xword.d2_7) v(xword.xd2_7.qb)
-save v(xword.d1_8) v(xword.xd1_8.qb) v(xword.d2_8) v(xword.xd2_8.qb)
-save v(xword.d1_9) v(xword.xd1_9.qb) v(xword.d2_9) v(xword.xd2_9.qb)
-save v(xword.d1_10) v(xword.xd1_10.qb) v(xword.d2_10) v(xword.xd2_10.qb)
-save v(xword.d1_11) v(xword.xd1_11.qb) v(xword.d2_11) v(xword.xd2_11.qb)
-save v(xword.d1_12) v(xword.xd1_12.qb) v(xword.d2_12) v(xword.xd2_12.qb)
-save v(xword.d1_13) v(xword.xd1_13.qb) v(xword.d2_13) v(xword.xd2_13.qb)
-save v(xword.d1_14) v(xword.xd1_14.qb) v(xword.d2_14) v(xword.xd2_14.qb)
-save v(xword.d1_15) v(xword.xd1_15.qb) v(xword.d2_15) v(xword.xd2_15.qb)
+foreach d $digits
+  save v(xword.d1_{$d}) v(xword.xd1_{$d}.qb) v(xword.d2_{$d}) v(xword.xd2_{$d}.qb)
+end
 tran 20p 12n
 
+* even digits go to 0 (D1 low, D2 high), odd digits to 1
 let wl_norm = v(wlin) / v(vddm)
-let margin = 0.1 * v(vddm) - v(xword.d1_0)
-let split  = v(xword.xd1_0.qb) - v(xword.d1_0)
-let next   = v(xword.d2_0) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d2_0) - v(xword.xd2_0.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d1_1) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d1_1) - v(xword.xd1_1.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d2_1)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd2_1.qb) - v(xword.d2_1)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d1_2)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd1_2.qb) - v(xword.d1_2)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d2_2) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d2_2) - v(xword.xd2_2.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d1_3) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d1_3) - v(xword.xd1_3.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d2_3)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd2_3.qb) - v(xword.d2_3)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d1_4)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd1_4.qb) - v(xword.d1_4)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d2_4) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d2_4) - v(xword.xd2_4.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d1_5) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d1_5) - v(xword.xd1_5.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d2_5)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd2_5.qb) - v(xword.d2_5)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d1_6)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd1_6.qb) - v(xword.d1_6)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d2_6) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d2_6) - v(xword.xd2_6.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d1_7) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d1_7) - v(xword.xd1_7.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d2_7)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd2_7.qb) - v(xword.d2_7)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d1_8)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd1_8.qb) - v(xword.d1_8)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d2_8) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d2_8) - v(xword.xd2_8.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d1_9) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d1_9) - v(xword.xd1_9.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d2_9)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd2_9.qb) - v(xword.d2_9)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d1_10)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd1_10.qb) - v(xword.d1_10)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d2_10) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d2_10) - v(xword.xd2_10.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d1_11) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d1_11) - v(xword.xd1_11.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d2_11)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd2_11.qb) - v(xword.d2_11)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d1_12)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd1_12.qb) - v(xword.d1_12)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d2_12) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d2_12) - v(xword.xd2_12.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d1_13) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d1_13) - v(xword.xd1_13.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d2_13)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd2_13.qb) - v(xword.d2_13)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d1_14)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd1_14.qb) - v(xword.d1_14)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d2_14) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d2_14) - v(xword.xd2_14.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = v(xword.d1_15) - 0.9 * v(vddm)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.d1_15) - v(xword.xd1_15.qb)
-let split  = (split + next - abs(split - next)) / 2
-let next   = 0.1 * v(vddm) - v(xword.d2_15)
-let margin = (margin + next - abs(margin - next)) / 2
-let next   = v(xword.xd2_15.qb) - v(xword.d2_15)
-let split  = (split + next - abs(split - next)) / 2
+let margin  = v(vddm)
+let split   = 2 * v(vddm)
+foreach d $evens
+  let next   = 0.1 * v(vddm) - v(xword.d1_{$d})
+  let margin = (margin + next - abs(margin - next)) / 2
+  let next   = v(xword.xd1_{$d}.qb) - v(xword.d1_{$d})
+  let split  = (split + next - abs(split - next)) / 2
+  let next   = v(xword.d2_{$d}) - 0.9 * v(vddm)
+  let margin = (margin + next - abs(margin - next)) / 2
+  let next   = v(xword.d2_{$d}) - v(xword.xd2_{$d}.qb)
+  let split  = (split + next - abs(split - next)) / 2
+end
+foreach d $odds
+  let next   = v(xword.d1_{$d}) - 0.9 * v(vddm)
+  let margin = (margin + next - abs(margin - next)) / 2
+  let next   = v(xword.d1_{$d}) - v(xword.xd1_{$d}.qb)
+  let split  = (split + next - abs(split - next)) / 2
+  let next   = 0.1 * v(vddm) - v(xword.d2_{$d})
+  let margin = (margin + next - abs(margin - next)) / 2
+  let next   = v(xword.xd2_{$d}.qb) - v(xword.d2_{$d})
+  let split  = (split + next - abs(split - next)) / 2
+end
 
 meas tran t_wl      when wl_norm=0.5 rise=1
 meas tran t_write   when margin=0 rise=1

@@ -11,11 +11,11 @@
 * cross-coupled pair
 XMP1 Q   QB  VDD VDD sg13_lv_pmos w=0.15u l=0.13u   ; minimum pull-up, loses to the access device on a write
 XMN1 Q   QB  VSS VSS sg13_lv_nmos w=0.30u l=0.13u   ; as wide as the access device, no read so no cell ratio
-XMP2 QB  Q   VDD VDD sg13_lv_pmos w=0.15u l=0.13u   ; as XMP1
-XMN2 QB  Q   VSS VSS sg13_lv_nmos w=0.30u l=0.13u   ; as XMN1
+XMP2 QB  Q   VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XMN2 QB  Q   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * access devices
 XMA1 BL  WL  Q   VSS sg13_lv_nmos w=0.30u l=0.13u   ; twice the pull-up for write margin
-XMA2 BLB WL  QB  VSS sg13_lv_nmos w=0.30u l=0.13u   ; as XMA1
+XMA2 BLB WL  QB  VSS sg13_lv_nmos w=0.30u l=0.13u
 
 .ends bitcell

@@ -13,9 +13,6 @@
 + SL2_12 SL2_13 SL2_14 SL2_15
 + MLEN_B MLRST ML TRIG MLOFF VDD VSS
 
-* ML wire
-XCML ML VSS cparasitic c=10f   ; 51 um of ML at 0.2 fF/um
-
 * digits that hold the key
 * D1 and D2 are wired to SL2 and SL1, so every digit matches any key.
 XD0  ML SL1_0  SL2_0  SL2_0  SL1_0  VSS compare
@@ -47,7 +44,7 @@ XR5  ML VDD VSS VSS VDD VSS compare
 
 * sense amplifier
 * Its own MLOFF input closes the dummy feed along with every other word.
-XAMP ML MLEN_B MLOFF MLRST TRIG MLSO VDD VSS sense_amp
+XAMP ML G MLEN_B MLOFF MLRST TRIG MLSO VDD VSS sense_amp
 
 * MLOFF
 XOFF TRIG MLOFF VDD VSS mloff_driver

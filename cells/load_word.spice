@@ -18,44 +18,44 @@
 + MLEN_B MLOFF MLRST VDD VSS
 
 * sense amplifier control gates
-XMPE VDD MLEN_B VDD VDD sg13_lv_pmos w=2.0u l=0.13u   ; as MPE in sense_amp
-XMPO VDD MLOFF  VDD VDD sg13_lv_pmos w=1.5u l=0.13u   ; as MPO
-XMNR VSS MLRST  VSS VSS sg13_lv_nmos w=0.5u l=0.13u   ; as MNR
-XMNT VSS MLRST  VSS VSS sg13_lv_nmos w=0.3u l=0.13u   ; as MNT
+XMPE VDD MLEN_B VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XMPO VDD MLOFF  VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+XMNR VSS MLRST  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMNT VSS MLRST  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * search-line gates, one compare SL device a line
-XMSL1_0  VSS SL1_0  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_1  VSS SL1_1  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_2  VSS SL1_2  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_3  VSS SL1_3  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_4  VSS SL1_4  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_5  VSS SL1_5  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_6  VSS SL1_6  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_7  VSS SL1_7  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_8  VSS SL1_8  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_9  VSS SL1_9  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_10 VSS SL1_10 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_11 VSS SL1_11 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_12 VSS SL1_12 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_13 VSS SL1_13 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_14 VSS SL1_14 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL1_15 VSS SL1_15 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_0  VSS SL2_0  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_1  VSS SL2_1  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_2  VSS SL2_2  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_3  VSS SL2_3  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_4  VSS SL2_4  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_5  VSS SL2_5  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_6  VSS SL2_6  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_7  VSS SL2_7  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_8  VSS SL2_8  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_9  VSS SL2_9  VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_10 VSS SL2_10 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_11 VSS SL2_11 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_12 VSS SL2_12 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_13 VSS SL2_13 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_14 VSS SL2_14 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
-XMSL2_15 VSS SL2_15 VSS VSS sg13_lv_nmos w=0.4u l=0.13u   ; as the SL device in compare
+XMSL1_0  VSS SL1_0  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_1  VSS SL1_1  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_2  VSS SL1_2  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_3  VSS SL1_3  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_4  VSS SL1_4  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_5  VSS SL1_5  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_6  VSS SL1_6  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_7  VSS SL1_7  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_8  VSS SL1_8  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_9  VSS SL1_9  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_10 VSS SL1_10 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_11 VSS SL1_11 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_12 VSS SL1_12 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_13 VSS SL1_13 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_14 VSS SL1_14 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL1_15 VSS SL1_15 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_0  VSS SL2_0  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_1  VSS SL2_1  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_2  VSS SL2_2  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_3  VSS SL2_3  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_4  VSS SL2_4  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_5  VSS SL2_5  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_6  VSS SL2_6  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_7  VSS SL2_7  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_8  VSS SL2_8  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_9  VSS SL2_9  VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_10 VSS SL2_10 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_11 VSS SL2_11 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_12 VSS SL2_12 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_13 VSS SL2_13 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_14 VSS SL2_14 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+XMSL2_15 VSS SL2_15 VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 
 * bit lines, one access drain a line
 * 0.28 fF is the drain of a 0.3/0.13 access nMOS with WL low, junction and

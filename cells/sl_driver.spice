@@ -11,6 +11,6 @@ XMP1 MID IN  VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 
 * output stage
 XMN2 SL  MID VSS VSS sg13_lv_nmos w=1.0u  l=0.13u   ; 30 fF in about 40 ps at ss_hot
-XMP2 SL  MID VDD VDD sg13_lv_pmos w=2.0u  l=0.13u   ; rise matched to fall
+XMP2 SL  MID VDD VDD sg13_lv_pmos w=2.0u  l=0.13u
 
 .ends sl_driver

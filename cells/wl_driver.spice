@@ -7,7 +7,7 @@
 
 * input stage
 XMN1 MID IN  VSS VSS sg13_lv_nmos w=0.42u l=0.13u   ; light load on the kit buffer
-XMP1 MID IN  VDD VDD sg13_lv_pmos w=0.84u l=0.13u   ; twice the nMOS, balanced edges
+XMP1 MID IN  VDD VDD sg13_lv_pmos w=0.84u l=0.13u
 
 * output stage
 XMN2 WL  MID VSS VSS sg13_lv_nmos w=1.00u l=0.13u   ; WL low edge ends the write, not timed

@@ -69,6 +69,6 @@ XSENSE
 + D1_14 D1_15
 + D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 D2_7 D2_8 D2_9 D2_10 D2_11 D2_12 D2_13
 + D2_14 D2_15
-+ MLEN_B MLOFF MLRST ML TRIG MLSO VDD VSS word_sense
++ MLEN_B MLOFF MLRST ML G TRIG MLSO VDD VSS word_sense
 
 .ends word

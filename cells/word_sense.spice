@@ -14,10 +14,7 @@
 + D1_14 D1_15
 + D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 D2_7 D2_8 D2_9 D2_10 D2_11 D2_12 D2_13
 + D2_14 D2_15
-+ MLEN_B MLOFF MLRST ML TRIG MLSO VDD VSS
-
-* ML wire
-XCML ML VSS cparasitic c=10f   ; 51 um of ML at 0.2 fF/um
++ MLEN_B MLOFF MLRST ML G TRIG MLSO VDD VSS
 
 * digits
 XD0  ML SL1_0  SL2_0  D1_0  D2_0  VSS compare
@@ -38,6 +35,6 @@ XD14 ML SL1_14 SL2_14 D1_14 D2_14 VSS compare
 XD15 ML SL1_15 SL2_15 D1_15 D2_15 VSS compare
 
 * sense amplifier
-XAMP ML MLEN_B MLOFF MLRST TRIG MLSO VDD VSS sense_amp
+XAMP ML G MLEN_B MLOFF MLRST TRIG MLSO VDD VSS sense_amp
 
 .ends word_sense

@@ -11,7 +11,8 @@ Wramsa design review
 
 The plan of the macro was reviewed before any circuit was drawn, by reading
 and by hand calculation against the specification. A second reading of the
-plan followed later and added one case (S1). The findings below are those that
+plan followed later and added one case (S1). The layout and bank plan was
+reviewed once the schematic macro worked, which added R11 to R16. The findings below are those that
 were shown by a worked failing case. Each was fixed in the plan before design,
 and each is tied to the bench, row or run of this project that covers it.
 No limit of the specification was eased.
@@ -78,7 +79,8 @@ covers it.
      - serious
      - The drawn cells get layout keys and a locked configuration of kind
        analog with one row on the core.
-     - Not built yet. Listed in signoff/pending.
+     - Layout keys of word_sense and dummy_sense in signoff/wramsa.toml, and
+       signoff/core.toml with DRC, LVS, extraction and core_trigger_margin.
    * - R6
      - In an idle bench every unwritten 6T cell sits at its symmetric point,
        where 512 cells draw about 12 mA, which a leakage bench would print as
@@ -127,6 +129,60 @@ covers it.
        goals hold mean - 4 sigma of both above zero at ss_cold and ff_hot.
      - Mismatch bench (miss_headroom_mv, dummy_lag_ps) and the project's
        own rows in signoff/wramsa.toml.
+
+   * - R11
+     - A disabled bank segment that kept MLRST high but still took the
+       global MLEN never tripped its dummy, so MLOFF never rose and all 17
+       start devices fed their reset lines for the 5 ns of MLEN, about 4 pJ a
+       search and 0.4 mW at 100 MHz for each disabled segment.
+     - serious
+     - Each segment's local MLEN is MLEN AND SEGEN, its MLRST is held high
+       and its search lines are held low while SEGEN is low.
+     - Bank bench at tt and ss_hot: the disabled segment's lines and its
+       supply energy during MLEN, against an enabled segment's.
+   * - R12
+     - Once the core is drawn every bench simulates the extracted layout, so
+       a circuit fault planted in sense_amp.spice would change nothing that
+       is simulated and could never be caught.
+     - serious
+     - layout/core.tcl takes every w, l and ng from the cells' SPICE files,
+       and a fault in a drawn cell redraws the layout in its build step.
+     - Fault fault_circuit_sense, caught on the drawn core, with LVS still
+       matched under the fault.
+   * - R13
+     - Magic extracts the drawn ML, F, G and TRIG at one nominal capacitance
+       at every corner, so the cap-corner crossings cannot move the drawn
+       lines.
+     - minor
+     - The cap corners of the drawn core run outside CI on netlists extracted
+       with the kit's hrhc and lrlc variants.
+     - make crossings, recorded in doc/crossings.rst.
+   * - R14
+     - The sense deck read V_SW on an inner net of the sense amplifier, which
+       an extracted netlist flattens to another name, so every sense run on
+       the drawn core would fail.
+     - minor
+     - G is a port of sense_amp and word_sense, labelled in the layout. The
+       layout fault is aimed at LVS.
+     - Sense bench on the extracted core, and fault_layout caught by LVS.
+   * - R15
+     - On a machine busy with three other simulations, the power bench at tt
+       (13.4 CPU minutes idle) and the function bench at ss_cold (9.2) ran
+       past the 30-minute limit of a run and the whole run failed.
+     - serious
+     - The power bench runs three searches instead of nine, the function
+       bench drops its idle reset time, and both get a longer run limit with
+       the reason beside it.
+     - CPU time of every run, kept in the README from the clean-clone run.
+   * - R16
+     - A miss word's TRIG floats during the search. With MLEN held for
+       hundreds of nanoseconds at ff_hot (a stopped clock, or a slow test
+       clock) it leaks up and the miss word's MLSO flips to a false match
+       (1.30 V after 1 us in the hold bench without a keeper).
+     - serious
+     - A weak keeper from TRIGB back to TRIG, reset with TRIG by MLRST,
+       holds both levels. It costs 27 ps of search time at ss_hot.
+     - Project row hold_flags (hold bench, MLEN held 1 us at ff_hot).
 
 3 Cases worked with no fault
 ============================

@@ -66,6 +66,20 @@ threshold at mid-rail and V_SW read 87 mV high. The deck now sweeps a
 current into the miss line, zero during the transient, with every reset on,
 so MNR loads the line and no node floats.
 
+1.7 Keeper on the trigger node
+------------------------------
+
+With MLEN held for 1 us at ff_hot (hold bench), the miss word's TRIG leaked
+up through MPT to 1.30 V and its MLSO flipped to a false match, because both
+devices on TRIG are off during a search. A weak inverter from TRIGB back to
+TRIG was added. The first keeper, two 0.15/1.0 um devices gated by TRIGB,
+held both flags but cost 61 ps of search time at ss_hot (1.645 to
+1.706 ns), because its long gates doubled the load on TRIGB. The keeper is
+now two minimum devices on TRIGB, each in series with a 0.15/1.0 um device
+whose gate sits on its rail. It holds both flags for 1 us and costs 27 ps
+(1.645 to 1.671 ns, schematic with the ML wire). Longer series devices
+(2.0 um) gave no further gain, so the cost is the added load, not the fight.
+
 2 Write path and macro
 ======================
 

@@ -1,0 +1,40 @@
+# =============================================================================
+# layout_png.py  Picture of the word and dummy sense rows
+# =============================================================================
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+GDS = "build/layout/sense_rows.gds"
+TOP = "sense_rows"
+PNG = "doc/layout.png"
+WIDTH = 1200
+MARGIN = 0.02
+
+LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+
+def main(gds=GDS, png=PNG):
+    view = lay.LayoutView()
+    for key, value in {"background-color": "#ffffff", "grid-visible": "false",
+                       "text-visible": "false", "cell-box-visible": "false"}.items():
+        view.set_config(key, value)
+    view.load_layout(gds)
+    view.load_layer_props(LAYERS)
+    view.max_hier()
+
+    layout = view.cellview(0).layout()
+    view.select_cell(layout.cell(TOP).cell_index(), 0)
+    extent = layout.cell(TOP).dbbox()
+    frame = extent.enlarged(extent.width() * MARGIN, extent.width() * MARGIN)
+    height = round(WIDTH * frame.height() / frame.width())
+
+    # Oversampling smooths the hatching at this scale.
+    view.save_image_with_options(png, WIDTH, height, 1, 2, 0, frame, False)
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:])
