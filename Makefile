@@ -65,8 +65,9 @@ build/ctrl/%.vvp: tests/%.sv $(RTL)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $(RTL) $<
 
-test-ctrl: build/ctrl/ctrl_tb.vvp
-	$(VVP) -n $<
+test-ctrl: build/ctrl/ctrl_tb.vvp build/ctrl/ctrl64_tb.vvp
+	$(VVP) -n build/ctrl/ctrl_tb.vvp
+	$(VVP) -n build/ctrl/ctrl64_tb.vvp
 
 reset-test: build/ctrl/ctrl_reset_tb.vvp
 	$(VVP) -n $<
