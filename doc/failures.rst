@@ -10,7 +10,8 @@ Wramsa failures
 ============
 
 Each entry gives what failed, its cause and the fix, with the bench and
-corner where it showed. All figures are from the schematic.
+corner where it showed. Figures up to 1.7 are from the schematic, and 1.8
+names its netlists.
 
 1.1 Search time of the first cut
 --------------------------------
@@ -79,6 +80,18 @@ now two minimum devices on TRIGB, each in series with a 0.15/1.0 um device
 whose gate sits on its rail. It holds both flags for 1 us and costs 27 ps
 (1.645 to 1.671 ns, schematic with the ML wire). Longer series devices
 (2.0 um) gave no further gain, so the cost is the added load, not the fight.
+
+1.8 Search time against the plan's budget
+-----------------------------------------
+
+The plan budgets the search at 1.6 ns at ss_hot, against the limit of
+2.0 ns. After the enable path was mended (1.4) the schematic searched in
+1.645 ns, and the keeper (1.7) added 27 ps. The drawn core did not cost
+margin, because its extracted lines load the sense amplifier less than the
+schematic's wire estimates, and the extracted search at ss_hot reads
+1.616 ns (sense bench). That is 16 ps over the budget and 384 ps inside the
+limit. No further change was made, because each tried way to a faster feed
+lifted the miss plateau (1.2) or slowed the charge (1.3).
 
 2 Write path and macro
 ======================
