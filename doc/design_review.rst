@@ -49,8 +49,8 @@ covers it.
      - ss_hot is one of the five corners. The start current is at least
        22 uA there, and its upper bound is the miss plateau rather than a
        fixed current.
-     - Rows search_time and search_all at ss_hot. The crossing runs are
-       make targets.
+     - Rows search_time and search_all at ss_hot, and the crossings of
+       make crossings (doc/crossings.rst).
    * - R3
      - MLOFF lagged the dummy by a fixed gate delay, while the spread between
        a word and the dummy grows with the charge time. Dummy stacks with D
@@ -62,8 +62,9 @@ covers it.
        and loads and leaks as a matched digit does. The dummy line carries
        replica digits of about 25% of C_ML, so MLOFF lags by a fraction of
        the charge time.
-     - Mismatch rows at ss_cold and ff_hot, and the dummy_lag_ps figure of
-       the sense deck.
+     - Mismatch rows at ss_cold and ff_hot, the dummy_lag_ps figure of
+       the sense deck, and the mismatch crossings at ss_hot and fs 1.08 V
+       125 C (doc/crossings.rst).
    * - R4
      - Sense decks with 3 of the 17 amplifiers under-loaded MLEN_B, MLRST and
        MLOFF by 2.5 to 3.4 times, so t_EN read short, MLOFF rose early and the
@@ -173,7 +174,8 @@ covers it.
      - The power bench runs three searches instead of nine, the function
        bench drops its idle reset time, and both get a longer run limit with
        the reason beside it.
-     - CPU time of every run, kept in the README from the clean-clone run.
+     - The time of every bench's runs and the CI run's CPU time, kept in the
+       README from the clean-clone CI run.
    * - R16
      - A miss word's TRIG floats during the search. With MLEN held for
        hundreds of nanoseconds at ff_hot (a stopped clock, or a slow test

@@ -6,7 +6,7 @@ Each match line is sensed by an ML-feedback amplifier. The line is charged throu
 
 ## 1 Block diagram
 
-The controller drives the macro through its drivers, and the sense outputs return to it.
+The controller drives the macro through its drivers, and the sense outputs return to it. The drivers and their line wires form one periphery level (cells/periphery.spice) that tcam16x16 and every bench instantiate.
 
 ```
  clk, rst_n, write and search requests          hit, hit_addr[3:0]
@@ -40,66 +40,141 @@ A digit is two 6T cells (D1, D2) and a two-leg NOR compare stack. A leg conducts
 
 Cells power up with random contents, so every entry must be written, or written invalid, before it is searched. An invalid digit conducts only when its key digit is not masked.
 
-## 3 Results
+## 3 Operation
 
-The table below gives each row of the specification from `signoff run signoff/wramsa.toml` in `.ci/run` on a clean clone of commit 3386fad. Every figure is from the schematic: the sense core is not drawn yet, so no row runs on an extracted layout, and the model is not built. The worst corner is the one that sets the figure.
+The macro works from a stopped clock up to 400 MHz. During a search both devices on a word's trigger node are off. Without a keeper, with MLEN held for 1 us at ff_hot, a miss word's TRIG leaked up to 1.30 V and its MLSO flipped to a false match. A weak keeper on TRIG, reset with it by MLRST, holds the node, and the hold bench keeps MLEN high for 1 us at ff_hot with both flags right. The keeper cost 27 ps of search time at ss_hot (doc/failures.rst, 1.7).
 
-| Row | Limit | Figure | Worst corner |
+The macro holds no linear feedback amplifier and no self-biased block, so no stability or start-up row applies. The ML-feedback loop is regenerative, and its one stability condition is that a line with one mismatched digit settles on a plateau below its own inverter's switching point, however long MLEN is held. That headroom is the row miss_headroom, held at 250 mV at every CI corner and every crossing, and as mean - 4 sigma above 0 mV in the mismatch runs.
+
+## 4 Results
+
+The tables below give each row from `signoff run` on signoff/wramsa.toml and signoff/core.toml in `.ci/run` on a clean clone of commit 1729f64. Both ended as expected, wramsa with SIGNOFF OPEN (only the rows of signoff/pending failed) and core with SIGNOFF PASS. The last column says which netlist made the figure. Extracted means that word_sense and dummy_sense are simulated as Magic extracted them from the drawn core, with the drivers, bitcells and load words from their schematics. Schematic means that the bench holds no drawn cell. The worst corner is the one that sets the figure.
+
+| Row | Limit | Figure | Worst corner | Netlist |
+|---|---|---|---|---|
+| search_tt, correct flags, hit and address over 12 keys | 48 of 48 | 48 | tt | extracted |
+| search_all, the same at every corner | 48 of 48 | 48 at all five corners | | extracted |
+| search_time, MLEN at the pin to MLSO | at most 2.0 ns | 1.616 ns | ss_hot | extracted |
+| trigger_margin at MLOFF | at least 400 mV | 1083.3 mV | ss_hot | extracted |
+| mismatch margin, mean - 4 sigma over 30 samples | at least 150 mV | 1083.5 mV | ss_cold | extracted |
+| energy_miss, one-digit-miss word and its amplifier | at most 250 fJ | 68.6 fJ | tt | extracted |
+| macro_power, back-to-back searches at 100 MHz | at most 0.8 mW | 0.245 mW | tt | extracted |
+| standby_leakage (stretch) | at most 2 uA | 7.20 uA, unmet | ff_hot | extracted |
+| mismatch margin (stretch) | at least 250 mV | 1083.5 mV | ss_cold | extracted |
+| model_search_time | within 15% | not built | | model |
+| controller_bench, 20 keys around the model | 20 of 20 | not built | | model |
+| controller_reset, unknown output bits | 0 | 0 | | Icarus |
+| controller flow rows, slack and route | | not built | | |
+| core: DRC errors, word_sense and dummy_sense | 0 | 0 and 0 | | layout |
+| core: LVS | match | 81 devices and 73 ports, 109 devices and 39 ports | | layout |
+| core: core_trigger_margin | at least 400 mV | 1083.3 mV | ss_hot | extracted |
+
+The search time at ss_hot is 16 ps over the plan's budget of 1.6 ns and 384 ps inside the limit (doc/failures.rst, 1.8). The 512 bitcells, which are not drawn, give about 3.6 uA of the standby leakage.
+
+The project holds more rows of its own in the same runs. They are listed below.
+
+| Row | Limit | Figure | Worst corner | Netlist |
+|---|---|---|---|---|
+| write_time, WL at the pin to the last of 32 cells written | at most 5.0 ns | 0.457 ns | ss_hot | schematic |
+| miss_headroom, switching point minus the miss plateau | at least 250 mV | 309.2 mV | sf_cold | extracted |
+| miss headroom under mismatch, mean - 4 sigma | above 0 mV | 282.2 mV | ss_cold | extracted |
+| lag of MLOFF behind the matched TRIG, mean - 4 sigma | above 0 ps | 172.6 ps | ff_hot | extracted |
+| hold_flags, both flags after MLEN is held for 1 us | 2 of 2 | 2 | ff_hot | extracted |
+| power_flags, every MLSO over three searches of all 16 words | 48 of 48 | 48 | tt | extracted |
+| bank_flags, flags and MLOFF checks of the 64-word bank | 7 of 7 | 7 | tt and ss_hot | extracted |
+| bank_search_time | at most 2.0 ns | 1.794 ns | ss_hot | extracted |
+| bank_disabled_sl_max, highest search line of the disabled segment | at most 50 mV | 0.12 mV | tt | extracted |
+| bank_disabled_ml_max, highest match line of the disabled segment | at most 50 mV | 0.009 mV | tt | extracted |
+| bank_disabled_energy, supply energy of the disabled segment in a search | at most 20 fJ | 3.99 fJ | tt | extracted |
+| bank_one_segment, one enabled segment against four | at most 30% | 25.2% | tt | extracted |
+
+power_flags was added as a row after that run. Its figure is the count that the power bench printed in it.
+
+The two planted faults were caught in the same runs. fault_circuit_sense draws MPS at minimum length, and the miss headroom fell to 41.0 mV at sf_cold and below 250 mV at all five corners. fault_layout leaves out the ML via of one compare stack, and LVS found port ML short of one nMOS source or drain.
+
+### 4.1 Run times
+
+The table below gives each bench's runs in that CI run. signoff runs one ngspice thread a run and at most eight runs at once on the eight cores, and the time of a run is read from its folder, from the deck's writing to the log's last line. It is wall time under CI's full load, so it bounds the run's CPU time from above.
+
+| Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| search_tt, correct flags, hit and address over 12 keys | 48 of 48 | 48 | tt |
-| search_all, the same at every corner | 48 of 48 | 48 at all five corners | |
-| search_time, MLEN at the pin to MLSO | at most 2.0 ns | 1.645 ns | ss_hot |
-| trigger_margin at MLOFF | at least 400 mV | 1152 mV | ss_hot |
-| mismatch margin, mean - 4 sigma over 30 samples | at least 150 mV | 1154 mV | ss_cold |
-| energy_miss, one-digit-miss word and its amplifier | at most 250 fJ | 66.5 fJ | tt |
-| macro_power, back-to-back searches at 100 MHz | at most 0.8 mW | 0.218 mW | tt |
-| standby_leakage (stretch) | at most 2 uA | 7.13 uA, unmet | ff_hot |
-| mismatch margin (stretch) | at least 250 mV | 1154 mV | ss_cold |
-| model_search_time | within 15% | not built | |
-| controller_bench, 20 keys around the model | 20 of 20 | not built | |
-| controller_reset, unknown output bits | 0 | 0 | |
-| controller flow rows, slack and route | | not built | |
+| function | 5 | 604 s (tt) | 2920 s |
+| mismatch | 60 | 62 s | 2261 s |
+| power | 1 | 340 s (tt) | 340 s |
+| bank | 2 | 96 s (tt) | 179 s |
+| sense | 5 | 50 s (ss_cold) | 158 s |
+| core, in signoff/core.toml | 5 | 49 s (ss_cold) | 153 s |
+| leakage | 1 | 67 s (ff_hot) | 67 s |
+| write | 5 | 12 s (ss_cold) | 57 s |
+| hold | 1 | 10 s (ff_hot) | 10 s |
 
-The project holds more rows of its own in the same run. They are listed below.
+The whole CI run took 1096 s of wall time. The function and power runs are longer than 5 minutes. Fewer keys, writes or searches would lose what they check, so the function bench carries `minutes = 60` and the power bench `minutes = 45`, with the reason beside each in signoff/wramsa.toml, to hold a machine that runs them four times slower. The function, power and leakage benches use ngspice's KLU solver. It took the function run at ss_cold from 19.0 to 9.2 CPU minutes and the leakage run at ff_hot from 106 to 55 s with the same figures, in `signoff sim` runs at those corners when the solver was adopted in commit 3386fad.
 
-| Row | Limit | Figure | Worst corner |
+## 5 Drawn sense core
+
+layout/core.tcl draws word_sense and dummy_sense in Magic from the kit's device generators, with a digit pitch of 3.2 um and one sense_amp layout cell, in the same orientation, in both rows. MPS, MPG and MNG carry dummy poly on both sides, every compare leg is the same drawn stack, and every port is labelled on metal. The device sizes are read from the cells' SPICE files, so a change to a schematic redraws the layout. G, the sense inverter's output, is a port of sense_amp and word_sense, so that the sense deck can read the switching point on the extracted netlist.
+
+![word_sense (top) and dummy_sense (bottom)](doc/layout.png)
+
+The picture is rendered from the GDS by tools/layout_png.py through KLayout's Python module. The cells' areas and extracted wiring are given below, from the same CI run as section 4.
+
+| Cell | Area | Extracted wiring | Devices |
 |---|---|---|---|
-| write_time, WL at the pin to the last of 32 cells written | at most 5.0 ns | 0.442 ns | ss_hot |
-| miss headroom to the switching point, mean - 4 sigma | above 0 mV | 286 mV | ss_cold |
-| lag of MLOFF behind the matched TRIG, mean - 4 sigma | above 0 ps | 164 ps | ff_hot |
+| word_sense | 481.1 um² | 52.2 fF | 81 |
+| dummy_sense | 816.1 um² | 81.2 fF | 109 |
 
-That run took 1306 s of wall time on 8 cores, within the 30-minute aim. The power bench, which starts after the mismatch samples, and the function bench at five corners are the longest runs. The function, power and leakage benches use ngspice's KLU solver, which cut their run times at one corner by 30 to 52% with the same figures.
+In signoff/wramsa.toml both cells carry their layout keys, so every bench that holds the sense path simulates them as Magic extracted them, with capacitance only. signoff's report calls every row of that configuration, which is of kind models, "on the schematic". `make test` therefore reads the run folders after signoff and fails unless every run of the function, sense, mismatch, hold, bank, power and leakage benches holds both cells "extracted by Magic". In `signoff sim` at tt on the tree of commit e37f835, the sense bench read a search time of 1.020 ns with the extracted cells and 0.886 ns with `--schematic`, where the schematic has no wire on the drawn lines.
 
-Rows that are not met or not built, and parts of the specification that are not built, are listed with their reasons in signoff/pending, which CI prints.
+## 6 64-word bank
 
-## 4 Tools
+cells/tcam64.spice joins four 16-word segments. Each segment has its own dummy and its own MLEN_B, MLRST and MLOFF drivers, and its local search-line drivers, MLEN and reset are gated by SEGEN[3:0]. A disabled segment keeps its search lines low, its resets on and its local MLEN low, so no feed turns on and its supply draws only leakage during a search. The bank bench searches a matched word in one segment and a one-digit-miss word in another, with segment 3 disabled. tcam_ctrl with WORDS = 64 encodes a 6-bit address, lowest segment first (tests/ctrl64_tb.sv). The controller has no SEGEN output yet, so SEGEN is a pin of the bank.
 
-The project needs the following on the machine. Only the first three are not Debian packages.
+## 7 Crossings
+
+`make crossings` runs the sense and write benches outside CI at ff 1.32 V -40 C, fs 1.08 V 125 C, ff 1.08 V 125 C, sf 1.32 V -40 C and at the typical corner with resistors and wires at wcs and at bcs, where the drawn cells are extracted in the kit's hrhc and lrlc variants. It also draws the sense deck with 30 fixed seeds at ss_hot and at fs 1.08 V 125 C. Every row held at every crossing. The slowest search was 1.349 ns (fs 1.08 V 125 C), the lowest miss headroom 315 mV (ff 1.08 V 125 C) and the lowest mismatch margin, mean - 4 sigma, 1077 mV (fs 1.08 V 125 C). doc/crossings.rst gives every figure with its run.
+
+## 8 Tools
+
+The project needs the following on the machine. Only make and Tcl come from Debian, and .ci/run installs them. The rest are part of the machine image, and .ci/run stops with a message when one is missing.
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: runs every bench at every corner and holds each figure to the specification |
+| signoff | the project's sign-off: runs every bench at every corner, checks DRC and LVS of the drawn core, and holds each figure to the specification |
 | ngspice 45 with d_cosim and the Icarus shim | every transistor bench, with the controller co-simulated |
 | Icarus Verilog 13 | the controller's tests and its co-simulation |
-| IHP SG13G2 kit under PDK_ROOT | device models and standard cells |
+| Magic 8.3, netgen 1.5 and KLayout 0.30 | drawing and extraction of the sense core, LVS, DRC and the layout picture |
+| IHP SG13G2 kit under PDK_ROOT | device models, Magic technology and standard cells |
 | Tcl 8.6 with tcllib, make | the margin measurement, generators and tests |
 
-signoff is a tool that the project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+PDK_ROOT must be set to the folder that holds ihp-sg13g2. signoff is a tool that the project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-## 5 Commands
+## 9 Commands
 
-`make` builds the co-simulated controller and the generated bench inputs, then runs the function bench at the typical corner and prints its results.
+The commands below are run from the project's root.
 
-`make test` runs the tcltest suite of the margin measurement, the controller's Icarus tests and `signoff run` on every configuration in signoff/. CI runs `.ci/run`, which installs the Debian packages it needs and calls `make test`.
+| Command | What it does |
+|---|---|
+| `make` | builds the co-simulated controller, the generated bench inputs and the layout, then runs the function bench at tt |
+| `make layout` | draws both sense rows into build/layout/ |
+| `make test` | the margin measurement's tcltest suite, the controller's Icarus tests and `signoff run` on every configuration in signoff/ |
+| `make crossings` | the crossing runs of section 7, outside CI |
 
-## 6 Files
+On an idle machine `make` took 11 minutes on a clean clone of commit 1729f64, 662 s of it CPU time and nearly all of that the function run. A pass prints the figures of the run and then `row search_tt, met on the schematic: 48 (at least 48, at most 48) at tt`. The 48 are 12 keys times four results, the two word flags, the hit flag and the address, and the run's log (build/signoff/wramsa.sim.function/spec/function/tt/run.log) gives them key by key. signoff's words "on the schematic" are explained in section 5.
+
+CI runs `.ci/run`, which installs the Debian packages that it needs and calls `make test`.
+
+## 10 Files
+
+The folders hold the following.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
+| layout/ | the Magic Tcl script that draws the sense core |
 | benches/ | ngspice decks, and the co-simulation top of the function bench |
 | rtl/ | the search controller |
-| tools/ | the margin measurement and the generators of bench inputs |
-| tests/ | tcltest and Icarus tests, with their inputs in tests/cases/ |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review and the failure log |
+| tools/ | the margin measurement, the generators of bench inputs and the layout picture |
+| tests/ | tcltest and Icarus tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the configurations, the locked limits and the pending list |
+| crossings/ | the crossing configurations and the cap-corner extraction |
+| doc/ | the design review, the failure log, the crossings and the layout picture |
