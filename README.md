@@ -48,7 +48,7 @@ The macro holds no linear feedback amplifier and no self-biased block, so no sta
 
 ## 4 Results
 
-The tables below give each row from `signoff run` on signoff/wramsa.toml and signoff/core.toml in `.ci/run` on a clean clone of commit 1729f64. Both ended as expected, wramsa with SIGNOFF OPEN (only the rows of signoff/pending failed) and core with SIGNOFF PASS. The last column says which netlist made the figure. Extracted means that word_sense and dummy_sense are simulated as Magic extracted them from the drawn core, with the drivers, bitcells and load words from their schematics. Schematic means that the bench holds no drawn cell. The worst corner is the one that sets the figure.
+The tables below give each row from `signoff run` on signoff/wramsa.toml and signoff/core.toml in `.ci/run` on a clean clone of commit d43f9bf, with an empty HOME. Both ended as expected, wramsa with SIGNOFF OPEN (only the rows of signoff/pending failed) and core with SIGNOFF PASS. The last column says which netlist made the figure. Extracted means that word_sense and dummy_sense are simulated as Magic extracted them from the drawn core, with the drivers, bitcells and load words from their schematics. Schematic means that the bench holds no drawn cell. The worst corner is the one that sets the figure.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -88,8 +88,6 @@ The project holds more rows of its own in the same runs. They are listed below.
 | bank_disabled_energy, supply energy of the disabled segment in a search | at most 20 fJ | 3.99 fJ | tt | extracted |
 | bank_one_segment, one enabled segment against four | at most 30% | 25.2% | tt | extracted |
 
-power_flags was added as a row after that run. Its figure is the count that the power bench printed in it.
-
 The two planted faults were caught in the same runs. fault_circuit_sense draws MPS at minimum length, and the miss headroom fell to 41.0 mV at sf_cold and below 250 mV at all five corners. fault_layout leaves out the ML via of one compare stack, and LVS found port ML short of one nMOS source or drain.
 
 ### 4.1 Run times
@@ -98,17 +96,17 @@ The table below gives each bench's runs in that CI run. signoff runs one ngspice
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function | 5 | 604 s (tt) | 2920 s |
-| mismatch | 60 | 62 s | 2261 s |
-| power | 1 | 340 s (tt) | 340 s |
-| bank | 2 | 96 s (tt) | 179 s |
-| sense | 5 | 50 s (ss_cold) | 158 s |
-| core, in signoff/core.toml | 5 | 49 s (ss_cold) | 153 s |
-| leakage | 1 | 67 s (ff_hot) | 67 s |
-| write | 5 | 12 s (ss_cold) | 57 s |
-| hold | 1 | 10 s (ff_hot) | 10 s |
+| function | 5 | 694 s (sf_cold) | 3326 s |
+| mismatch | 60 | 69 s (ss_cold) | 2770 s |
+| power | 1 | 432 s (tt) | 432 s |
+| bank | 2 | 123 s (tt) | 235 s |
+| sense | 5 | 49 s (ss_cold) | 157 s |
+| core, in signoff/core.toml | 5 | 57 s (ss_cold) | 181 s |
+| write | 5 | 22 s (ss_cold) | 101 s |
+| leakage | 1 | 92 s (ff_hot) | 92 s |
+| hold | 1 | 18 s (ff_hot) | 18 s |
 
-The whole CI run took 1096 s of wall time. The function and power runs are longer than 5 minutes. Fewer keys, writes or searches would lose what they check, so the function bench carries `minutes = 60` and the power bench `minutes = 45`, with the reason beside each in signoff/wramsa.toml, to hold a machine that runs them four times slower. The function, power and leakage benches use ngspice's KLU solver. It took the function run at ss_cold from 19.0 to 9.2 CPU minutes and the leakage run at ff_hot from 106 to 55 s with the same figures, in `signoff sim` runs at those corners when the solver was adopted in commit 3386fad.
+The whole CI run took 1325 s of wall time and 125 minutes of CPU time (user and system of every process that it ran, which .ci/run prints), against the plan's estimate of about 80. The earlier clean-clone run of commit 1729f64, with the same figures, took 1096 s. The function and power runs are longer than 5 minutes. Fewer keys, writes or searches would lose what they check, so the function bench carries `minutes = 60` and the power bench `minutes = 45`, with the reason beside each in signoff/wramsa.toml, to hold a machine that runs them four times slower. The function, power and leakage benches use ngspice's KLU solver. It took the function run at ss_cold from 19.0 to 9.2 CPU minutes and the leakage run at ff_hot from 106 to 55 s with the same figures, in `signoff sim` runs at those corners when the solver was adopted in commit 3386fad.
 
 ## 5 Drawn sense core
 
