@@ -5,14 +5,15 @@
 # The cap-corner crossings run on netlists from the kit's high-capacitance
 # (hrhc) and low-capacitance (lrlc) variants of its ngspice style instead.
 # Each cell is flattened, extracted with capacitance only, and written with
-# its schematic's name and port order.
-#
-#   magic -dnull -noconsole -rcfile MAGICRC crossings/extract.tcl < /dev/null
-#
-# reads the variant from the environment (WRAMSA_EXTRACT, default hrhc) and
-# writes build/crossings/extract/VARIANT/CELL.spice.
+# its schematic's name and port order to build/crossings/extract/VARIANT/.
+# WRAMSA_EXTRACT names the variant. Magic keeps its previous style when told
+# one it does not know, so any other name stops the script.
 
-set variant [expr {[info exists env(WRAMSA_EXTRACT)] ? $env(WRAMSA_EXTRACT) : "hrhc"}]
+set variant [expr {[info exists env(WRAMSA_EXTRACT)] ? $env(WRAMSA_EXTRACT) : ""}]
+if {$variant ni {hrhc lrlc}} {
+    puts stderr "extract.tcl: WRAMSA_EXTRACT must be hrhc or lrlc, not '$variant'"
+    exit 1
+}
 set out build/crossings/extract/$variant
 file mkdir $out
 crashbackups stop
