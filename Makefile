@@ -14,7 +14,7 @@ COSIM   := build/cosim/function_top.vvp
 RTL     := rtl/tcam_ctrl.sv
 SEQ     := benches/cosim/function_seq.sv benches/cosim/function_top.sv
 
-.PHONY: all build layout function crossings test test-tcl test-ctrl reset-test signoff check-extracted clean
+.PHONY: all build layout function crossings flow test test-tcl test-model test-ctrl reset-test logic-test signoff check-extracted clean
 
 # -----------------------------------------------------------------------------
 # Default: build, then the function bench at the typical corner
@@ -58,8 +58,8 @@ function: build layout
 # The sense and write benches at the process, supply and temperature
 # crossings, 30 mismatch samples at ss_hot and fs 1.08 V 125 C, and the cap
 # corners on the kit's hrhc and lrlc extractions. Every run goes on when one
-# fails; the target fails at the end if any did. doc/crossings.rst records
-# what they printed.
+# fails; the target fails at the end if any did, and then if a table of
+# doc/crossings/, written by make crossings-tables, no longer matches a run.
 
 CROSSINGS := pvt cap_wcs cap_bcs
 
@@ -82,25 +82,45 @@ crossings: build layout
 	  tail -1 build/crossings/$$run.log; \
 	done; \
 	test -z "$$failed" || { echo "crossings failed:$$failed"; exit 1; }
+	$(MAKE) -s check-crossings
+
+# -----------------------------------------------------------------------------
+# Controller through the OpenROAD flow
+# -----------------------------------------------------------------------------
+
+flow:
+	$(TCLSH) flow/flow.tcl build/flow
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: test-tcl test-ctrl reset-test signoff
+test: test-tcl test-model test-ctrl reset-test signoff
 
 test-tcl:
 	$(TCLSH) tests/margin.test
+	$(TCLSH) tests/datasheet.test
+	$(TCLSH) tests/flow.test
+
+test-model:
+	$(TCLSH) tests/model.test
 
 build/ctrl/%.vvp: tests/%.sv $(RTL)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -o $@ $(RTL) $<
 
-test-ctrl: build/ctrl/ctrl_tb.vvp build/ctrl/ctrl64_tb.vvp
-	$(VVP) -n build/ctrl/ctrl_tb.vvp
+test-ctrl: build/ctrl/ctrl64_tb.vvp
 	$(VVP) -n build/ctrl/ctrl64_tb.vvp
 
 reset-test: build/ctrl/ctrl_reset_tb.vvp
+	$(VVP) -n $<
+
+# The controller around the macro model, run by signoff's logic bench
+build/logic/ctrl_tb.vvp: tests/ctrl_tb.sv $(RTL) rtl/tcam_model.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s ctrl_tb -o $@ $(RTL) rtl/tcam_model.sv $<
+
+logic-test: build/logic/ctrl_tb.vvp
 	$(VVP) -n $<
 
 signoff: build layout
@@ -110,13 +130,14 @@ signoff: build layout
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 	$(MAKE) -s check-extracted
+	$(MAKE) -s check-datasheet
 
 # signoff's report of a configuration of kind models says "on the schematic"
 # for every row, also where a bench simulated the extracted drawn cells. The
 # run folders of signoff/wramsa.toml are read instead: every run of a bench
 # that holds the sense path must carry both cells as Magic extracted them.
 
-DRAWN_BENCHES := function sense mismatch hold bank power leakage
+DRAWN_BENCHES := function sense mismatch hold bank power leakage model
 
 check-extracted:
 	@for bench in $(DRAWN_BENCHES); do \
@@ -131,6 +152,67 @@ check-extracted:
 	  done; \
 	  echo "$$bench: word_sense and dummy_sense extracted in all $$runs runs"; \
 	done
+
+# -----------------------------------------------------------------------------
+# Datasheet tables and plots
+# -----------------------------------------------------------------------------
+# The tables of doc/datasheet.rst and doc/crossings.rst are written from the
+# run folders in build/signoff/ with RUN naming the run, for example
+# make datasheet RUN="clean-clone CI run of 58c8cf4". The checks regenerate
+# them from the same folders and fail on any cell that moved.
+
+.PHONY: datasheet crossings-tables check-datasheet check-crossings plots plot-packages plot-test plot-race plot-model
+
+DATASHEET := $(TCLSH) tools/datasheet.tcl
+
+datasheet:
+	@test -n "$(RUN)" || { echo "RUN must name the run, e.g. RUN=\"clean-clone CI run of 58c8cf4\""; exit 1; }
+	$(DATASHEET) write tools/datasheet_tables.tcl doc/datasheet -run "$(RUN)"
+
+crossings-tables:
+	@test -n "$(RUN)" || { echo "RUN must name the run, e.g. RUN=\"make crossings on a clean clone of 58c8cf4\""; exit 1; }
+	$(DATASHEET) write tools/crossings_tables.tcl doc/crossings -run "$(RUN)"
+
+check-datasheet:
+	$(DATASHEET) check tools/datasheet_tables.tcl doc/datasheet
+
+check-crossings:
+	$(DATASHEET) check tools/crossings_tables.tcl doc/crossings
+
+# Outside CI. matplotlib is Debian's, so the plots run on the system Python
+# whatever python3 is first on PATH.
+
+PLOT_PYTHON ?= /usr/bin/python3
+PLOT_COMMIT  = $(shell git describe --always --dirty)
+
+plots: plot-race plot-model
+
+plot-packages:
+	@dpkg-query -W -f='$${Status}' python3-matplotlib 2>/dev/null | grep -q "install ok installed" || { \
+	  sudo=""; [ "$$(id -u)" -eq 0 ] || sudo="sudo"; \
+	  $$sudo apt-get update && \
+	  $$sudo env DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends python3-matplotlib; }
+
+plot-test:
+	$(PLOT_PYTHON) tests/plots_test.py
+
+plot-race: plot-packages plot-test layout
+	$(SIGNOFF) sim plots/plots.toml race --corner tt --out build/plots/race_tt
+	$(SIGNOFF) sim plots/plots.toml race --corner ss_hot --out build/plots/race_ss_hot
+	$(SIGNOFF) sim plots/plots.toml write --corner tt --out build/plots/write_tt
+	$(PLOT_PYTHON) tools/plots.py race \
+	  tt=build/plots/race_tt/spec/race/tt/race.raw \
+	  ss_hot=build/plots/race_ss_hot/spec/race/ss_hot/race.raw \
+	  doc/race.png "signoff sim plots/plots.toml race at tt and ss_hot, extracted, $(PLOT_COMMIT)"
+	$(PLOT_PYTHON) tools/plots.py timing build/plots/race_tt/spec/race/tt/race.raw \
+	  build/plots/write_tt/spec/write/tt/write.raw 1.20 doc/timing.png \
+	  "signoff sim plots/plots.toml race and write at tt, drawn cells extracted, $(PLOT_COMMIT)"
+
+plot-model: plot-packages plot-test layout
+	$(SIGNOFF) sim signoff/wramsa.toml model --corner tt --out build/plots/model_tt
+	$(PLOT_PYTHON) tools/plots.py model_k signoff/wramsa.toml \
+	  build/plots/model_tt/spec/values.csv tt 1200 build/plots/model doc/model_k.png \
+	  "model_tb in Icarus with the rows of signoff sim signoff/wramsa.toml model at tt; squares: its transistor search, extracted; $(PLOT_COMMIT)"
 
 clean:
 	rm -rf build

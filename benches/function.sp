@@ -420,29 +420,73 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* After reset the controller's first e0 is the clock edge at 3.75 ns, and
-* each operation takes one 10 ns slot: four writes, then twelve searches.
-* The result of search k is registered at e1 of the slot after it and is
-* read 5 ns later, at 61.25 + 10 (k - 1) ns.
+* rst_n is released at 2.52 ns. The controller's reset synchroniser lets go
+* after the clock edge at 6.25 ns, the idle e3 at 8.75 ns raises req_ready,
+* and the first e0 is the edge at 11.25 ns. Each operation takes one 10 ns
+* slot: four writes, then twelve searches. The result of search k is
+* registered at e1 of the slot after it and is read 5 ns later, at
+* 68.75 + 10 (k - 1) ns.
 *
 * d_cosim gives the controller's outputs as low at the operating point, before
 * Icarus has applied the reset, so each match line, its feed nodes and its
-* TRIG float on leakage there. At ss_cold ngspice reaches that point only by
-* its transient fallback, which signoff notes; .ic on the cells and .nodeset
-* on the lines do not avoid it. The reset sets MLRST high by the first clock
-* edge, long before the first write.
+* TRIG float on leakage there. At ss_cold ngspice needs dynamic gmin stepping
+* to find that point, and in runs before the reset synchroniser it fell back
+* to a transient operating point, which signoff notes. .ic on the cells and
+* .nodeset on the lines do not avoid it. The node that stops the operating
+* point was not traced. The deck shows instead, at 11 ns, before the first
+* write, that every driven control is at its idle level (MLRST and MLEN_B
+* high, MLEN, WE, both word lines and MLOFF low), every match line and TRIG
+* is reset, and every cell of both words holds a full level (|Q - QB| at
+* least 0.8 VDD). If any is not, correct is set to 0.
 
 * The KLU solver took the ss_cold run from 19.0 to 9.2 min of CPU with the
 * same figures.
 .options num_threads=1 klu
-.tran 20p 172n
+.tran 20p 180n
 
 .control
 set num_threads=1
 save vdda clk mlen wl0 wl1 mlso0 mlso1 match0_a match1_a hit_a
 +    hit_addr3_a hit_addr2_a hit_addr1_a hit_addr0_a exp_match0_a exp_match1_a
 +    exp_hit_a exp_addr3_a exp_addr2_a exp_addr1_a exp_addr0_a
++    mlrst_l mlen_b we mloff ml0 ml1 mld trig0 trig1 trigd
+set words  = ( 0 1 )
+set digits = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+foreach w $words
+  foreach d $digits
+    save v(xword{$w}.d1_{$d}) v(xword{$w}.xd1_{$d}.qb)
+    save v(xword{$w}.d2_{$d}) v(xword{$w}.xd2_{$d}.qb)
+  end
+end
 run
+
+* start state before the first write
+let t_start = 11n
+let high = 0.9 * v(vdda)[0]
+let low  = 0.1 * v(vdda)[0]
+meas tran start_mlrst find v(mlrst_l) at=$&t_start
+meas tran start_mlenb find v(mlen_b)  at=$&t_start
+let start_ok = (start_mlrst gt high) and (start_mlenb gt high)
+foreach node mlen we wl0 wl1 mloff ml0 ml1 mld trig0 trig1 trigd
+  meas tran start_level find v($node) at=$&t_start
+  let start_ok = start_ok and (start_level lt low)
+end
+
+* smallest |Q - QB| of both words, min(a, b) = (a + b - abs(a - b)) / 2
+let split = 2 * v(vdda)
+foreach w $words
+  foreach d $digits
+    let next  = abs(v(xword{$w}.d1_{$d}) - v(xword{$w}.xd1_{$d}.qb))
+    let split = (split + next - abs(split - next)) / 2
+    let next  = abs(v(xword{$w}.d2_{$d}) - v(xword{$w}.xd2_{$d}.qb))
+    let split = (split + next - abs(split - next)) / 2
+  end
+end
+meas tran start_split find split at=$&t_start
+let start_ok = start_ok and (start_split ge 0.8 * v(vdda)[0])
+let start_cell_mv = start_split * 1e3
+echo "start_ok = $&start_ok"
+echo "start_cell_mv = $&start_cell_mv"
 
 * effective latch point of the first search
 let vmid = v(vdda)[0] / 2
@@ -456,7 +500,7 @@ echo "latch_ns = $&latch_ns"
 let correct = 0
 let key = 1
 repeat 12
-  let t_read = 61.25n + (key - 1) * 10n
+  let t_read = 68.75n + (key - 1) * 10n
   meas tran flag0  find v(match0_a)     at=$&t_read
   meas tran flag1  find v(match1_a)     at=$&t_read
   meas tran hit    find v(hit_a)        at=$&t_read
@@ -478,6 +522,10 @@ repeat 12
   let correct = correct + right0 + right1 + righth + righta
   echo "key $&key: flags $&right0 $&right1 hit $&righth address $&righta (1 is right)"
   let key = key + 1
+end
+if start_ok eq 0
+  echo "start state wrong before the first write"
+  let correct = 0
 end
 echo "correct = $&correct"
 .endc

@@ -219,11 +219,15 @@ set evens = ( 0 2 4 6 8 10 12 14 )
 set odds  = ( 1 3 5 7 9 11 13 15 )
 set digits = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 
-save v(vddm) v(wlin)
+save v(vddm) v(wlin) v(we) v(wl) v(bl1_0) v(blb1_0)
 foreach d $digits
   save v(xword.d1_{$d}) v(xword.xd1_{$d}.qb) v(xword.d2_{$d}) v(xword.xd2_{$d}.qb)
 end
 tran 20p 12n
+
+* digit 0 for the datasheet's timing diagram
+set filetype=ascii
+write write.raw v(we) v(wlin) v(wl) v(bl1_0) v(blb1_0) v(xword.d1_0) v(xword.xd1_0.qb)
 
 * even digits go to 0 (D1 low, D2 high), odd digits to 1
 let wl_norm = v(wlin) / v(vddm)

@@ -12,9 +12,12 @@ Wramsa design review
 The plan of the macro was reviewed before any circuit was drawn, by reading
 and by hand calculation against the specification. A second reading of the
 plan followed later and added one case (S1). The layout and bank plan was
-reviewed once the schematic macro worked, which added R11 to R16. The findings below are those that
-were shown by a worked failing case. Each was fixed in the plan before design,
-and each is tied to the bench, row or run of this project that covers it.
+reviewed once the schematic macro worked, which added R11 to R16, and the
+plan of the model, the controller's constraints and flow, the datasheet and
+standby was reviewed once the drawn core signed off, which added R17 to R21.
+The findings below are those that were shown by a worked failing case. Each
+was fixed in the plan before design, and each is tied to the bench, row or
+run of this project that covers it.
 No limit of the specification was eased.
 
 2 Findings
@@ -185,6 +188,74 @@ covers it.
      - A weak keeper from TRIGB back to TRIG, reset with TRIG by MLRST,
        holds both levels. It costs 27 ps of search time at ss_hot.
      - Project row hold_flags (hold bench, MLEN held 1 us at ff_hot).
+   * - R17
+     - t_OUT taken from a fast forced ML edge (20 V/ns) read 119 to 181 ps,
+       but a matched line crosses V_SW at only 0.5 to 0.9 V/ns, and the
+       inverter's slow crossing takes 248 to 462 ps. The model's search time
+       came out 17% short at tt, 22% at ss_cold and 18% at ss_hot, so
+       model_search_time failed.
+     - serious
+     - t_OUT is measured with ML forced from reset as a ramp at
+       (I_ST - I_LEAK) / C_ML of the same corner.
+     - model_search_time at tt and ss_cold, and the project row
+       model_search_time_other at ss_hot, ff_hot and sf_cold. The model
+       bench prints t_OUT and the ramp's slope.
+   * - R18
+     - The model measures its parameters again on a faulted netlist, so its
+       agreement with the transistors follows any circuit fault. With MPS at
+       0.45 um at ss_hot, I_ST fell from 25.0 to 19.2 uA, the search took
+       about 1.94 ns and the model's error moved from -3.8% to -3.4%. No row
+       caught the fault.
+     - serious
+     - Project rows on the model's own figures at every corner: its search
+       time at most 2.0 ns and its V_SW - V_MISS,1 at least 250 mV. The model
+       fault is aimed at one of them and redraws the layout in its build
+       step.
+     - model_search_time_own and model_miss_headroom at all five corners,
+       and fault_circuit_model (MPS at the kit's default width) caught by
+       model_search_time_own at ss_hot.
+   * - R19
+     - spec/values.csv holds only the rows of the specification and the
+       project. The model's curves against k, the transistor points at k = 2
+       and 16 and the crossings had no row, so a datasheet table of them
+       would be typed or local, go stale after a design change, and still
+       pass a drift check.
+     - serious
+     - Every tabulated figure of the datasheet gets a row, a stretch row
+       where it gates nothing. The model bench's transistor run holds words
+       with 2 and 16 mismatched digits. The drift check fails on a generated
+       cell with no row, and the crossings tables are checked under
+       ``make crossings``.
+     - The drift check run by ``make test`` after signoff, and the crossings
+       check at the end of ``make crossings``.
+   * - R20
+     - A cell at ff_hot draws 5.0 nA from its supply and 2.1 nA from the
+       precharged bit line through its access device, 3.6 uA for 512 cells.
+       At a 0.6 V array supply the cells still draw 2.6 uA, so none of the
+       listed candidates, nor all of them together, reaches the 2 uA stretch
+       row.
+     - minor
+     - Precharge off in standby, with the bit lines floating or at the
+       retention level, is added as a candidate, and this arithmetic is kept
+       as the analysis.
+     - The leakage bench at ff_hot, with three attempts recorded in
+       doc/failures.rst, section 4.
+   * - R21
+     - The constraints timed only the clock, MLSO, SL and WL, so rst_n, the
+       requests and the mlen, mlrst, we, data and result outputs were
+       untimed and the slack rows passed without them. With rst_n released
+       asynchronously inside the reset tree's skew (0.3 to 0.5 ns at slow),
+       the slot counter leaves reset an edge before req_ready, a request is
+       taken in the wrong slot, and every later result pairs with the wrong
+       key.
+     - serious
+     - rst_n is released through a two-flop synchroniser, and req_ready
+       stays low until the first slot. Every port gets an input or output
+       delay, and the flow script prints the number of unconstrained
+       endpoints.
+     - The five flow rows, the project row controller_unconstrained (0
+       endpoints), controller_reset, and the function and logic benches,
+       which take their first request after the synchroniser.
 
 3 Cases worked with no fault
 ============================
@@ -194,3 +265,13 @@ followed at once by a search, no word or all 16 words matching, the miss
 plateau at ff, 1.08 V and 125 C, the digit coding and every control polarity,
 the macro power and miss energy sums, and the forming of the mean and sigma
 goals from the mismatch rows were worked through and showed no fault.
+
+In the review of the model and controller plan, the measurement of every
+model parameter at ports of the extracted cells, the MLSO two-cycle path and
+its hold check, hold at the fast corner, the SL and WL output delays, the
+MLRST register that resets to 1, the 5.0 ns latch against the model and the
+transistors, back-to-back searches, a write followed at once by a search, an
+idle slot followed by a search and a SEGEN change while MLRST is high were
+worked through and showed no fault. That review did not check the extracted
+netlists, t_OFF, the OpenROAD flow and its repeatability across machines, or
+anything in Icarus.

@@ -152,3 +152,76 @@ VDD/2.
 Besides the bridges, d_cosim has its own output delay of 1 ns by default,
 which moved MLEN 2.5 ns off its clock edge. It is set to 10 ps, and the
 function bench prints its latch point, 4.92 ns after MLEN at the pin at tt.
+
+4 Standby leakage
+=================
+
+The stretch row asks at most 2 uA at ff_hot, and the leakage bench reads
+7.20 uA with the drawn cells extracted. Three attempts were made on copies of
+the cells of commit 58c8cf4, each run through ``signoff sim
+signoff/wramsa.toml leakage --corner ff_hot --schematic``, against the same
+run of the unchanged cells, which read 7.20 uA. None of them is adopted, and
+the row stays open on signoff/pending with the extracted figure.
+
+4.1 MLOFF high in idle
+----------------------
+
+The input inverter of mloff_driver became a NOR of the dummy's TRIG and
+MLRST, so MLOFF is high while MLRST is, and MPE and MPO stack two off devices
+in each of the 17 feeds. The bench read 6.93 uA, 0.27 uA less. MLOFF must now
+fall after MLRST before the feed can start, and the search time at ss_hot
+(sense bench, schematic) rose from 1.390 to 1.867 ns, which uses most of the
+margin to the 2.0 ns limit for a gain of 4%.
+
+4.2 Long pull-up devices
+------------------------
+
+An off nMOS of the kit leaks more at a longer channel at ff_hot (7.1, 21.0
+and 37.0 nA/um at 0.13, 0.2 and 0.3 um, from a DC run of one device), while
+an off pMOS leaks less (15.1, 4.2 and 2.4 nA/um). Only the pMOS that are off
+in idle were lengthened to 0.3 um: both pull-ups of every bitcell and the
+output pull-ups of the word-line and search-line drivers, on top of 4.1. The
+bench read 5.14 uA, 2.06 uA less than the unchanged cells. The write time at
+ss_hot (write bench) rose from 0.457 to 0.846 ns, because the word-line
+driver is slower, and every bitcell's pull-ups need a gate more than twice
+as long.
+
+4.3 Precharge off in standby
+----------------------------
+
+With 4.1 and 4.2, the bit-line precharge devices of the write drivers were
+held off, as a standby input would hold them, so the bit lines float. The
+bench read 4.76 uA. Its window opens 2 ns after the start, while the
+floating lines still sit near VDD, so the 0.38 uA saved is the saving at
+the start of standby. A standby input would also need a precharge phase
+before the first write after wake-up, which was not built.
+
+4.4 Why the row is out of reach
+-------------------------------
+
+At ff_hot a bitcell draws about 6.5 nA: 2.1 nA through its off pull-down,
+2.3 nA through its off pull-up and 2.1 nA from the precharged bit line
+through its access device, about 3.3 uA for 512 cells. The pull-up can be
+cut to 0.4 nA (4.2) and the bit-line part removed by floating the lines
+(4.3), but the off pull-down stays, because a longer nMOS leaks more. The
+512 pull-downs alone draw 1.1 uA, and the 17 feeds and the drivers left 2.8
+uA in 4.2. Reaching 2 uA therefore needs a standby mode that lowers the
+array supply to a retention level and gates the periphery's supply, with a
+retention row and a wake-up time of its own. That mode is not part of the
+macro.
+
+5 Planted faults
+================
+
+5.1 Compare legs at 0.2 um
+--------------------------
+
+The first fault planned for the model drew the compare stacks at 0.2 um, to
+raise R_LEG and lift the miss plateau into the model's headroom row. The
+four devices of a digit at 0.2 um do not fit the 3.2 um pitch, and
+layout/core.tcl stops. With only the two SL devices at 0.2 um, R_LEG at
+sf_cold fell from 7.57 to 6.56 kOhm and the model's headroom rose from 284.5
+to 323.0 mV (model bench), because a longer nMOS of the kit conducts more
+near its threshold (4.2). The fault was moved to MPS, left at the kit's
+default width of 0.35 um, which the model's own search time catches at
+ss_hot (2.074 ns in the model bench).

@@ -5,8 +5,9 @@
 `timescale 1ns / 1ps
 
 module tcam_ctrl #(
-  parameter int WORDS  = 16,
-  parameter int DIGITS = 16
+  parameter int WORDS    = 16,
+  parameter int DIGITS   = 16,
+  parameter int SEGMENTS = (WORDS + 15) / 16
 ) (
   input  logic                     clk,
   input  logic                     rst_n,
@@ -20,6 +21,7 @@ module tcam_ctrl #(
   input  logic [DIGITS-1:0]        req_d2,
   input  logic [DIGITS-1:0]        req_key,
   input  logic [DIGITS-1:0]        req_mask,
+  input  logic [SEGMENTS-1:0]      req_segments,
 
   // Macro
   output logic [WORDS-1:0]         wl,
@@ -30,6 +32,7 @@ module tcam_ctrl #(
   output logic [DIGITS-1:0]        sl2,
   output logic                     mlen,
   output logic                     mlrst,
+  output logic [SEGMENTS-1:0]      segen,
   input  logic [WORDS-1:0]         mlso,
 
   // Results
@@ -57,7 +60,25 @@ module tcam_ctrl #(
   logic [ADDR_BITS-1:0] slot_addr;
   logic [DIGITS-1:0]    key_held;
   logic [DIGITS-1:0]    mask_held;
+  logic [SEGMENTS-1:0]  segments_held;
   logic                 result_due;
+
+  // ---------------------------------------------------------------------------
+  // Reset synchroniser
+  // ---------------------------------------------------------------------------
+  // rst_n clears every flop at once but is released through two flops, so the
+  // slot counter and req_ready leave reset on the same edge.
+
+  logic [1:0] reset_sync;
+  logic       run_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+
+  assign run_n = reset_sync[1];
 
   // ---------------------------------------------------------------------------
   // Priority encoder
@@ -74,32 +95,37 @@ module tcam_ctrl #(
   // Sequencer
   // ---------------------------------------------------------------------------
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      slot_edge    <= E0;
-      slot_search  <= 1'b0;
-      slot_write   <= 1'b0;
-      slot_addr    <= '0;
-      key_held     <= '0;
-      mask_held    <= '0;
-      result_due   <= 1'b0;
-      req_ready    <= 1'b1;
-      wl           <= '0;
-      we           <= 1'b0;
-      data1        <= '0;
-      data2        <= '0;
-      sl1          <= '0;
-      sl2          <= '0;
-      mlen         <= 1'b0;
-      mlrst        <= 1'b1;
-      match        <= '0;
-      hit          <= 1'b0;
-      hit_addr     <= '0;
-      result_valid <= 1'b0;
+  // The first edge out of reset is an idle e3, which raises req_ready, so a
+  // requester never sees req_ready while the synchroniser holds the reset.
+
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
+      slot_edge     <= E3;
+      slot_search   <= 1'b0;
+      slot_write    <= 1'b0;
+      slot_addr     <= '0;
+      key_held      <= '0;
+      mask_held     <= '0;
+      segments_held <= '1;
+      result_due    <= 1'b0;
+      req_ready     <= 1'b0;
+      wl            <= '0;
+      we            <= 1'b0;
+      data1         <= '0;
+      data2         <= '0;
+      sl1           <= '0;
+      sl2           <= '0;
+      mlen          <= 1'b0;
+      mlrst         <= 1'b1;
+      segen         <= '1;
+      match         <= '0;
+      hit           <= 1'b0;
+      hit_addr      <= '0;
+      result_valid  <= 1'b0;
     end else begin
-      slot_edge    <= slot_edge + 2'd1;
-      req_ready    <= (slot_edge == E3);
-      result_valid <= (slot_edge == E1) && result_due;
+      slot_edge     <= slot_edge + 2'd1;
+      req_ready     <= (slot_edge == E3);
+      result_valid  <= (slot_edge == E1) && result_due;
 
       case (slot_edge)
         E0: begin
@@ -113,8 +139,9 @@ module tcam_ctrl #(
           slot_write  <= req_valid && req_write;
 
           if (req_valid && !req_write) begin
-            key_held  <= req_key;
-            mask_held <= req_mask;
+            key_held      <= req_key;
+            mask_held     <= req_mask;
+            segments_held <= req_segments;
           end
 
           // WE stays high through back-to-back writes, because the drivers
@@ -127,11 +154,14 @@ module tcam_ctrl #(
           end
         end
 
+        // SEGEN moves on the edge that raises MLRST and holds until the next
+        // search's e1, so it never changes while a segment's reset is off.
         E1: begin
           mlrst <= 1'b1;
           if (slot_search) begin
-            sl1 <= ~key_held & ~mask_held;
-            sl2 <=  key_held & ~mask_held;
+            sl1   <= ~key_held & ~mask_held;
+            sl2   <=  key_held & ~mask_held;
+            segen <= segments_held;
           end
           if (slot_write)
             wl <= {{(WORDS - 1){1'b0}}, 1'b1} << slot_addr;

@@ -27,6 +27,7 @@ module ctrl64_tb;
   logic [DIGITS-1:0]    req_d2;
   logic [DIGITS-1:0]    req_key;
   logic [DIGITS-1:0]    req_mask;
+  logic [SEGMENTS-1:0]  req_segments;
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -42,6 +43,7 @@ module ctrl64_tb;
   logic [DIGITS-1:0]    sl2;
   logic                 mlen;
   logic                 mlrst;
+  logic [SEGMENTS-1:0]  segen;
   logic [WORDS-1:0]     mlso;
   logic [WORDS-1:0]     match;
   logic                 hit;
@@ -59,6 +61,7 @@ module ctrl64_tb;
     .req_d2       (req_d2),
     .req_key      (req_key),
     .req_mask     (req_mask),
+    .req_segments (req_segments),
     .wl           (wl),
     .we           (we),
     .data1        (data1),
@@ -67,6 +70,7 @@ module ctrl64_tb;
     .sl2          (sl2),
     .mlen         (mlen),
     .mlrst        (mlrst),
+    .segen        (segen),
     .mlso         (mlso),
     .match        (match),
     .hit          (hit),
@@ -78,9 +82,9 @@ module ctrl64_tb;
   // Bank stub
   // ---------------------------------------------------------------------------
   // Each search carries its own key (1, 2, 3 and on, unmasked), and the stub
-  // looks up the flags and the enabled segments given for that key. A
-  // disabled segment reports no match, as its reset stays on. MLSO rises
-  // SEARCH_TIME after MLEN and clears with MLRST.
+  // looks up the flags given for that key. A segment that SEGEN leaves
+  // disabled reports no match, as its reset stays on. MLSO rises SEARCH_TIME
+  // after MLEN and clears with MLRST.
 
   localparam int KEYS_MAX = 128;
 
@@ -105,7 +109,7 @@ module ctrl64_tb;
     if (sl1 !== ~sl2 || key == 0 || key >= KEYS_MAX)
       $display("error: no flags given for the key on the search lines, SL1 %h SL2 %h", sl1, sl2);
     else
-      flags = stub_flags[key] & enabled_words(stub_enables[key]);
+      flags = stub_flags[key] & enabled_words(segen);
     #(SEARCH_TIME);
     if (mlen && !mlrst)
       mlso = flags;
@@ -130,6 +134,7 @@ module ctrl64_tb;
     req_d2    = DIGITS'($urandom);
     req_key   = DIGITS'($urandom);
     req_mask  = DIGITS'($urandom);
+    req_segments = SEGMENTS'($urandom);
   endtask
 
   task automatic idle_slot();
@@ -147,6 +152,7 @@ module ctrl64_tb;
     req_write = 1'b0;
     req_key   = next_key;
     req_mask  = '0;
+    req_segments = enables;
     expected_flags.push_back(flags & enabled_words(enables));
     expected_name.push_back(name);
     next_key++;
@@ -223,6 +229,31 @@ module ctrl64_tb;
               wl === wanted && we === 1'b1);
       end
     end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Segment enables
+  // ---------------------------------------------------------------------------
+  // SEGEN must equal the search's enables while MLEN is high, and may move
+  // only where MLRST is high at the next falling edge: on the e1 edge that
+  // raises MLRST, or in an idle stretch.
+
+  logic [SEGMENTS-1:0] segen_before = 'x;
+
+  always @(posedge mlen) begin : segen_at_mlen
+    logic [DIGITS-1:0] key;
+    key = sl2;
+    if (key != 0 && key < KEYS_MAX)
+      check($sformatf("search with key %0d", key),
+            $sformatf("SEGEN %b at MLEN, expected %b", segen, stub_enables[key]),
+            segen === stub_enables[key]);
+  end
+
+  always @(negedge clk) begin
+    if (rst_n && segen !== segen_before)
+      check("segment enables", $sformatf("SEGEN moved to %b with MLRST low", segen),
+            mlrst === 1'b1);
+    segen_before = segen;
   end
 
   // ---------------------------------------------------------------------------

@@ -8,7 +8,7 @@ module ctrl_reset_tb;
 
   localparam int  WORDS   = 16;
   localparam int  DIGITS  = 16;
-  localparam int  OUTPUTS = 1 + WORDS + 1 + 4 * DIGITS + 2 + WORDS + 1 + 4 + 1;
+  localparam int  OUTPUTS = 1 + WORDS + 1 + 4 * DIGITS + 2 + 1 + WORDS + 1 + 4 + 1;
   localparam real PERIOD  = 2.5;
 
   logic              clk = 1'b0;
@@ -20,6 +20,7 @@ module ctrl_reset_tb;
   logic [DIGITS-1:0] req_d2;
   logic [DIGITS-1:0] req_key;
   logic [DIGITS-1:0] req_mask;
+  logic              req_segments;
   logic [WORDS-1:0]  mlso;
 
   logic              req_ready;
@@ -31,6 +32,7 @@ module ctrl_reset_tb;
   logic [DIGITS-1:0] sl2;
   logic              mlen;
   logic              mlrst;
+  logic              segen;
   logic [WORDS-1:0]  match;
   logic              hit;
   logic [3:0]        hit_addr;
@@ -49,6 +51,7 @@ module ctrl_reset_tb;
     .req_d2       (req_d2),
     .req_key      (req_key),
     .req_mask     (req_mask),
+    .req_segments (req_segments),
     .wl           (wl),
     .we           (we),
     .data1        (data1),
@@ -57,6 +60,7 @@ module ctrl_reset_tb;
     .sl2          (sl2),
     .mlen         (mlen),
     .mlrst        (mlrst),
+    .segen        (segen),
     .mlso         (mlso),
     .match        (match),
     .hit          (hit),
@@ -64,7 +68,7 @@ module ctrl_reset_tb;
     .result_valid (result_valid)
   );
 
-  wire [OUTPUTS-1:0] outputs = {req_ready, wl, we, data1, data2, sl1, sl2, mlen, mlrst,
+  wire [OUTPUTS-1:0] outputs = {req_ready, wl, we, data1, data2, sl1, sl2, mlen, mlrst, segen,
                                 match, hit, hit_addr, result_valid};
 
   // ---------------------------------------------------------------------------
@@ -73,17 +77,20 @@ module ctrl_reset_tb;
 
   logic [OUTPUTS-1:0] unknown_seen = '0;
   int                 state_errors = 0;
+  int                 checks       = 0;
 
   task automatic check_known();
+    checks++;
     for (int b = 0; b < OUTPUTS; b++)
       if (outputs[b] === 1'bx || outputs[b] === 1'bz)
         unknown_seen[b] = 1'b1;
   endtask
 
-  // Idle state: MLRST high, MLEN, WE and every WL low, no result
+  // Idle state: MLRST high, MLEN, WE and every WL low, no result, no request
+  // taken, every segment enabled
   task automatic check_idle();
     if (mlrst !== 1'b1 || mlen !== 1'b0 || we !== 1'b0 || wl !== '0
-        || result_valid !== 1'b0 || req_ready !== 1'b1) begin
+        || result_valid !== 1'b0 || req_ready !== 1'b0 || segen !== 1'b1) begin
       state_errors++;
       $display("error: outputs not idle in reset at %0.3f ns", $realtime);
     end
@@ -111,6 +118,7 @@ module ctrl_reset_tb;
     req_d2    = unknown_bits_in(DIGITS'($urandom));
     req_key   = unknown_bits_in(DIGITS'($urandom));
     req_mask  = unknown_bits_in(DIGITS'($urandom));
+    req_segments = ($urandom % 3 == 0) ? 1'bx : 1'($urandom);
     mlso      = unknown_bits_in(DIGITS'($urandom));
   endtask
 
@@ -122,6 +130,7 @@ module ctrl_reset_tb;
     req_d2    = DIGITS'($urandom);
     req_key   = DIGITS'($urandom);
     req_mask  = DIGITS'($urandom);
+    req_segments = 1'($urandom);
     mlso      = DIGITS'($urandom);
   endtask
 
@@ -172,6 +181,8 @@ module ctrl_reset_tb;
       #0.1 check_known();
     end
 
+    $display("output_bits_checked = %0d", OUTPUTS);
+    $display("checks_of_every_bit = %0d", checks);
     $display("unknown_bits = %0d", $countones(unknown_seen));
     if (unknown_seen != '0 || state_errors != 0)
       $fatal(1, "reset test failed");

@@ -1,0 +1,141 @@
+Wramsa model bench, enable, output, trigger and MLOFF delays
+
+* =============================================================================
+* timing.sp  Delays of the model from forced match-line ramps
+* =============================================================================
+* tools/model.tcl fills in the @...@ fields and reads timing.raw. Each line
+* is released from reset and forced from ground as a ramp at its own
+* charging slope, (I_ST - I_LEAK) / C, so that its inverter crosses as
+* slowly as in a search.
+
+@INCLUDES@
+
+.param tedge = 50p
+.param te    = 0.5n
+
+.include @ROOT@/benches/model/search_path.inc
+
+* -----------------------------------------------------------------------------
+* Forced lines
+* -----------------------------------------------------------------------------
+
+VMW ml_w 0 pwl(0 0 {te} 0 {te+vdd/slope_w} {vdd})
+VMD ml_d 0 pwl(0 0 {te} 0 {te+vdd/slope_d} {vdd})
+
+* -----------------------------------------------------------------------------
+* Matched word and dummy
+* -----------------------------------------------------------------------------
+
+XW
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
++ vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss
++ mlen_b mloff mlrst ml_w g_w trig_w mlso_w vdd vss word_sense
+
+XD
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mlrst ml_d trig_d mloff vdd vss dummy_sense
+
+* MLSO load, flip-flop D input and wire
+XFW qw qwb vss mlso_w vdd vdd vss sg13g2_dfrbp_1
+XCW mlso_w vss cparasitic c=3f
+
+* -----------------------------------------------------------------------------
+* Load rows
+* -----------------------------------------------------------------------------
+* Fifteen, so that MLEN_B, MLOFF and MLRST carry 17 amplifiers.
+
+XLOAD0
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD1
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD2
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD3
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD4
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD5
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD6
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD7
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD8
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD9
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD10
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD11
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD12
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD13
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+XLOAD14
++ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
++ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
++ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
++ mlen_b mloff mlrst vdd vss load_row
+
+* -----------------------------------------------------------------------------
+* Analysis
+* -----------------------------------------------------------------------------
+
+.options num_threads=1
+
+.control
+set num_threads=1
+tran 5p @STOP@
+set filetype=ascii
+write timing.raw v(mlen) v(mlen_b) v(ml_w) v(trig_w) v(mlso_w) v(ml_d) v(trig_d) v(mloff)
+.endc
+
+.end

@@ -1,0 +1,484 @@
+.. ============================================================================
+.. datasheet.rst  Datasheet of the Wramsa ternary CAM macro
+.. ============================================================================
+
+===================================
+Wramsa 16 x 16 ternary CAM macro
+===================================
+
+1 Description
+=============
+
+Wramsa is a 16-word by 16-digit ternary content-addressable memory on IHP
+SG13G2. It decides match or miss on every word within 2.0 ns of match-line
+enable, from 1.08 to 1.32 V and from -40 to 125 C, and it is built for the
+per-stream filter of an automotive Ethernet switch. Every device is an
+sg13_lv transistor at 1.2 V.
+
+Each match line is sensed by an ML-feedback amplifier. The line is charged
+through a pMOS whose gate follows the line's own voltage, so a line held near
+ground by a mismatched digit throttles its own feed, while a matched line
+charges freely and flips its trigger node. A dummy word that always matches
+raises MLOFF and stops all charging. A SystemVerilog controller sequences
+reset, search lines and enable from a 400 MHz clock, latches the sense
+outputs and encodes a hit flag and a 4-bit address.
+
+The macro has the following features:
+
+- 16 words of 16 ternary digits, each digit two 6T cells and a two-leg NOR
+  compare stack
+- stored digits 0, 1, don't-care and invalid, and key digits 0, 1 and masked
+- one search in four edges of a 400 MHz clock, searches back to back at
+  100 MHz, and a search held from a stopped clock
+- hit flag and lowest matching address, registered one edge after the latch
+- a 64-word bank of four segments, each of which can be disabled for a search
+- a drawn and extracted sense core, and a real-number model of the macro
+
+Every result in this datasheet is generated from a sign-off run, as
+section 16 describes.
+
+2 Block diagram
+===============
+
+The controller drives the macro through its drivers, and the sense outputs
+return to it.
+
+.. code-block:: text
+
+    clk, rst_n, write and search requests          hit, hit_addr[3:0]
+           |                                              ^
+    +------v---------------------------------------------+------+
+    | tcam_ctrl: sequencer, MLSO latch, priority encoder        |
+    +--+-----------+-------------+-----------+--------------^---+
+       | wl        | we, data    | sl1, sl2  | mlen, mlrst  | mlso[15:0]
+       v           v             v           v              |
+    wl_driver  write_driver   sl_driver   en_driver,        |
+      x16        x32 pairs      x32       rst_driver        |
+       |           |             |           |              |
+    +--v-----------v-------------v-----------v--------------+---+
+    | word 0..15: 32 bitcells and word_sense                    |
+    |   (match line, 16 compare stacks, sense_amp)              |
+    | dummy_sense: 16 compare stacks that hold the key, replica |
+    |   load, sense_amp and mloff_driver, which drives MLOFF    |
+    +-----------------------------------------------------------+
+
+The blocks of the macro are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Block
+     - Contents
+     - Level
+   * - bitcell
+     - 6T cell
+     - leaf
+   * - compare
+     - two-leg NOR stack of one digit
+     - child of word_sense
+   * - sense_amp
+     - ML-feedback sense amplifier with a keeper on TRIG
+     - child of word_sense and dummy_sense
+   * - word_sense
+     - match line, 16 compare stacks and a sense_amp
+     - drawn
+   * - mloff_driver
+     - dummy TRIG to MLOFF, sized for 17 feeds
+     - child of dummy_sense
+   * - dummy_sense
+     - match line, 16 compare stacks that always match, replica load,
+       sense_amp and mloff_driver
+     - drawn
+   * - sl_driver, wl_driver
+     - search-line buffer for 17 rows, word-line buffer for 64 access gates
+     - schematic
+   * - write_driver
+     - write driver and bit-line precharge of one bit-line pair
+     - schematic
+   * - en_driver, rst_driver
+     - MLEN to MLEN_B and MLRST to 17 sense amplifiers
+     - schematic
+   * - tcam_ctrl
+     - search controller
+     - SystemVerilog
+
+3 Pins
+======
+
+The macro's pins are given below. A bus is written [15:0], and bit i belongs
+to word i (WLIN, MLSO) or digit i (DATA, SLIN).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - WLIN[15:0]
+     - input
+     - word line of each word, high while the word is written
+   * - WE
+     - input
+     - write enable, high turns the write drivers on and the bit-line
+       precharge off
+   * - DATA1[15:0], DATA2[15:0]
+     - input
+     - value written into the D1 and D2 cells of each digit
+   * - SLIN1[15:0], SLIN2[15:0]
+     - input
+     - key digits, coded as in section 4
+   * - MLEN
+     - input
+     - match-line enable, high starts the search
+   * - MLRST
+     - input
+     - match-line reset, high holds every match line and trigger node low
+   * - MLSO[15:0]
+     - output
+     - match flag of each word, high for a match, read 5.0 ns after MLEN
+   * - VDDM
+     - supply
+     - 1.20 V nominal
+   * - VSS
+     - supply
+     - ground
+
+The controller's pins are given below. WORDS is 16 for the macro and 64 for
+the bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 12 63
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - 400 MHz clock and reset, active low
+   * - req_valid, req_ready
+     - input, output
+     - request handshake, a request is taken at the start of a slot
+   * - req_write, req_addr
+     - input
+     - write request and the address of the word written
+   * - req_d1, req_d2
+     - input
+     - D1 and D2 of each digit of the word written
+   * - req_key, req_mask
+     - input
+     - search key and its mask, a set mask bit masks its digit
+   * - req_segments
+     - input
+     - segments searched in the bank
+   * - wl, we, data1, data2, sl1, sl2, mlen, mlrst, segen
+     - output
+     - macro controls
+   * - mlso
+     - input
+     - macro match flags
+   * - match, hit, hit_addr, result_valid
+     - output
+     - latched flags, hit flag and lowest matching address
+
+4 Digit coding
+==============
+
+A digit is two 6T cells (D1, D2) and a two-leg NOR compare stack. A leg
+conducts when its search line and its stored bit are both high, and the
+digit mismatches when SL1 D1 + SL2 D2 is true. The coding is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stored digit
+     - D1
+     - D2
+     - Key digit
+     - SL1
+     - SL2
+   * - 0
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+   * - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+   * - don't-care
+     - 0
+     - 0
+     - masked
+     - 0
+     - 0
+   * - invalid
+     - 1
+     - 1
+     -
+     -
+     -
+
+An invalid digit mismatches every key digit that is not masked, so an
+invalid word never matches a key with at least one unmasked digit.
+
+5 Operation
+===========
+
+5.1 Idle
+--------
+
+Reset leaves the macro idle, with MLRST high, MLEN low and WE low. Every match
+line and trigger node is held low, the bit lines are precharged and no feed
+is on, so the macro draws only leakage.
+
+5.2 Write
+---------
+
+A write takes one 10 ns slot of four 400 MHz edges. At e0 the controller
+raises WE, turns the precharge off and drives the data onto the write
+drivers. The word line of the address rises at e1 and falls at e3, a 5.0 ns
+pulse. At the next e0 WE falls and the precharge turns back on. Every cell of
+the word must be written against its stored value within the word-line
+pulse.
+
+5.3 Search
+----------
+
+A search also takes four edges. At e0 the controller latches MLSO of the
+previous search and drops MLEN. At e1 MLRST rises and the new key is driven
+onto SL1 and SL2. At e2 MLRST falls and MLEN rises, and every word's feed
+turns on. A matched line charges to its inverter's switching point and flips
+TRIG, while a line with a mismatched digit settles on a plateau below it. The
+dummy word matches every key, so its TRIG rises after every matched word's
+and drives MLOFF, which stops all feeds. The controller latches MLSO at the
+next e0, 5.0 ns after MLEN, and registers hit and hit_addr at the edge after
+the latch, lowest address first. Searches run back to back at 100 MHz.
+
+5.4 Held search
+---------------
+
+The macro works from a stopped clock up to 400 MHz. When the clock stops
+with MLEN high, both devices on a word's trigger node are off, and a weak
+keeper, reset with the node by MLRST, holds it. The flags must stay right
+with MLEN held for 1 us at ff_hot, the leakiest corner.
+
+5.5 Power-up
+------------
+
+Cells power up with random contents. Every entry must therefore be written,
+or written invalid, before it is searched. The controller's reset state is
+idle, and its outputs carry no unknown bit after reset.
+
+6 Timing diagram
+================
+
+The diagram below shows a search of a matched word and a write of one digit
+against its stored value at tt, with the timing parameters marked. It is
+drawn by ``make plots`` from ``signoff sim`` runs of plots/plots.toml. The
+search is the race deck, which holds the sense bench's path, and the write
+is the write bench, both with the drawn cells that they hold extracted. The
+footer of the picture names the commit of the run. The write time marked
+there is that of one cell, while the signed-off write time of section 7 is
+that of the last of 32 cells.
+
+.. image:: timing.png
+   :alt: search and write at tt with the search and write times marked
+
+7 Timing and function
+=====================
+
+The function rows count correct results. The search rows count both word
+flags, the hit flag and the address for each of 12 keys, and the other rows
+check the flags of the power, hold and logic benches.
+
+.. include:: datasheet/function.rst
+
+The search rows are held at every corner.
+
+.. include:: datasheet/function_corners.rst
+
+The search time runs from MLEN at the macro pin to MLSO of the matched word,
+and the write time from WL at the pin to the last of 32 cells written
+against its stored value.
+
+.. include:: datasheet/timing.rst
+
+8 Sense margins
+===============
+
+The trigger margin is the matched word's trigger node minus the
+one-digit-miss word's at MLOFF. The miss headroom is the switching point of
+the one-digit-miss word's inverter minus its highest match-line voltage
+before MLOFF.
+
+.. include:: datasheet/margins.rst
+
+9 Power
+=======
+
+The miss energy is drawn by one one-digit-miss word's match line and sense
+amplifier in one search. The macro power is that of back-to-back searches of
+all 16 words and the dummy at 100 MHz, the controller excluded, and the
+standby leakage is that of the idle macro. The standby leakage is a stretch
+row, which gates nothing, and the 512 bitcells give a large share of it.
+
+.. include:: datasheet/power.rst
+
+The miss energy at every corner is printed for reference.
+
+.. include:: datasheet/energy_corners.rst
+
+10 Mismatch margins
+===================
+
+The sense deck was drawn with 30 fixed seeds at ss_cold and at ff_hot. The
+specification bounds the trigger margin's mean minus 4 sigma at 150 mV, with
+250 mV as a stretch goal, and the project holds the miss headroom's and the
+dummy lag's mean minus 4 sigma above zero. The mean - 4 sigma lines are
+computed from the rows above them.
+
+.. include:: datasheet/mismatch.rst
+
+11 Drawn sense core
+===================
+
+word_sense and dummy_sense are drawn in Magic from the kit's device
+generators, with a digit pitch of 3.2 um and one sense_amp layout cell in
+both rows. Every bench that holds the sense path simulates them as Magic
+extracted them, with capacitance only. The picture is rendered from the GDS
+by tools/layout_png.py.
+
+.. image:: layout.png
+   :alt: word_sense (top) and dummy_sense (bottom)
+
+The areas of the drawn cells are given below.
+
+.. include:: datasheet/core.rst
+
+12 Model
+========
+
+rtl/tcam_model.sv is a real-number SystemVerilog model of the macro. Its
+parameters are measured at each corner in short ngspice runs of the model
+bench, never in the search that the model is compared with. The model's
+search time must lie within 15% of the transistors' at tt and ss_cold, and
+the project holds the same bound at the other corners.
+
+.. include:: datasheet/model.rst
+
+The model's parameters at each corner are given below.
+
+.. include:: datasheet/model_parameters.rst
+
+A word with k mismatched digits settles lower as k grows. The model's miss
+headroom and trigger node are compared with the transistors' at k = 1, 2
+and 16 below.
+
+.. include:: datasheet/model_k.rst
+
+The curves below run the model testbench in Icarus with the tt parameters
+that ``signoff sim`` of the model bench measured, and the squares are the
+same run's transistor search with the drawn cells extracted. They are drawn
+by ``make plots``, and the footer names the run and its commit.
+
+.. image:: model_k.png
+   :alt: V_SW - V_MISS and TRIG at MLOFF against k, model and transistors
+
+13 Search race
+==============
+
+The plot below shows the match line and trigger node of the matched,
+one-digit-miss and dummy words, and MLOFF, at tt and ss_hot. It is drawn by
+``make plots`` from the race deck of plots/plots.toml, which holds the sense
+bench's path with word_sense and dummy_sense extracted, and the footer names
+the commit of the run.
+
+.. image:: race.png
+   :alt: ML, TRIG and MLOFF of the matched, miss and dummy words at tt and ss_hot
+
+14 64-word bank
+===============
+
+cells/tcam64.spice joins four 16-word segments. Each segment has its own
+dummy and its own MLEN_B, MLRST and MLOFF drivers, and its local search-line
+drivers, MLEN and reset are gated by SEGEN[3:0]. A disabled segment keeps its
+search lines low, its resets on and its local MLEN low, so it draws only
+leakage during a search. tcam_ctrl with WORDS = 64 encodes a 6-bit address,
+lowest segment first. The bank bench searches a matched word in one segment
+and a one-digit-miss word in another, with segment 3 disabled.
+
+.. include:: datasheet/bank.rst
+
+15 Controller
+=============
+
+tcam_ctrl is placed and routed with OpenROAD and timed at the slow and fast
+Liberty corners of the kit's standard cells at 400 MHz.
+
+.. include:: datasheet/controller.rst
+
+16 Operating range and sign-off
+===============================
+
+The macro is specified from 1.08 to 1.32 V and from -40 to 125 C. It is
+signed off at the corners below, and `make crossings` runs the sense and
+write benches at the remaining crossings of the range and at the cap corners
+(Wramsa crossings, sections 2 to 4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Junction
+     - Resistors and wires
+   * - tt
+     - tt
+     - 1.20 V
+     - 25 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.08 V
+     - 125 C
+     - wcs
+   * - ff_hot
+     - ff
+     - 1.32 V
+     - 125 C
+     - bcs
+   * - sf_cold
+     - sf
+     - 1.08 V
+     - -40 C
+     - wcs
+
+The macro holds no linear feedback amplifier and no self-biased block. The
+sense amplifier has no bias circuit to start, so no stability or start-up
+row applies. The ML-feedback loop is regenerative, and its one condition is
+that a miss line's plateau stays below its inverter's switching point V_SW
+however long MLEN is held. That condition is the miss headroom of section 8,
+held at 250 mV at every corner and every crossing, and above zero as mean
+minus 4 sigma in the mismatch runs.
+
+Every table of sections 7 to 15 is written by tools/datasheet.tcl from the
+spec/values.csv of a run of signoff/wramsa.toml and signoff/core.toml and
+from that run's folders, and its title names the run and the commit. The
+netlist column says whether a figure came from the extracted drawn cells
+(extracted), from a bench that holds no drawn cell (schematic), from the
+drawn layout, from the model, from the routed controller or from its RTL.
+``make test`` regenerates the tables from the run that it has just made and
+fails when a committed cell has moved by more than its last printed digit or
+has no row.

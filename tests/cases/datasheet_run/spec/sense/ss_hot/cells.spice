@@ -1,0 +1,8 @@
+* The cells of bench sense
+* word_sense, extracted by Magic
+.subckt word_sense ML
+.ends
+* dummy_sense, extracted by Magic
+.subckt dummy_sense ML
+.ends
+* sl_driver

@@ -1,0 +1,196 @@
+# =============================================================================
+# datasheet_tables.tcl  Result tables of doc/datasheet.rst
+# =============================================================================
+# Read by tools/datasheet.tcl. A line or table with a group is written only
+# while its group is listed in groups, because its rows do not exist in
+# every run yet: model and flow until their benches are built, logic until
+# the controller bench runs around the model, and next_run until a run of
+# signoff/wramsa.toml and signoff/core.toml holds the datasheet's own
+# stretch rows.
+
+groups next_run model flow logic
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+config wramsa signoff/wramsa.toml build/signoff/wramsa
+config core   signoff/core.toml   build/signoff/core -netlist extracted
+config area   signoff/core.toml   build/signoff/core -netlist layout
+config model  signoff/wramsa.toml build/signoff/wramsa -netlist model
+config flow   signoff/wramsa.toml build/signoff/wramsa -netlist routed
+config logic  signoff/wramsa.toml build/signoff/wramsa -netlist RTL
+
+# transistor figures of the model bench
+config modelrun signoff/wramsa.toml build/signoff/wramsa
+
+set corners {tt ss_cold ss_hot ff_hot sf_cold}
+
+# -----------------------------------------------------------------------------
+# Function
+# -----------------------------------------------------------------------------
+
+table function "Function and flags" {
+    line "Correct results over 12 keys, typical"  wramsa:search_tt     %.0f "" "48 of 48" -at tt
+    line "Every MLSO over three 16-word searches" wramsa:power_flags   %.0f "" "48 of 48" -at tt
+    line "Both flags after MLEN held for 1 us"    wramsa:hold_flags    %.0f "" "2 of 2"   -at ff_hot
+    line "Unknown controller outputs after reset" logic:controller_reset %.0f "" "0"      -at tt
+    line "Keys with right hit and address"        logic:controller_bench %.0f "" "20 of 20" -at tt -group logic
+    line "Outputs off their edge or level"        logic:controller_schedule %.0f "" "0"     -at tt -group logic
+}
+
+table function_corners "Function at every corner" -corners $corners {
+    line "Correct results over 12 keys" wramsa:search_all %.0f "" "48 of 48"
+}
+
+# -----------------------------------------------------------------------------
+# Timing
+# -----------------------------------------------------------------------------
+
+table timing "Search and write timing" -corners $corners {
+    line "Search time, MLEN to MLSO"        wramsa:search_time      %.3f ns "at most 2.0"
+    line "Write time, WL to last cell"      wramsa:write_time       %.3f ns "at most 5.0"
+    line "Dummy lag, matched TRIG to MLOFF" wramsa:dummy_lag        %.0f ps "" -group next_run
+    line "Bank search time, MLEN to MLSO"   wramsa:bank_search_time %.3f ns "at most 2.0" -at {tt ss_hot}
+}
+
+# -----------------------------------------------------------------------------
+# Sense margins
+# -----------------------------------------------------------------------------
+
+table margins "Sense margins" -corners $corners {
+    line "Trigger margin at MLOFF"              wramsa:trigger_margin    %.1f mV "at least 400"
+    line "Miss headroom, V_SW - V_MISS"         wramsa:miss_headroom     %.1f mV "at least 250"
+    line "Trigger margin at MLOFF, core alone"  core:core_trigger_margin %.1f mV "at least 400"
+}
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+
+table power "Energy, power and standby" {
+    line "Energy of a one-digit-miss word and its amplifier" wramsa:energy_miss     %.1f fJ "at most 250" -at tt
+    line "Macro power, searches at 100 MHz"                   wramsa:macro_power     %.3f mW "at most 0.8" -at tt
+    line "Standby leakage"                                    wramsa:standby_leakage %.2f uA "at most 2 (stretch)" -at ff_hot
+}
+
+table energy_corners "Miss-word energy at every corner" -corners $corners -group next_run \
+    -off "The miss-word energy at every corner has no row in this run." {
+    line "Energy of a one-digit-miss word and its amplifier" wramsa:energy_miss_corners %.1f fJ "at most 250 at tt"
+}
+
+# -----------------------------------------------------------------------------
+# Mismatch
+# -----------------------------------------------------------------------------
+# mean - 4 sigma is computed here from the mean and sigma rows, as the goals
+# of the configuration compute it.
+
+table mismatch "Mismatch, 30 fixed seeds" {
+    line "Trigger margin, mean"           wramsa:mismatch_mean_ss_cold  %.1f mV "at least 150" -at ss_cold
+    line "Trigger margin, sigma"          wramsa:mismatch_sigma_ss_cold %.2f mV "" -at ss_cold
+    line "Trigger margin, mean - 4 sigma" {wramsa:mismatch_mean_ss_cold - 4 * wramsa:mismatch_sigma_ss_cold} %.1f mV "at least 150 (250 stretch)" -at ss_cold
+    line "Trigger margin, mean"           wramsa:mismatch_mean_ff_hot   %.1f mV "at least 150" -at ff_hot
+    line "Trigger margin, sigma"          wramsa:mismatch_sigma_ff_hot  %.2f mV "" -at ff_hot
+    line "Trigger margin, mean - 4 sigma" {wramsa:mismatch_mean_ff_hot - 4 * wramsa:mismatch_sigma_ff_hot} %.1f mV "at least 150 (250 stretch)" -at ff_hot
+    line "Miss headroom, mean"            wramsa:headroom_mean_ss_cold  %.1f mV "" -at ss_cold
+    line "Miss headroom, sigma"           wramsa:headroom_sigma_ss_cold %.2f mV "" -at ss_cold
+    line "Miss headroom, mean - 4 sigma"  {wramsa:headroom_mean_ss_cold - 4 * wramsa:headroom_sigma_ss_cold} %.1f mV "above 0" -at ss_cold
+    line "Miss headroom, mean"            wramsa:headroom_mean_ff_hot   %.1f mV "" -at ff_hot
+    line "Miss headroom, sigma"           wramsa:headroom_sigma_ff_hot  %.2f mV "" -at ff_hot
+    line "Miss headroom, mean - 4 sigma"  {wramsa:headroom_mean_ff_hot - 4 * wramsa:headroom_sigma_ff_hot} %.1f mV "above 0" -at ff_hot
+    line "Dummy lag, mean"                wramsa:lag_mean_ss_cold       %.1f ps "" -at ss_cold
+    line "Dummy lag, sigma"               wramsa:lag_sigma_ss_cold      %.2f ps "" -at ss_cold
+    line "Dummy lag, mean - 4 sigma"      {wramsa:lag_mean_ss_cold - 4 * wramsa:lag_sigma_ss_cold} %.1f ps "above 0" -at ss_cold
+    line "Dummy lag, mean"                wramsa:lag_mean_ff_hot        %.1f ps "" -at ff_hot
+    line "Dummy lag, sigma"               wramsa:lag_sigma_ff_hot       %.2f ps "" -at ff_hot
+    line "Dummy lag, mean - 4 sigma"      {wramsa:lag_mean_ff_hot - 4 * wramsa:lag_sigma_ff_hot} %.1f ps "above 0" -at ff_hot
+}
+
+# -----------------------------------------------------------------------------
+# Drawn core
+# -----------------------------------------------------------------------------
+
+table core "Drawn sense core" -group next_run \
+    -off "The areas of the drawn core have no row in this run." {
+    line "word_sense area"              area:word_sense_area      %.1f um2 "" -at tt
+    line "dummy_sense area"             area:dummy_sense_area     %.1f um2 "" -at tt
+}
+
+# -----------------------------------------------------------------------------
+# Bank
+# -----------------------------------------------------------------------------
+
+table bank "64-word bank, segment 3 disabled" -corners {tt ss_hot} {
+    line "Flags and MLOFF checks"               wramsa:bank_flags           %.0f ""  "7 of 7"
+    line "Search time, MLEN to MLSO"            wramsa:bank_search_time     %.3f ns  "at most 2.0"
+    line "Highest search line, disabled"        wramsa:bank_disabled_sl_max %.2f mV  "at most 50"
+    line "Highest match line, disabled"         wramsa:bank_disabled_ml_max %.3f mV  "at most 50"
+    line "Supply energy of the disabled segment" wramsa:bank_disabled_energy %.2f fJ "at most 20"
+    line "One segment enabled against four"     wramsa:bank_one_segment     %.1f %   "at most 30"
+}
+
+# -----------------------------------------------------------------------------
+# Model
+# -----------------------------------------------------------------------------
+# Model lines name the bench's figures, which resolve to whatever row reads
+# them. The transistor figures of the model bench take their netlist from
+# its run folders.
+
+table model "Model against the transistors" -corners $corners -group model \
+    -off "The model has no rows in this run." {
+    line "Search time error of the model" model:model_search_time       %.1f % "at most 15" -at {tt ss_cold}
+    line "Search time error of the model" model:model_search_time_other %.1f % "at most 15" -at {ss_hot ff_hot sf_cold}
+    line "Search time, model"             model:model.model_search_time_ns    %.3f ns "at most 2.0"
+    line "Search time, transistors"       modelrun:model.sense_search_time_ns %.3f ns ""
+    line "MLEN to MLOFF, model"           model:model.model_mloff_ns          %.3f ns ""
+    line "MLEN to MLOFF, transistors"     modelrun:model.sense_mloff_ns       %.3f ns ""
+}
+
+table model_parameters "Parameters of the model" -corners $corners -group model \
+    -off "The model's parameters have no rows in this run." {
+    line "Start current I_ST"            model:model.i_st_ua    %.2f uA   ""
+    line "Matched-line leakage"          model:model.i_leak_na  %.3f nA   ""
+    line "Match-line capacitance C_ML"   model:model.c_ml_ff    %.2f fF   ""
+    line "Dummy-line capacitance"        model:model.c_dum_ff   %.2f fF   ""
+    line "One conducting leg R_LEG"      model:model.r_leg_kohm %.3f kOhm ""
+    line "Switching point V_SW"          model:model.v_sw_mv    %.1f mV   ""
+    line "MLEN pin to feed on"           model:model.t_en_ps    %.0f ps   ""
+    line "TRIG to MLSO"                  model:model.t_out_ps   %.0f ps   ""
+    line "Trigger time constant"         model:model.tau_t_ps   %.0f ps   ""
+    line "Dummy TRIG to MLOFF"           model:model.t_off_ps   %.0f ps   ""
+    line "Match-line ramp slope"         model:model.ramp_slope_mv_per_ns       %.1f mV/ns ""
+    line "Dummy-line ramp slope"         model:model.ramp_slope_dummy_mv_per_ns %.1f mV/ns ""
+}
+
+table model_k "Miss headroom and trigger node against mismatched digits" -corners $corners -group model \
+    -off "The model's figures against k have no rows in this run." {
+    line "V_SW - V_MISS, k = 1, model"       model:model.model_headroom_k1_mv     %.1f mV "at least 250"
+    line "V_SW - V_MISS, k = 1, transistors" modelrun:model.sense_headroom_k1_mv  %.1f mV ""
+    line "V_SW - V_MISS, k = 2, model"       model:model.model_headroom_k2_mv     %.1f mV ""
+    line "V_SW - V_MISS, k = 2, transistors" modelrun:model.sense_headroom_k2_mv  %.1f mV ""
+    line "V_SW - V_MISS, k = 16, model"       model:model.model_headroom_k16_mv   %.1f mV ""
+    line "V_SW - V_MISS, k = 16, transistors" modelrun:model.sense_headroom_k16_mv %.1f mV ""
+    line "TRIG at MLOFF, k = 0, model"        model:model.model_trig_k0_mv        %.1f mV ""
+    line "TRIG at MLOFF, k = 0, transistors"  modelrun:model.sense_trig_k0_mv     %.1f mV ""
+    line "TRIG at MLOFF, k = 1, model"        model:model.model_trig_k1_mv        %.1f mV ""
+    line "TRIG at MLOFF, k = 1, transistors"  modelrun:model.sense_trig_k1_mv     %.1f mV ""
+    line "TRIG at MLOFF, k = 2, model"        model:model.model_trig_k2_mv        %.1f mV ""
+    line "TRIG at MLOFF, k = 2, transistors"  modelrun:model.sense_trig_k2_mv     %.1f mV ""
+    line "TRIG at MLOFF, k = 16, model"       model:model.model_trig_k16_mv       %.1f mV ""
+    line "TRIG at MLOFF, k = 16, transistors" modelrun:model.sense_trig_k16_mv    %.1f mV ""
+}
+
+# -----------------------------------------------------------------------------
+# Controller
+# -----------------------------------------------------------------------------
+
+table controller "Routed controller" -group flow \
+    -off "The controller flow has no rows in this run." {
+    line "Setup slack, slow corner"  flow:flow.setup_slack_slow_ns     %.3f ns  "at least 0" -at tt
+    line "Hold slack, slow corner"   flow:flow.hold_slack_slow_ns      %.3f ns  "at least 0" -at tt
+    line "Setup slack, fast corner"  flow:flow.setup_slack_fast_ns     %.3f ns  "at least 0" -at tt
+    line "Hold slack, fast corner"   flow:flow.hold_slack_fast_ns      %.3f ns  "at least 0" -at tt
+    line "Detailed-route violations" flow:flow.route_violations        %.0f ""  "0"          -at tt
+    line "Unconstrained endpoints"   flow:flow.unconstrained_endpoints %.0f ""  "0"          -at tt
+    line "Controller area"           flow:flow.controller_area_um2     %.0f um2 ""           -at tt
+}
