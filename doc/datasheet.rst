@@ -418,8 +418,13 @@ and a one-digit-miss word in another, with segment 3 disabled.
 15 Controller
 =============
 
-tcam_ctrl is placed and routed with OpenROAD and timed at the slow and fast
-Liberty corners of the kit's standard cells at 400 MHz.
+rst_n is asserted asynchronously and released through a two-flop
+synchroniser. req_ready stays low until the first slot after the release, so
+a request offered during reset is never taken. The controller is checked in
+Icarus around the model, where a 16-entry table is written and 20 keys are
+searched back to back, and it is placed and routed with OpenROAD and timed at
+the slow and fast Liberty corners of the kit's standard cells at 400 MHz,
+with a 5% derate.
 
 .. include:: datasheet/controller.rst
 

@@ -463,7 +463,7 @@ proc datasheet::render {table run} {
                 }
             }
         } else {
-            set corner [dict get $line at]
+            set corner [lindex [dict get $line at] 0]
             lassign [cell $line $corner] text netlists
             set texts [list [list $corner ""] [list $text "$label at $corner"]]
         }

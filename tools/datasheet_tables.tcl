@@ -112,8 +112,8 @@ table mismatch "Mismatch, 30 fixed seeds" {
 
 table core "Drawn sense core" -group next_run \
     -off "The areas of the drawn core have no row in this run." {
-    line "word_sense area"              area:word_sense_area      %.1f um2 "" -at tt
-    line "dummy_sense area"             area:dummy_sense_area     %.1f um2 "" -at tt
+    line "word_sense area"              area:word_sense_area      %.1f um2 "" -at {{the bounding box of word_sense}}
+    line "dummy_sense area"             area:dummy_sense_area     %.1f um2 "" -at {{the bounding box of dummy_sense}}
 }
 
 # -----------------------------------------------------------------------------

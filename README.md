@@ -4,6 +4,8 @@ Wramsa is a 16-word by 16-digit ternary CAM macro on IHP SG13G2 for the per-stre
 
 Each match line is sensed by an ML-feedback amplifier. The line is charged through a pMOS whose gate follows the line's own voltage, so a line held near ground by a mismatched digit throttles its own feed, while a matched line charges freely and flips its trigger node. A dummy word that always matches raises MLOFF and stops all charging. A SystemVerilog controller sequences reset, search lines and enable from a 400 MHz clock, latches the sense outputs and priority-encodes a hit flag and a 4-bit address.
 
+The datasheet, doc/datasheet.rst, describes the macro for its users: pins, operation, timing, power, margins, the drawn core, the model, the bank and the operating range, with every result table generated from a sign-off run. This page gives the design's results and how the project is built and checked.
+
 ## 1 Block diagram
 
 The controller drives the macro through its drivers, and the sense outputs return to it. The drivers and their line wires form one periphery level (cells/periphery.spice) that tcam16x16 and every bench instantiate.
@@ -48,7 +50,7 @@ The macro holds no linear feedback amplifier and no self-biased block, so no sta
 
 ## 4 Results
 
-The tables below give each row from `signoff run` on signoff/wramsa.toml and signoff/core.toml in `.ci/run` on a clean clone of commit d43f9bf, with an empty HOME. Both ended as expected, wramsa with SIGNOFF OPEN (only the rows of signoff/pending failed) and core with SIGNOFF PASS. The last column says which netlist made the figure. Extracted means that word_sense and dummy_sense are simulated as Magic extracted them from the drawn core, with the drivers, bitcells and load words from their schematics. Schematic means that the bench holds no drawn cell. The worst corner is the one that sets the figure.
+The tables below give each row from `signoff run` on signoff/core.toml and signoff/wramsa.toml on a clean clone of commit fac85a1, the runs that `make test` makes, with an empty HOME. Both ended SIGNOFF PASS, and the only row still on signoff/pending is the stretch row standby_leakage, which gates nothing. The last column says which netlist made the figure. Extracted means that word_sense and dummy_sense are simulated as Magic extracted them from the drawn core, with the drivers, bitcells and load words from their schematics. Schematic means that the bench holds no drawn cell. Model means the real-number model with the parameters that the model bench measured on the extracted cells at that corner. The worst corner is the one that sets the figure. The datasheet's tables, generated from the same run, give every corner.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -61,10 +63,12 @@ The tables below give each row from `signoff run` on signoff/wramsa.toml and sig
 | macro_power, back-to-back searches at 100 MHz | at most 0.8 mW | 0.245 mW | tt | extracted |
 | standby_leakage (stretch) | at most 2 uA | 7.20 uA, unmet | ff_hot | extracted |
 | mismatch margin (stretch) | at least 250 mV | 1083.5 mV | ss_cold | extracted |
-| model_search_time | within 15% | not built | | model |
-| controller_bench, 20 keys around the model | 20 of 20 | not built | | model |
-| controller_reset, unknown output bits | 0 | 0 | | Icarus |
-| controller flow rows, slack and route | | not built | | |
+| model_search_time, the model's against the transistors' | within 15% | 4.57% | tt | model |
+| controller_bench, 20 keys around the model | 20 of 20 | 20 | | model |
+| controller_reset, unknown output bits | 0 | 0 | | RTL in Icarus |
+| controller_setup_slow, controller_hold_slow | at least 0 ns | 0.151 ns, 0.286 ns | slow Liberty | routed |
+| controller_setup_fast, controller_hold_fast | at least 0 ns | 0.927 ns, 0.121 ns | fast Liberty | routed |
+| controller_route, detailed-route violations | 0 | 0 | | routed |
 | core: DRC errors, word_sense and dummy_sense | 0 | 0 and 0 | | layout |
 | core: LVS | match | 81 devices and 73 ports, 109 devices and 39 ports | | layout |
 | core: core_trigger_margin | at least 400 mV | 1083.3 mV | ss_hot | extracted |
@@ -75,7 +79,7 @@ The project holds more rows of its own in the same runs. They are listed below.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
-| write_time, WL at the pin to the last of 32 cells written | at most 5.0 ns | 0.457 ns | ss_hot | schematic |
+| write_time, WL at the pin to the last of 32 cells written | at most 5.0 ns | 0.457 ns | ss_hot | extracted |
 | miss_headroom, switching point minus the miss plateau | at least 250 mV | 309.2 mV | sf_cold | extracted |
 | miss headroom under mismatch, mean - 4 sigma | above 0 mV | 282.2 mV | ss_cold | extracted |
 | lag of MLOFF behind the matched TRIG, mean - 4 sigma | above 0 ps | 172.6 ps | ff_hot | extracted |
@@ -87,8 +91,13 @@ The project holds more rows of its own in the same runs. They are listed below.
 | bank_disabled_ml_max, highest match line of the disabled segment | at most 50 mV | 0.009 mV | tt | extracted |
 | bank_disabled_energy, supply energy of the disabled segment in a search | at most 20 fJ | 3.99 fJ | tt | extracted |
 | bank_one_segment, one enabled segment against four | at most 30% | 25.2% | tt | extracted |
+| model_search_time_other, the same error at the other corners | within 15% | 4.67% | ss_hot | model |
+| model_search_time_own, the model's own search time | at most 2.0 ns | 1.514 ns | ss_hot | model |
+| model_miss_headroom, the model's V_SW - V_MISS,1 | at least 250 mV | 284.5 mV | sf_cold | model |
+| controller_schedule, controller outputs off their edge in the logic bench | 0 | 0 | | model |
+| controller_unconstrained, endpoints without a timing check | 0 | 0 | both Liberty corners | routed |
 
-The two planted faults were caught in the same runs. fault_circuit_sense draws MPS at minimum length, and the miss headroom fell to 41.0 mV at sf_cold and below 250 mV at all five corners. fault_layout leaves out the ML via of one compare stack, and LVS found port ML short of one nMOS source or drain.
+The four planted faults were caught in the same runs. fault_circuit_sense draws MPS at minimum length, and the miss headroom fell to 41.0 mV at sf_cold and below 250 mV at all five corners. fault_circuit_model leaves MPS at the kit's default width of 0.35 um, and the model bench, measuring its parameters again on the redrawn and extracted cells, gave a model search time of 2.074 ns at ss_hot, while the model still agreed with the transistors. fault_logic turns the priority encoder's loop upward, and the logic bench passed 13 of 20 keys. fault_layout leaves out the ML via of one compare stack, and LVS found port ML short of one nMOS source or drain.
 
 ### 4.1 Run times
 
@@ -121,19 +130,33 @@ The picture is rendered from the GDS by tools/layout_png.py through KLayout's Py
 | word_sense | 481.1 um² | 52.2 fF | 81 |
 | dummy_sense | 816.1 um² | 81.2 fF | 109 |
 
-In signoff/wramsa.toml both cells carry their layout keys, so every bench that holds the sense path simulates them as Magic extracted them, with capacitance only. signoff's report calls every row of that configuration, which is of kind models, "on the schematic". `make test` therefore reads the run folders after signoff and fails unless every run of the function, sense, mismatch, hold, bank, power and leakage benches holds both cells "extracted by Magic". In `signoff sim` at tt on the tree of commit e37f835, the sense bench read a search time of 1.020 ns with the extracted cells and 0.886 ns with `--schematic`, where the schematic has no wire on the drawn lines.
+In signoff/wramsa.toml both cells carry their layout keys, so every bench that holds the sense path simulates them as Magic extracted them, with capacitance only. signoff's report calls every row of that configuration, which is of kind models, "on the schematic". `make test` therefore reads the run folders after signoff and fails unless every run of the function, sense, mismatch, hold, bank, power, leakage and model benches holds both cells "extracted by Magic". In `signoff sim` at tt on the tree of commit e37f835, the sense bench read a search time of 1.020 ns with the extracted cells and 0.886 ns with `--schematic`, where the schematic has no wire on the drawn lines.
 
-## 6 64-word bank
+## 6 Model
 
-cells/tcam64.spice joins four 16-word segments. Each segment has its own dummy and its own MLEN_B, MLRST and MLOFF drivers, and its local search-line drivers, MLEN and reset are gated by SEGEN[3:0]. A disabled segment keeps its search lines low, its resets on and its local MLEN low, so no feed turns on and its supply draws only leakage during a search. The bank bench searches a matched word in one segment and a one-digit-miss word in another, with segment 3 disabled. tcam_ctrl with WORDS = 64 encodes a 6-bit address, lowest segment first (tests/ctrl64_tb.sv). The controller has no SEGEN output yet, so SEGEN is a pin of the bank.
+rtl/tcam_model.sv is a real-number SystemVerilog model of the search path with the controller's macro pins. A matched line charges at (I_ST - I_LEAK) / C_ML from t_EN after MLEN. A line with k mismatched digits settles at V_MISS,k = I_ST R_LEG / k with the time constant R_LEG C_ML / k. A line that reaches V_SW raises TRIG with the time constant tau_T and MLSO t_OUT later, and the dummy, charging C_DUM, raises MLOFF t_OFF after its TRIG crosses VDD / 2, which stops every line.
 
-## 7 Crossings
+The model bench (tools/model.tcl and the decks in benches/model/) runs at every corner on the extracted cells. It measures each parameter in its own short ngspice run, never in the search that it is compared with, runs the model in Icarus with them, and then runs a transistor search with words of 0, 1, 2 and 16 mismatched digits. t_OUT is taken with ML forced from reset as a ramp at the corner's own (I_ST - I_LEAK) / C_ML, because a fast forced edge leaves out the inverter's slow crossing and makes the model about a fifth too fast. The model re-measures its parameters on any netlist, so its agreement cannot catch a circuit fault, and its own search time and miss headroom are held at every corner as well. The parameters default to the model bench's values at tt, so the controller's logic bench runs around the model without a corner. The datasheet tabulates every parameter and the model's figures against k beside the transistors'.
 
-`make crossings` runs the sense and write benches outside CI at ff 1.32 V -40 C, fs 1.08 V 125 C, ff 1.08 V 125 C, sf 1.32 V -40 C and at the typical corner with resistors and wires at wcs and at bcs, where the drawn cells are extracted in the kit's hrhc and lrlc variants. It also draws the sense deck with 30 fixed seeds at ss_hot and at fs 1.08 V 125 C. Every row held at every crossing. The slowest search was 1.349 ns (fs 1.08 V 125 C), the lowest miss headroom 315 mV (ff 1.08 V 125 C) and the lowest mismatch margin, mean - 4 sigma, 1077 mV (fs 1.08 V 125 C). doc/crossings.rst gives every figure with its run.
+## 7 Controller
 
-## 8 Tools
+rst_n is asserted asynchronously and released through a two-flop synchroniser, so the slot counter and req_ready leave reset on the same edge. The first edge after the release is an idle e3 that raises req_ready, and the first request is taken at the edge after it. The reset test (tests/ctrl_reset_tb.sv) drives inputs with unknown bits through two resets and fails on any unknown output bit.
 
-The project needs the following on the machine. Only make and Tcl come from Debian, and .ci/run installs them. The rest are part of the machine image, and .ci/run stops with a message when one is missing.
+The logic bench (tests/ctrl_tb.sv) runs tcam_ctrl around tcam_model. It writes a 16-entry table with don't-care and invalid digits through the controller, then searches 20 keys back to back, among them one-digit near misses, masked keys and writes followed at once by a search. The expected flags, hit and address come from the ternary rules in the testbench, not from the model. It prints keys_passed and schedule_errors, which counts every macro output off its edge or level, and one line for each wrong key.
+
+flow/flow.tcl takes tcam_ctrl (WORDS = 16) through the stock OpenROAD flow on ihp-sg13g2 with CORNERS = slow fast, the kit's Liberty files, a 5% derate and the IHP clock-tree and track settings, and then reads the routed design in OpenSTA with one Liberty corner loaded at a time. flow/tcam_ctrl.sdc holds one 2.5 ns clock, MLSO as a two-cycle path from the MLEN register, an input or output delay on every other port and the false path of rst_n into its synchroniser, each with its reason. In the sign-off run of section 4 the flow bench took 124 s of wall time and 182 s of CPU on two cores, and the controller's standard cells, fill excluded, cover 14043 um². In that run the detailed router left one violation until its 19th iteration (of 64 allowed), where it reached 0.
+
+## 8 64-word bank
+
+cells/tcam64.spice joins four 16-word segments. Each segment has its own dummy and its own MLEN_B, MLRST and MLOFF drivers, and its local search-line drivers, MLEN and reset are gated by SEGEN[3:0]. A disabled segment keeps its search lines low, its resets on and its local MLEN low, so no feed turns on and its supply draws only leakage during a search. The bank bench searches a matched word in one segment and a one-digit-miss word in another, with segment 3 disabled. tcam_ctrl with WORDS = 64 encodes a 6-bit address, lowest segment first. A search request carries its segment mask (req_segments), which the controller registers at e0 and drives onto SEGEN at e1, on the edge that raises MLRST. SEGEN then holds until the next search's e1, so it never changes while a segment's reset is off. tests/ctrl64_tb.sv checks SEGEN at every MLEN and every edge where it moves. The bank bench drives SEGEN from a source.
+
+## 9 Crossings
+
+`make crossings` runs the sense and write benches outside CI at ff 1.32 V -40 C, fs 1.08 V 125 C, ff 1.08 V 125 C, sf 1.32 V -40 C and at the typical corner with resistors and wires at wcs and at bcs, where the drawn cells are extracted in the kit's hrhc and lrlc variants. It also draws the sense deck with 30 fixed seeds at ss_hot and at fs 1.08 V 125 C. In `make crossings` on a clean clone of commit fac85a1 every row held at every crossing. The slowest search was 1.349 ns (fs 1.08 V 125 C), the lowest miss headroom 315.1 mV (ff 1.08 V 125 C) and the lowest mismatch margin, mean - 4 sigma, 1076.7 mV (fs 1.08 V 125 C). doc/crossings.rst gives every figure in tables generated from that run, and the target's last step fails when a table no longer matches the run that it has just made.
+
+## 10 Tools
+
+The project needs the following on the machine. Only make and Tcl come from Debian, and .ci/run installs them. The rest are part of the machine image, and .ci/run stops with a message when one is missing. `make plots`, outside CI, installs Debian's python3-matplotlib itself.
 
 | Tool | Use |
 |---|---|
@@ -142,11 +165,13 @@ The project needs the following on the machine. Only make and Tcl come from Debi
 | Icarus Verilog 13 | the controller's tests and its co-simulation |
 | Magic 8.3, netgen 1.5 and KLayout 0.30 | drawing and extraction of the sense core, LVS, DRC and the layout picture |
 | IHP SG13G2 kit under PDK_ROOT | device models, Magic technology and standard cells |
-| Tcl 8.6 with tcllib, make | the margin measurement, generators and tests |
+| OpenROAD, Yosys and OpenROAD-flow-scripts under FLOW_HOME | the controller's synthesis, placement, routing and timing |
+| Tcl 8.6 with tcllib, make | the margin measurement, the model bench, the flow script, generators and tests |
+| Python 3 with python3-matplotlib | the datasheet's plots, outside CI |
 
-PDK_ROOT must be set to the folder that holds ihp-sg13g2. signoff is a tool that the project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+PDK_ROOT must be set to the folder that holds ihp-sg13g2, and FLOW_HOME to the flow folder of OpenROAD-flow-scripts. signoff is a tool that the project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-## 9 Commands
+## 11 Commands
 
 The commands below are run from the project's root.
 
@@ -154,14 +179,18 @@ The commands below are run from the project's root.
 |---|---|
 | `make` | builds the co-simulated controller, the generated bench inputs and the layout, then runs the function bench at tt |
 | `make layout` | draws both sense rows into build/layout/ |
-| `make test` | the margin measurement's tcltest suite, the controller's Icarus tests and `signoff run` on every configuration in signoff/ |
-| `make crossings` | the crossing runs of section 7, outside CI |
+| `make test` | the tcltest suites, the controller's Icarus tests and `signoff run` on every configuration in signoff/, then the extraction check and the datasheet's drift check |
+| `make flow` | the controller through the OpenROAD flow into build/flow/, as the flow bench runs it |
+| `make datasheet RUN="..."` | writes the datasheet's tables in doc/datasheet/ from the last sign-off run in build/signoff/, naming the run |
+| `make crossings` | the crossing runs of section 9, outside CI, ending with the check of doc/crossings/ |
+| `make crossings-tables RUN="..."` | writes the tables of doc/crossings/ from the last crossing runs |
+| `make plots` | the datasheet's plots from `signoff sim` runs, outside CI |
 
 On an idle machine `make` took 11 minutes on a clean clone of commit 1729f64, 662 s of it CPU time and nearly all of that the function run. A pass prints the figures of the run and then `row search_tt, met on the schematic: 48 (at least 48, at most 48) at tt`. The 48 are 12 keys times four results, the two word flags, the hit flag and the address, and the run's log (build/signoff/wramsa.sim.function/spec/function/tt/run.log) gives them key by key. signoff's words "on the schematic" are explained in section 5.
 
 CI runs `.ci/run`, which installs the Debian packages that it needs and calls `make test`.
 
-## 10 Files
+## 12 Files
 
 The folders hold the following.
 
@@ -169,10 +198,12 @@ The folders hold the following.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block |
 | layout/ | the Magic Tcl script that draws the sense core |
-| benches/ | ngspice decks, and the co-simulation top of the function bench |
-| rtl/ | the search controller |
-| tools/ | the margin measurement, the generators of bench inputs and the layout picture |
+| benches/ | ngspice decks, the co-simulation top of the function bench, and the model bench's decks and testbench in benches/model/ |
+| rtl/ | the search controller and the real-number model |
+| flow/ | the controller's constraints, flow settings and flow script |
+| tools/ | the margin measurement, the model bench's driver, the generators of bench inputs and datasheet tables, and the plot and layout-picture scripts |
 | tests/ | tcltest and Icarus tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the crossing configurations and the cap-corner extraction |
-| doc/ | the design review, the failure log, the crossings and the layout picture |
+| plots/ | the waveform runs of the datasheet's plots |
+| doc/ | the datasheet with its generated tables in doc/datasheet/, the design review, the failure log, the crossings with their generated tables in doc/crossings/, and the plots |
