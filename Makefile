@@ -183,7 +183,10 @@ check-crossings:
 # whatever python3 is first on PATH.
 
 PLOT_PYTHON ?= /usr/bin/python3
-PLOT_COMMIT  = $(shell git describe --always --dirty)
+
+# Read once, before the first plot is written, so every footer names the
+# tree as it was when make started.
+PLOT_COMMIT := $(shell git describe --always --dirty)
 
 plots: plot-race plot-model
 
