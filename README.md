@@ -101,21 +101,24 @@ The four planted faults were caught in the same runs. fault_circuit_sense draws 
 
 ### 4.1 Run times
 
-The table below gives each bench's runs in that CI run. signoff runs one ngspice thread a run and at most eight runs at once on the eight cores, and the time of a run is read from its folder, from the deck's writing to the log's last line. It is wall time under CI's full load, so it bounds the run's CPU time from above.
+`.ci/run` on a clean clone of commit b280556, with an empty HOME, repeated the runs of section 4. Both configurations ended SIGNOFF PASS, all four faults were caught as above, and the datasheet's drift check found every generated cell unchanged. The table below gives each bench's runs in that CI run. signoff runs one ngspice thread a run and at most eight runs at once on the eight cores, and the time of a run is read from its folder, from the deck's or command's writing to its log's last line. It is wall time under CI's full load, so it bounds the run's CPU time from above.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function | 5 | 694 s (sf_cold) | 3326 s |
-| mismatch | 60 | 69 s (ss_cold) | 2770 s |
-| power | 1 | 432 s (tt) | 432 s |
-| bank | 2 | 123 s (tt) | 235 s |
-| sense | 5 | 49 s (ss_cold) | 157 s |
-| core, in signoff/core.toml | 5 | 57 s (ss_cold) | 181 s |
-| write | 5 | 22 s (ss_cold) | 101 s |
-| leakage | 1 | 92 s (ff_hot) | 92 s |
-| hold | 1 | 18 s (ff_hot) | 18 s |
+| function | 5 | 524 s (tt) | 2486 s |
+| mismatch | 60 | 64 s (ss_cold) | 2209 s |
+| power | 1 | 335 s (tt) | 335 s |
+| model | 5 | 98 s (ss_cold) | 230 s |
+| bank | 2 | 106 s (tt) | 199 s |
+| core, in signoff/core.toml | 5 | 51 s (ss_cold) | 146 s |
+| sense | 5 | 52 s (ss_cold) | 144 s |
+| flow | 1 | 130 s | 130 s |
+| write | 5 | 14 s (sf_cold) | 61 s |
+| leakage | 1 | 57 s (ff_hot) | 57 s |
+| hold | 1 | 11 s (ff_hot) | 11 s |
+| logic, reset | 1 each | under 1 s | under 1 s |
 
-The whole CI run took 1325 s of wall time and 125 minutes of CPU time (user and system of every process that it ran, which .ci/run prints), against the plan's estimate of about 80. The earlier clean-clone run of commit 1729f64, with the same figures, took 1096 s. The function and power runs are longer than 5 minutes. Fewer keys, writes or searches would lose what they check, so the function bench carries `minutes = 60` and the power bench `minutes = 45`, with the reason beside each in signoff/wramsa.toml, to hold a machine that runs them four times slower. The function, power and leakage benches use ngspice's KLU solver. It took the function run at ss_cold from 19.0 to 9.2 CPU minutes and the leakage run at ff_hot from 106 to 55 s with the same figures, in `signoff sim` runs at those corners when the solver was adopted in commit 3386fad.
+The whole CI run took 1098 s of wall time and 104 minutes of user CPU time (of every process that it ran, which .ci/run prints), against the plan's estimate of about 155 with the model, the controller flow and the faults. The function and power runs are longer than 5 minutes. Fewer keys, writes or searches would lose what they check, so the function bench carries `minutes = 60` and the power bench `minutes = 45`, with the reason beside each in signoff/wramsa.toml, to hold a machine that runs them four times slower. The function, power and leakage benches use ngspice's KLU solver. It took the function run at ss_cold from 19.0 to 9.2 CPU minutes and the leakage run at ff_hot from 106 to 55 s with the same figures, in `signoff sim` runs at those corners when the solver was adopted in commit 3386fad.
 
 ## 5 Drawn sense core
 
