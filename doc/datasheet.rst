@@ -376,6 +376,12 @@ The model's parameters at each corner are given below.
 
 .. include:: datasheet/model_parameters.rst
 
+tau_T is set so that the model's TRIG crosses VDD / 2 when the transistors'
+TRIG does in the forced-ramp run. Above half swing the real node
+regenerates and rises faster than the model's exponential, so the model's
+TRIG at MLOFF reads lower than the transistors', which errs on the safe side
+for the trigger margin.
+
 A word with k mismatched digits settles lower as k grows. The model's miss
 headroom and trigger node are compared with the transistors' at k = 1, 2
 and 16 below.

@@ -128,8 +128,8 @@ goes straight to gmin stepping and takes 120 to 140 s.
 With .nodeset in place of .ic, gmin stepping left the cells near 0.57 V, from
 where they regenerated in either direction. .ic is kept.
 
-3 Controller in co-simulation
-=============================
+3 Controller benches
+====================
 
 3.1 Wide ports hang the co-simulation
 -------------------------------------
@@ -152,6 +152,16 @@ VDD/2.
 Besides the bridges, d_cosim has its own output delay of 1 ns by default,
 which moved MLEN 2.5 ns off its clock edge. It is set to 10 ps, and the
 function bench prints its latch point, 4.92 ns after MLEN at the pin at tt.
+
+3.4 Wrong keys that void the logic run
+--------------------------------------
+
+The first logic bench printed a line starting with "error:" for each wrong
+key. signoff takes such a line from a command as a failed run, so under the
+planted priority-encoder fault the run gave no value, and the fault counted
+as not caught although 7 keys were wrong. The lines now start with "wrong
+key", the run prints keys_passed = 13 under the fault, and the fault is
+caught by controller_bench.
 
 4 Standby leakage
 =================
