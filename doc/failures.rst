@@ -160,8 +160,8 @@ The first logic bench printed a line starting with "error:" for each wrong
 key. signoff takes such a line from a command as a failed run, so under the
 planted priority-encoder fault the run gave no value, and the fault counted
 as not caught although 7 keys were wrong. The lines now start with "wrong
-key", the run prints keys_passed = 13 under the fault, and the fault is
-caught by controller_bench.
+key". In ``signoff run`` on a clean clone of fac85a1 the run printed
+keys_passed = 13 under the fault, and controller_bench caught it.
 
 4 Standby leakage
 =================
@@ -187,8 +187,10 @@ margin to the 2.0 ns limit for a gain of 4%.
 ------------------------
 
 An off nMOS of the kit leaks more at a longer channel at ff_hot (7.1, 21.0
-and 37.0 nA/um at 0.13, 0.2 and 0.3 um, from a DC run of one device), while
-an off pMOS leaks less (15.1, 4.2 and 2.4 nA/um). Only the pMOS that are off
+and 37.0 nA/um at 0.13, 0.2 and 0.3 um), while an off pMOS leaks less (15.1,
+4.2 and 2.4 nA/um). These come from an ngspice operating point of one 1 um
+device of each type at 1.32 V drain bias, with the kit's ff models at 125 C,
+a deck that is not kept in the project. Only the pMOS that are off
 in idle were lengthened to 0.3 um: both pull-ups of every bitcell and the
 output pull-ups of the word-line and search-line drivers, on top of 4.1. The
 bench read 5.14 uA, 2.06 uA less than the unchanged cells. The write time at
@@ -231,7 +233,9 @@ raise R_LEG and lift the miss plateau into the model's headroom row. The
 four devices of a digit at 0.2 um do not fit the 3.2 um pitch, and
 layout/core.tcl stops. With only the two SL devices at 0.2 um, R_LEG at
 sf_cold fell from 7.57 to 6.56 kOhm and the model's headroom rose from 284.5
-to 323.0 mV (model bench), because a longer nMOS of the kit conducts more
+to 323.0 mV, in ``signoff sim`` of the model bench on a copy of the tree that
+became commit fac85a1 with the change applied, because a longer nMOS of the kit conducts more
 near its threshold (4.2). The fault was moved to MPS, left at the kit's
 default width of 0.35 um, which the model's own search time catches at
-ss_hot (2.074 ns in the model bench).
+ss_hot (2.074 ns in the fault run of ``signoff run`` on a clean clone of
+fac85a1).
