@@ -22,12 +22,16 @@ SEQ     := benches/cosim/function_seq.sv benches/cosim/function_top.sv
 
 all: function
 
-GENERATED := build/leakage_ic.spice build/power_keys.txt build/power_flags.spice
+GENERATED := build/leakage_ic.spice build/leakage_bias.spice build/power_keys.txt \
+             build/power_flags.spice
 
 build: $(COSIM) $(GENERATED)
 
 build/leakage_ic.spice: tools/leakage_ic.tcl
-	$(TCLSH) $< $@
+	$(TCLSH) $< $@ ic
+
+build/leakage_bias.spice: tools/cell_bias.tcl
+	$(TCLSH) $< $@ xmacro
 
 build/power_keys.txt build/power_flags.spice &: tools/power_keys.tcl
 	$(TCLSH) $< build/power_keys.txt build/power_flags.spice

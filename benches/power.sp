@@ -54,6 +54,7 @@ XBRST  mlrst     mlrst_s vctl vss sg13g2_buf_1
 XBWL   wl_idle   vss     vctl vss sg13g2_buf_1
 XBWE   we_idle   vss     vctl vss sg13g2_buf_1
 XBDATA data_idle vss     vctl vss sg13g2_buf_1
+XBSLP  sleep     vss     vctl vss sg13g2_buf_1
 XBSL1_0   slin1_0   key1_0_a   vctl vss sg13g2_buf_1
 XBSL1_1   slin1_1   key1_1_a   vctl vss sg13g2_buf_1
 XBSL1_2   slin1_2   key1_2_a   vctl vss sg13g2_buf_1
@@ -91,8 +92,11 @@ XBSL2_15  slin2_15  key2_15_a  vctl vss sg13g2_buf_1
 * Macro
 * -----------------------------------------------------------------------------
 * The write path idles with WL and WE low, so the bit lines stay precharged.
-* The supply node is not named vdd, because ngspice brackets a node named
-* like a .param past the 99th node of an instance line and leaves it floating.
+* SLEEP is held low. The macro is taken by domain with all three domain
+* supplies on VDDM, so that the cells' nodes keep the names that the .ic file
+* and the checks below use. The supply node is not named vdd, because ngspice
+* brackets a node named like a .param past the 99th node of an instance line
+* and leaves it floating.
 
 XMACRO
 + wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle wl_idle
@@ -107,8 +111,8 @@ XMACRO
 + slin2_7 slin2_8 slin2_9 slin2_10 slin2_11 slin2_12 slin2_13 slin2_14
 + slin2_15 mlen mlrst mlso_0 mlso_1 mlso_2 mlso_3 mlso_4
 + mlso_5 mlso_6 mlso_7 mlso_8 mlso_9 mlso_10 mlso_11 mlso_12
-+ mlso_13 mlso_14 mlso_15 vddm vss
-+ tcam16x16
++ mlso_13 mlso_14 mlso_15 sleep vddm vddm vddm vss
++ tcam16x16_domains
 
 * MLSO loads, a kit flip-flop input each
 XFF0  q0  qn0  vss mlso_0  vctl vctl vss sg13g2_dfrbp_1

@@ -11,7 +11,7 @@
 + SL1_12 SL1_13 SL1_14 SL1_15
 + SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7 SL2_8 SL2_9 SL2_10 SL2_11
 + SL2_12 SL2_13 SL2_14 SL2_15
-+ MLEN_B MLRST ML TRIG MLOFF VDD VSS
++ MLEN_B MLRST SLEEP_B ML TRIG MLOFF VDD VSS
 
 * digits that hold the key
 * D1 and D2 are wired to SL2 and SL1, so every digit matches any key.
@@ -47,6 +47,6 @@ XR5  ML VDD VSS VSS VDD VSS compare
 XAMP ML G MLEN_B MLOFF MLRST TRIG MLSO VDD VSS sense_amp
 
 * MLOFF
-XOFF TRIG MLOFF VDD VSS mloff_driver
+XOFF TRIG SLEEP_B MLOFF VDD VSS mloff_driver
 
 .ends dummy_sense

@@ -465,15 +465,17 @@ rail_drop $tie [expr {$amp_vdd + 0.2}]
 
 # MLOFF driver -----------------------------------------------------------------
 
+# The sleep pair: XMP2S beside the output pull-up, XMN2S in series under XMN2
 load mloff_driver
-set driver_right [pmos_row mloff_driver {XMP1 0  XMP2 0} {}]
-nmos_row mloff_driver {XMN1 0 XMP1  XMN2 0 XMP2}
-set driver_vdd [pmos_well mloff_driver {XMP1 XMP2} $driver_right]
-supply {XMP1.S XMP2.S} [expr {$driver_vdd + 0.2}]
-supply {XMN1.S XMN2.S} $vss_mid
-wire mloff_driver MID   1 {XMP1.D XMN1.D XMP2.G XMN2.G}
-wire mloff_driver TRIG  4 {XMP1.G XMN1.G}
-wire mloff_driver MLOFF 5 {XMP2.D XMN2.D}
+set driver_right [pmos_row mloff_driver {XMP1 0  XMP2 0  XMP2S 0} {}]
+nmos_row mloff_driver {XMN1 0 XMP1  XMN2 0 XMP2  XMN2S 0 abut}
+set driver_vdd [pmos_well mloff_driver {XMP1 XMP2 XMP2S} $driver_right]
+supply {XMP1.S XMP2.S XMP2S.S} [expr {$driver_vdd + 0.2}]
+supply {XMN1.S XMN2S.S} $vss_mid
+wire mloff_driver MID     1 {XMP1.D XMN1.D XMP2.G XMN2.G}
+wire mloff_driver SLEEP_B 2 {XMP2S.G XMN2S.G}
+wire mloff_driver TRIG    4 {XMP1.G XMN1.G}
+wire mloff_driver MLOFF   5 {XMP2.D XMN2.D XMP2S.D}
 
 # =============================================================================
 # Rows
@@ -568,6 +570,7 @@ foreach net {TRIG MLOFF} {
 
 pin ML m2 [expr {$amp_x - 0.3}] 0
 foreach net {MLEN_B MLOFF MLRST TRIG} {track_pin sense_amp $net $amp_x}
+track_pin mloff_driver SLEEP_B $driver_x
 pin VDD m1 [expr {$amp_x + 0.2}] $rail_y
 pin VSS m1 0.2 $vss_mid
 gds write $out/dummy_sense.gds
