@@ -31,6 +31,7 @@ module tcam_word #(
   input  real               vdd,
   input  real               t_en,
   input  real               t_out,
+  input  real               t_trig,
   input  real               tau_t,
   output logic              mlso,
 
@@ -103,12 +104,15 @@ module tcam_word #(
     return level;
   endfunction
 
-  // V_TRIG = VDD (1 - exp(-(t - t_TRIP) / tau_T))
+  // V_TRIG = VDD (1 - exp(-(t - t_TRIP - t_T) / tau_T))
+  // TRIG waits for G to fall before it rises. In the timing run it reached
+  // 0.9 VDD only 1.4 times as long after the trip as VDD / 2, where an
+  // exponential from the trip needs 3.3 times, so the rise starts t_T late.
   function automatic real v_trig(input real t);
-    if (t <= t_trip) begin
+    if (t <= t_trip + t_trig) begin
       return 0.0;
     end
-    return vdd * (1.0 - $exp(-(t - t_trip) / tau_t));
+    return vdd * (1.0 - $exp(-(t - t_trip - t_trig) / tau_t));
   endfunction
 
   // search start
@@ -187,7 +191,9 @@ endmodule
 // Dummy: always matched on C_DUM, raises MLOFF
 // -----------------------------------------------------------------------------
 // MLOFF rises t_OFF after the dummy's trigger node crosses VDD / 2, which is
-// tau_T ln 2 after its line reaches V_SW.
+// t_DUM after its line reaches V_SW. The dummy's line ramps a quarter slower
+// than a word's, so its inverter crosses later, and t_DUM is measured on its
+// own TRIG rather than taken from the word's trigger fit.
 
 module tcam_dummy (
   input  logic mlen,
@@ -197,7 +203,7 @@ module tcam_dummy (
   input  real  c_dum,
   input  real  v_sw,
   input  real  t_en,
-  input  real  tau_t,
+  input  real  t_dum,
   input  real  t_off,
   output logic mloff
 );
@@ -217,7 +223,7 @@ module tcam_dummy (
   task automatic trip(input int id);
     real t_trip;
     t_trip = t_en + c_dum * v_sw / (i_st - 1.0e-3 * i_leak);
-    #(t_trip + tau_t * $ln(2.0) + t_off);
+    #(t_trip + t_dum + t_off);
     if (id == search_id) begin
       mloff = 1'b1;
     end
@@ -257,8 +263,8 @@ module tcam_model #(
   // Parameters
   // ---------------------------------------------------------------------------
   // Typical values, each overridden at run time by a plusarg of its name
-  // (+i_st_ua=42.8). All were measured by the model bench at tt on the
-  // extracted word_sense and dummy_sense.
+  // (+i_st_ua=42.8). All were printed by signoff sim of the model bench at
+  // tt, on the extracted word_sense and dummy_sense.
 
   real i_st_ua    = 42.82;   // model bench, tt, extracted: feed current, ML at V_SW / 2
   real i_leak_na  = 0.108;   // model bench, tt, extracted: 32 off legs at V_SW
@@ -267,10 +273,12 @@ module tcam_model #(
   real r_leg_kohm = 4.580;   // model bench, tt, extracted: one leg at V_MISS,1
   real v_sw_mv    = 595.1;   // model bench, tt, extracted: G at VDD / 2 in a DC sweep
   real vdd_mv     = 1200.0;  // tt supply
-  real t_en_ps    = 96.1;    // model bench, tt, extracted: MLEN pin to MLEN_B
+  real t_en_ps    = 150.3;   // model bench, tt, extracted: MLEN pin to the feed's start, ML at ground
   real t_out_ps   = 296.6;   // model bench, tt, extracted: V_SW to MLSO on a ramp
-  real tau_t_ps   = 297.7;   // model bench, tt, extracted: V_SW to TRIG at VDD / 2, over ln 2
-  real t_off_ps   = 147.8;   // model bench, tt, extracted: dummy TRIG to MLOFF
+  real t_trig_ps  = 170.0;   // model bench, tt, extracted: V_SW to the start of TRIG's rise
+  real tau_t_ps   = 52.4;    // model bench, tt, extracted: TRIG from VDD / 2 to 0.9 VDD, over ln 5
+  real t_dum_ps   = 254.3;   // model bench, tt, extracted: dummy V_SW to its TRIG at VDD / 2
+  real t_off_ps   = 148.8;   // model bench, tt, extracted: dummy TRIG to MLOFF
 
   initial begin
     void'($value$plusargs("i_st_ua=%f",    i_st_ua));
@@ -282,7 +290,9 @@ module tcam_model #(
     void'($value$plusargs("vdd_mv=%f",     vdd_mv));
     void'($value$plusargs("t_en_ps=%f",    t_en_ps));
     void'($value$plusargs("t_out_ps=%f",   t_out_ps));
+    void'($value$plusargs("t_trig_ps=%f",  t_trig_ps));
     void'($value$plusargs("tau_t_ps=%f",   tau_t_ps));
+    void'($value$plusargs("t_dum_ps=%f",   t_dum_ps));
     void'($value$plusargs("t_off_ps=%f",   t_off_ps));
   end
 
@@ -291,15 +301,19 @@ module tcam_model #(
   real vdd;
   real t_en;
   real t_out;
+  real t_trig;
   real tau_t;
+  real t_dum;
   real t_off;
 
-  assign v_sw  = 1.0e-3 * v_sw_mv;
-  assign vdd   = 1.0e-3 * vdd_mv;
-  assign t_en  = 1.0e-3 * t_en_ps;
-  assign t_out = 1.0e-3 * t_out_ps;
-  assign tau_t = 1.0e-3 * tau_t_ps;
-  assign t_off = 1.0e-3 * t_off_ps;
+  assign v_sw   = 1.0e-3 * v_sw_mv;
+  assign vdd    = 1.0e-3 * vdd_mv;
+  assign t_en   = 1.0e-3 * t_en_ps;
+  assign t_out  = 1.0e-3 * t_out_ps;
+  assign t_trig = 1.0e-3 * t_trig_ps;
+  assign tau_t  = 1.0e-3 * tau_t_ps;
+  assign t_dum  = 1.0e-3 * t_dum_ps;
+  assign t_off  = 1.0e-3 * t_off_ps;
 
   // ---------------------------------------------------------------------------
   // Dummy and words
@@ -315,7 +329,7 @@ module tcam_model #(
     .c_dum  (c_dum_ff),
     .v_sw   (v_sw),
     .t_en   (t_en),
-    .tau_t  (tau_t),
+    .t_dum  (t_dum),
     .t_off  (t_off),
     .mloff  (mloff)
   );
@@ -347,6 +361,7 @@ module tcam_model #(
       .vdd           (vdd),
       .t_en          (t_en),
       .t_out         (t_out),
+      .t_trig        (t_trig),
       .tau_t         (tau_t),
       .mlso          (mlso[w]),
       .mismatches    (mismatches),

@@ -58,6 +58,25 @@ test model-1.7 {peak late in the window, at its interpolated end} -body {
     near [model::peak {0 1 2 3 4} {0 0.1 0.1 0.2 0.4} 0.5 3.5] 0.3 1e-12
 } -result 1
 
+test model-1.8 {charge lag of a ramp is its midpoint} -body {
+    near [model::charge_lag {0 1 2 3 4} {0 0 2 2 2} 0 4] 1.5 1e-12
+} -result 1
+
+test model-1.9 {charge lag with both ends interpolated} -body {
+    near [model::charge_lag {0 1 2 3 4} {0 0 2 2 2} 0.5 3.5] 1.0 1e-12
+} -result 1
+
+test model-1.10 {charge drawn out of the line adds to the lag} -body {
+    near [model::charge_lag {0 1 2 3 4} {0 -2 2 2 2} 0 4] 2.5 1e-12
+} -result 1
+
+test model-1.11 {model above and below the transistors, and the divisor} -body {
+    list [near [model::error_pct t 1.1 1.0] 10.0 1e-9] \
+         [near [model::error_pct t 0.9 1.0] 10.0 1e-9] \
+         [near [model::error_pct t 2.0 1.0] 100.0 1e-9] \
+         [near [model::error_pct t 1.0 2.0] 50.0 1e-9]
+} -result {1 1 1 1}
+
 # -----------------------------------------------------------------------------
 # Known answers
 # -----------------------------------------------------------------------------
@@ -77,13 +96,26 @@ test model-2.2 {forced ramps: C_ML and C_DUM} -body {
          [near [dict get $result c_dum] 50e-15 1e-20]
 } -result {1 1}
 
-test model-2.3 {ramped lines: t_EN, t_OUT, tau_T and t_OFF} -body {
+test model-2.3 {ramped lines: t_EN, t_OUT, t_T, tau_T, t_DUM and t_OFF} -body {
     set result [model::measure_timing [raw model_timing_known.asc] 1.2 0.45]
+    set tau [expr {1e-9 / log(5.0)}]
     list [near [dict get $result t_en] 1e-9 1e-15] \
          [near [dict get $result t_out] 2e-9 1e-15] \
-         [near [dict get $result tau_t] [expr {1e-9 / log(2.0)}] 1e-15] \
-         [near [dict get $result t_off] [expr {2.5e-9 / 3.0}] 1e-15]
-} -result {1 1 1 1}
+         [near [dict get $result t_trig] [expr {1e-9 - $tau * log(2.0)}] 1e-15] \
+         [near [dict get $result tau_t] $tau 1e-15] \
+         [near [dict get $result t_dum] 1.5e-9 1e-15] \
+         [near [dict get $result t_off] 1.25e-9 1e-15]
+} -result {1 1 1 1 1 1}
+
+test model-2.3.1 {trigger traces swapped by name swap the trigger answers} -body {
+    set result [model::measure_timing [raw model_timing_swapped.asc] 1.2 0.45]
+    set tau [expr {0.4e-9 / log(5.0)}]
+    list [near [dict get $result t_trig] [expr {2e-9 - $tau * log(2.0)}] 1e-15] \
+         [near [dict get $result tau_t] $tau 1e-15] \
+         [near [dict get $result t_dum] 0.5e-9 1e-15] \
+         [near [dict get $result t_off] 2.25e-9 1e-15] \
+         [near [dict get $result t_en] 1e-9 1e-15]
+} -result {1 1 1 1 1}
 
 test model-2.4 {transistor search: times, headroom and TRIG at MLOFF} -body {
     set result [model::measure_search [raw model_search_known.asc] 1.2 0.45]
@@ -138,6 +170,53 @@ test model-3.3 {feed current of the wrong sign fails} -body {
     dict set data data [lreplace [dict get $data data] $column $column $flipped]
     model::measure_dc $data 1.2
 } -returnCodes error -match glob -result {I_ST is *, not positive}
+
+test model-3.3.1 {truncated timing file fails} -body {
+    raw model_timing_truncated.asc
+} -returnCodes error -match glob -result {*holds 2 of 19 points}
+
+test model-3.3.2 {feed current still rising at the trip fails} -body {
+    set data [margin::read_raw [case model_timing_known.asc]]
+    set column [lsearch -exact [dict get $data names] i(vms)]
+    set rising {}
+    foreach time [lindex [dict get $data data] 0] {
+        lappend rising [expr {4e3 * $time}]
+    }
+    dict set data data [lreplace [dict get $data data] $column $column $rising]
+    model::measure_timing $data 1.2 0.45
+} -returnCodes error -result {feed current has not settled by the trip}
+
+test model-3.3.3 {TRIG slower than an exponential from the trip fails} -body {
+    set data [margin::read_raw [case model_timing_known.asc]]
+    set column [lsearch -exact [dict get $data names] v(trig_w)]
+    set slow {0 0 0 0 0 0 0 0 0 0 0 0.6 0.7 0.8 0.9 0.95 1.0 1.05 1.08}
+    dict set data data [lreplace [dict get $data data] $column $column $slow]
+    model::measure_timing $data 1.2 0.45
+} -returnCodes error -result {TRIG rises slower than an exponential from the trip}
+
+test model-3.3.4 {timing file without the held line fails} -body {
+    set data [margin::read_raw [case model_timing_known.asc]]
+    set column [lsearch -exact [dict get $data names] i(vms)]
+    dict set data names [lreplace [dict get $data names] $column $column i(vmw)]
+    model::measure_timing $data 1.2 0.45
+} -returnCodes error -match glob -result {no variable i(vms)*}
+
+test model-3.3.5 {feed current that never turns positive fails} -body {
+    model::charge_lag {0 1 2} {0 -1e-6 -2e-6} 0 2
+} -returnCodes error -match glob -result {current at the end is *, not positive}
+
+test model-3.3.6 {charge window that ends before it starts fails} -body {
+    model::charge_lag {0 1 2} {0 1 1} 1.5 0.5
+} -returnCodes error -result {charge window ends before it starts}
+
+test model-3.3.7 {error against a transistor figure at or below zero fails} -body {
+    list [catch {model::error_pct headroom 300 0} first] $first \
+         [catch {model::error_pct headroom 300 -20} second] $second
+} -result {1 {headroom of the transistors is 0, not positive} 1 {headroom of the transistors is -20, not positive}}
+
+test model-3.3.8 {error of a figure that is not a number fails} -body {
+    model::error_pct MLOFF nan 1.2
+} -returnCodes error -result {MLOFF: nan is not a number}
 
 test model-3.4 {a trace missing from the raw file fails} -body {
     model::measure_timing [raw model_charge_known.asc] 1.2 0.45

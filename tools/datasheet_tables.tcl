@@ -144,6 +144,9 @@ table model "Model against the transistors" -corners $corners -group model \
     line "Search time, transistors"       modelrun:model.sense_search_time_ns %.3f ns ""
     line "MLEN to MLOFF, model"           model:model.model_mloff_ns          %.3f ns ""
     line "MLEN to MLOFF, transistors"     modelrun:model.sense_mloff_ns       %.3f ns ""
+    line "MLOFF time error of the model"  model:model_mloff_error             %.1f % "at most 10"
+    line "TRIG at MLOFF error, k = 0"     model:model_trig_k0_error           %.1f % "at most 10"
+    line "V_SW - V_MISS,1 error"          model:model_headroom_k1_error       %.1f % "at most 10"
 }
 
 table model_parameters "Parameters of the model" -corners $corners -group model \
@@ -156,7 +159,9 @@ table model_parameters "Parameters of the model" -corners $corners -group model 
     line "Switching point V_SW"          model:model.v_sw_mv    %.1f mV   ""
     line "MLEN pin to feed on"           model:model.t_en_ps    %.0f ps   ""
     line "TRIG to MLSO"                  model:model.t_out_ps   %.0f ps   ""
+    line "Trigger delay t_T"             model:model.t_trig_ps  %.0f ps   ""
     line "Trigger time constant"         model:model.tau_t_ps   %.0f ps   ""
+    line "Dummy trip to its TRIG"        model:model.t_dum_ps   %.0f ps   ""
     line "Dummy TRIG to MLOFF"           model:model.t_off_ps   %.0f ps   ""
     line "Match-line ramp slope"         model:model.ramp_slope_mv_per_ns       %.1f mV/ns ""
     line "Dummy-line ramp slope"         model:model.ramp_slope_dummy_mv_per_ns %.1f mV/ns ""

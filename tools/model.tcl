@@ -76,6 +76,34 @@ proc model::peak {xs ys from to} {
     return $top
 }
 
+# Time by which the charge delivered by current from time from to time to
+# lags a step of its final value at from.
+proc model::charge_lag {xs ys from to} {
+    if {$to <= $from} {
+        error "charge window ends before it starts"
+    }
+    set final [margin::value_at $xs $ys $to]
+    if {$final <= 0} {
+        error "current at the end is [format %.4g $final], not positive"
+    }
+    set charge 0.0
+    set x0 $from
+    set y0 [margin::value_at $xs $ys $from]
+    foreach x $xs y $ys {
+        if {$x <= $from} {
+            continue
+        }
+        if {$x >= $to} {
+            break
+        }
+        set charge [expr {$charge + 0.5 * ($y0 + $y) * ($x - $x0)}]
+        set x0 $x
+        set y0 $y
+    }
+    set charge [expr {$charge + 0.5 * ($y0 + $final) * ($to - $x0)}]
+    return [expr {$to - $from - $charge / $final}]
+}
+
 proc model::positive {name value} {
     if {![string is double -strict $value] || $value <= 0} {
         error "$name is [format %.4g $value], not positive"
@@ -128,26 +156,47 @@ proc model::measure_charge {raw} {
     return $result
 }
 
-# timing.raw: both lines forced as ramps from reset. The model's trigger
-# node follows VDD (1 - exp(-t / tau_T)) from the trip, so tau_T is fitted
-# to TRIG's half-swing crossing.
+# timing.raw: the word and the dummy forced as ramps from reset, and a third
+# word held at ground. t_EN is the lag of the feed's charge into the held
+# line behind a step at MLEN, up to the ramped word's trip, where the feed
+# must have settled. TRIG is fitted with a delayed exponential through its
+# crossings of half and 0.9 VDD.
 proc model::measure_timing {raw vdd v_sw} {
     set times [margin::trace $raw time]
     set half [expr {0.5 * $vdd}]
 
     set t_mlen [crossing $times [margin::trace $raw mlen] $half rise]
-    set t_feed [crossing $times [margin::trace $raw mlen_b] $half fall $t_mlen]
     set t_trip [crossing $times [margin::trace $raw ml_w] $v_sw rise]
-    set t_trig [crossing $times [margin::trace $raw trig_w] $half rise $t_trip]
+    set t_half [crossing $times [margin::trace $raw trig_w] $half rise $t_trip]
+    set t_top [crossing $times [margin::trace $raw trig_w] [expr {0.9 * $vdd}] rise $t_half]
     set t_mlso [crossing $times [margin::trace $raw mlso_w] $half rise $t_trip]
-    set t_dummy [crossing $times [margin::trace $raw trig_d] $half rise]
-    set t_off [crossing $times [margin::trace $raw mloff] $half rise $t_dummy]
+    set t_dummy_trip [crossing $times [margin::trace $raw ml_d] $v_sw rise]
+    set t_dummy_trig [crossing $times [margin::trace $raw trig_d] $half rise $t_dummy_trip]
+    set t_off [crossing $times [margin::trace $raw mloff] $half rise $t_dummy_trig]
+
+    # feed start
+    set feed [margin::trace $raw i(vms)]
+    set final [margin::value_at $times $feed $t_trip]
+    set before [margin::value_at $times $feed [expr {$t_trip - 100e-12}]]
+    if {abs($final - $before) > 0.01 * abs($final)} {
+        error "feed current has not settled by the trip"
+    }
+    set t_en [charge_lag $times $feed $t_mlen $t_trip]
+
+    # trigger node
+    set tau_t [expr {($t_top - $t_half) / log(5.0)}]
+    set delay [expr {$t_half - $t_trip - $tau_t * log(2.0)}]
+    if {$delay < 0} {
+        error "TRIG rises slower than an exponential from the trip"
+    }
 
     return [dict create \
-        t_en  [positive t_EN [expr {$t_feed - $t_mlen}]] \
-        t_out [positive t_OUT [expr {$t_mlso - $t_trip}]] \
-        tau_t [positive tau_T [expr {($t_trig - $t_trip) / log(2.0)}]] \
-        t_off [positive t_OFF [expr {$t_off - $t_dummy}]]]
+        t_en    [positive t_EN $t_en] \
+        t_out   [positive t_OUT [expr {$t_mlso - $t_trip}]] \
+        t_trig  $delay \
+        tau_t   [positive tau_T $tau_t] \
+        t_dum   [positive t_DUM [expr {$t_dummy_trig - $t_dummy_trip}]] \
+        t_off   [positive t_OFF [expr {$t_off - $t_dummy_trig}]]]
 }
 
 # search.raw: MLEN at the pin to the matched MLSO, and for each word its
@@ -169,6 +218,19 @@ proc model::measure_search {raw vdd v_sw} {
         dict set result trig_k$k [margin::value_at $times $trig $t_mloff]
     }
     return $result
+}
+
+# Absolute error of a model figure against the transistors', in percent.
+proc model::error_pct {name model sense} {
+    foreach value [list $model $sense] {
+        if {![string is double -strict $value] || [catch {expr {$value + 0.0}}]} {
+            error "$name: [list $value] is not a number"
+        }
+    }
+    if {$sense <= 0} {
+        error "$name of the transistors is [format %.4g $sense], not positive"
+    }
+    return [expr {100.0 * abs($model - $sense) / $sense}]
 }
 
 # Lines "name = number" of the model testbench. Every line must parse and
@@ -309,7 +371,9 @@ proc model::run {} {
         vdd_mv     [expr {1e3 * $vdd}] \
         t_en_ps    [expr {1e12 * [dict get $timing t_en]}] \
         t_out_ps   [expr {1e12 * [dict get $timing t_out]}] \
+        t_trig_ps  [expr {1e12 * [dict get $timing t_trig]}] \
         tau_t_ps   [expr {1e12 * [dict get $timing tau_t]}] \
+        t_dum_ps   [expr {1e12 * [dict get $timing t_dum]}] \
         t_off_ps   [expr {1e12 * [dict get $timing t_off]}]]
     set model [icarus $parameters]
 
@@ -318,10 +382,21 @@ proc model::run {} {
 
     set model_time [dict get $model model_search_time_ns]
     set sense_time [expr {1e9 * [dict get $search search_time]}]
-    set error_pct [expr {100.0 * abs($model_time - $sense_time) / $sense_time}]
+    set search_error [error_pct "search time" $model_time $sense_time]
+
+    # second output against the transistors
+    set mloff_error [error_pct "MLOFF time" [dict get $model model_mloff_ns] \
+        [expr {1e9 * [dict get $search mloff_time]}]]
+    set trig_error [error_pct "TRIG at MLOFF, k = 0" [dict get $model model_trig_k0_mv] \
+        [expr {1e3 * [dict get $search trig_k0]}]]
+    set headroom_error [error_pct "V_SW - V_MISS,1" [dict get $model model_headroom_k1_mv] \
+        [expr {1e3 * [dict get $search headroom_k1]}]]
 
     set lines {}
-    lappend lines [list search_time_error_pct $error_pct %.2f]
+    lappend lines [list search_time_error_pct $search_error %.2f]
+    lappend lines [list model_mloff_error_pct $mloff_error %.2f]
+    lappend lines [list model_trig_k0_error_pct $trig_error %.2f]
+    lappend lines [list model_headroom_k1_error_pct $headroom_error %.2f]
     lappend lines [list model_search_time_ns $model_time %.4f]
     lappend lines [list sense_search_time_ns $sense_time %.4f]
     lappend lines [list model_mloff_ns [dict get $model model_mloff_ns] %.4f]

@@ -263,7 +263,7 @@ def figure_value(rows, values, figure, corner, source):
 
 
 MODEL_PARAMETERS = ["i_st_ua", "i_leak_na", "c_ml_ff", "c_dum_ff", "r_leg_kohm", "v_sw_mv",
-                    "t_en_ps", "t_out_ps", "tau_t_ps", "t_off_ps"]
+                    "t_en_ps", "t_out_ps", "t_trig_ps", "tau_t_ps", "t_dum_ps", "t_off_ps"]
 
 
 def sweep(parameters, directory):

@@ -5,7 +5,8 @@
 //   benches/model/model_tb.sv
 // vvp -n build/model_tb.vvp +i_st_ua=42.82 +i_leak_na=0.108 +c_ml_ff=40.48
 //   +c_dum_ff=53.09 +r_leg_kohm=4.580 +v_sw_mv=595.1 +vdd_mv=1200
-//   +t_en_ps=96.1 +t_out_ps=296.6 +tau_t_ps=297.7 +t_off_ps=147.8
+//   +t_en_ps=150.3 +t_out_ps=296.6 +t_trig_ps=170.0 +tau_t_ps=52.4
+//   +t_dum_ps=254.3 +t_off_ps=148.8
 //
 // Any plusarg left out keeps the model's typical value. Word w stores the
 // key with digits 0 to w - 1 inverted, so the key gives it w mismatched
