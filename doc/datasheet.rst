@@ -368,7 +368,9 @@ rtl/tcam_model.sv is a real-number SystemVerilog model of the macro. Its
 parameters are measured at each corner in short ngspice runs of the model
 bench, never in the search that the model is compared with. The model's
 search time must lie within 15% of the transistors' at tt and ss_cold, and
-the project holds the same bound at the other corners.
+the project holds the same bound at the other corners. The project also
+holds the model's MLOFF time, its matched TRIG at MLOFF and its
+V_SW - V_MISS,1 within 10% of the transistors' at every corner.
 
 .. include:: datasheet/model.rst
 
@@ -376,11 +378,21 @@ The model's parameters at each corner are given below.
 
 .. include:: datasheet/model_parameters.rst
 
-tau_T is set so that the model's TRIG crosses VDD / 2 when the transistors'
-TRIG does in the forced-ramp run. Above half swing the real node
-regenerates and rises faster than the model's exponential, so the model's
-TRIG at MLOFF reads lower than the transistors', which errs on the safe side
-for the trigger margin.
+t_EN is the lag of the feed's charge into a line held at ground behind a
+step at MLEN, so it holds the charging of the feed nodes after MLEN_B
+falls. TRIG stays low after the trip until G has fallen and then rises
+quickly, so the model starts its exponential t_T after the trip, with t_T
+and tau_T fitted through TRIG's crossings of VDD / 2 and 0.9 VDD in the
+forced-ramp run. The dummy's line ramps about a quarter slower than a
+word's and its inverter crosses later, so the time from its trip to its
+TRIG at VDD / 2 (t_DUM) is measured on its own TRIG in the same run.
+
+The model's V_SW - V_MISS,1 is taken at the plateau. At sf_cold the
+one-digit-miss line approaches its plateau more slowly than R_LEG C_ML
+gives, because the conducting leg's incremental resistance there is well
+above its V / I, and MLOFF stops the transistor line below the plateau. The
+model's headroom therefore reads lower than the transistors' at that
+corner, which errs on the safe side.
 
 A word with k mismatched digits settles lower as k grows. The model's miss
 headroom and trigger node are compared with the transistors' at k = 1, 2

@@ -239,3 +239,106 @@ near its threshold (4.2). The fault was moved to MPS, left at the kit's
 default width of 0.35 um, which the model's own search time catches at
 ss_hot (2.074 ns in the fault run of ``signoff run`` on a clean clone of
 fac85a1).
+
+6 Model
+=======
+
+6.1 Trigger node and MLOFF of the model
+---------------------------------------
+
+The model's matched TRIG at MLOFF read 997 mV at tt against the
+transistors' 1207 mV, and its MLOFF rose at 1.188 ns against 1.289 ns
+(model bench, sign-off run on a clean clone of fac85a1). Block runs at tt
+and sf_cold on the tree of commit 115531d found three causes.
+
+TRIG stays low after ML crosses V_SW until G has fallen, and then rises
+from 10 to 90% in about 130 ps. In the forced-ramp timing run at tt it
+crossed VDD / 2 206 ps after the trip and 0.9 VDD 291 ps after it, where an
+exponential from the trip takes 3.3 times as long to the second crossing
+as to the first. tau_T fitted at half swing (298 ps) left the model's TRIG
+well below the rail at MLOFF. The model now starts the exponential t_T
+after the trip and fits t_T and tau_T through both crossings (170 and
+52 ps at tt).
+
+The dummy's line ramps at 806 mV/ns against a word's 1058 mV/ns at tt, so
+its inverter crosses later. Its TRIG reached VDD / 2 254 ps after its trip
+in the same run, while the model took the word's 206 ps. The dummy now has
+its own delay t_DUM, measured on its own TRIG.
+
+The feed starts well after MLEN_B falls, because FA and F must charge
+first. With the lines of the timing run held at ground through ammeters,
+the feed's charge lagged a step at MLEN by 148 ps at tt and 182 ps at
+sf_cold, while MLEN_B crossed half swing at 96 and 124 ps. The matched line
+of the transistor search extrapolates back to 152 ps at tt. t_EN is now
+that lag, read from a word held at ground in the timing run. Holding the
+line at V_SW / 2 instead gives no usable lag, because MNR draws 137 uA from
+the held line until MLRST falls.
+
+The miss headroom at sf_cold, 284.5 mV in the model against 309.2 mV in
+the transistor search, has a different cause. The feed current at the
+one-digit-miss plateau is 38.21 uA against 38.22 uA at V_SW / 2 (DC run),
+and the DC plateau, where the leg and the feed draw the same current, is
+289.0 mV against the model's V_MISS,1 of 289.2 mV. A one-digit-miss word
+with its MLOFF input held low settled at 289.0 mV, but only after about
+3 ns, because the conducting leg's incremental resistance at the plateau is
+19.6 kOhm against its V / I of 7.6 kOhm. MLOFF stops the line of the search
+near 265 mV. The model keeps V_SW - V_MISS,1 at the plateau, which is on
+the safe side.
+
+The errors against the transistor search are given below, before from the
+sign-off run on a clean clone of fac85a1 and after from ``signoff sim`` of
+the model bench at each corner on the tree of commit 4044044.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error (%)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - sf_cold
+   * - MLOFF time, before
+     - 7.8
+     - 8.4
+     - 7.9
+     - 5.2
+     - 7.1
+   * - MLOFF time, after
+     - 0.12
+     - 1.68
+     - 0.26
+     - 1.93
+     - 1.46
+   * - TRIG at MLOFF, k = 0, before
+     - 17.4
+     - 22.9
+     - 18.4
+     - 13.3
+     - 19.9
+   * - TRIG at MLOFF, k = 0, after
+     - 0.64
+     - 0.75
+     - 0.62
+     - 0.30
+     - 0.78
+   * - V_SW - V_MISS,1, before
+     - 0.4
+     - 0.4
+     - 0.0
+     - 0.8
+     - 8.0
+   * - V_SW - V_MISS,1, after
+     - 0.42
+     - 0.37
+     - 0.00
+     - 0.79
+     - 7.98
+
+In the same runs the search-time error at tt fell from 4.57 to 0.82%, and
+the model's own search time at ss_hot rose from 1.514 to 1.600 ns, because
+the later start now holds the feed's charging. With MPS at the kit's
+default width the model's search time at ss_hot read 2.149 ns (2.074 ns
+before), in ``signoff sim`` of the model bench on a copy of the tree of
+commit 4044044 with the fault patch applied and the layout redrawn, so
+model_search_time_own still catches fault_circuit_model.

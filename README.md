@@ -137,9 +137,9 @@ In signoff/wramsa.toml both cells carry their layout keys, so every bench that h
 
 ## 6 Model
 
-rtl/tcam_model.sv is a real-number SystemVerilog model of the search path with the controller's macro pins. A matched line charges at (I_ST - I_LEAK) / C_ML from t_EN after MLEN. A line with k mismatched digits settles at V_MISS,k = I_ST R_LEG / k with the time constant R_LEG C_ML / k. A line that reaches V_SW raises TRIG with the time constant tau_T and MLSO t_OUT later, and the dummy, charging C_DUM, raises MLOFF t_OFF after its TRIG crosses VDD / 2, which stops every line.
+rtl/tcam_model.sv is a real-number SystemVerilog model of the search path with the controller's macro pins. A matched line charges at (I_ST - I_LEAK) / C_ML from t_EN after MLEN, where t_EN is the lag of the feed's charge into a line held at ground. A line with k mismatched digits settles at V_MISS,k = I_ST R_LEG / k with the time constant R_LEG C_ML / k. A line that reaches V_SW raises MLSO t_OUT later, and its TRIG rises with the time constant tau_T from t_T after the trip, because TRIG waits for G to fall. The dummy, charging C_DUM, crosses V_SW, its own TRIG crosses VDD / 2 t_DUM later, and MLOFF rises t_OFF after that and stops every line.
 
-The model bench (tools/model.tcl and the decks in benches/model/) runs at every corner on the extracted cells. It measures each parameter in its own short ngspice run, never in the search that it is compared with, runs the model in Icarus with them, and then runs a transistor search with words of 0, 1, 2 and 16 mismatched digits. t_OUT is taken with ML forced from reset as a ramp at the corner's own (I_ST - I_LEAK) / C_ML, because a fast forced edge leaves out the inverter's slow crossing, which the design review (doc/design_review.rst, R17) found to make the model 17 to 22% too fast. The model re-measures its parameters on any netlist, so its agreement cannot catch a circuit fault, and its own search time and miss headroom are held at every corner as well. The parameters default to the model bench's values at tt, so the controller's logic bench runs around the model without a corner. The datasheet tabulates every parameter and the model's figures against k beside the transistors'.
+The model bench (tools/model.tcl and the decks in benches/model/) runs at every corner on the extracted cells. It measures each parameter in its own short ngspice run, never in the search that it is compared with, runs the model in Icarus with them, and then runs a transistor search with words of 0, 1, 2 and 16 mismatched digits. t_OUT is taken with ML forced from reset as a ramp at the corner's own (I_ST - I_LEAK) / C_ML, because a fast forced edge leaves out the inverter's slow crossing, which the design review (doc/design_review.rst, R17) found to make the model 17 to 22% too fast. Its MLOFF time, matched TRIG at MLOFF and V_SW - V_MISS,1 are held within 10% of the transistor search's at every corner (Wramsa failures, section 6.1). The model re-measures its parameters on any netlist, so its agreement cannot catch a circuit fault, and its own search time and miss headroom are held at every corner as well. The parameters default to the model bench's values at tt, so the controller's logic bench runs around the model without a corner. The datasheet tabulates every parameter and the model's figures against k beside the transistors'.
 
 ## 7 Controller
 
