@@ -14,7 +14,7 @@ COSIM   := build/cosim/function_top.vvp
 RTL     := rtl/tcam_ctrl.sv
 SEQ     := benches/cosim/function_seq.sv benches/cosim/function_top.sv
 
-.PHONY: all build layout function crossings flow test test-tcl test-model test-ctrl reset-test logic-test signoff check-extracted clean
+.PHONY: all build layout function crossings flow test test-tcl test-model model-sleep-test test-ctrl reset-test logic-test signoff check-extracted clean
 
 # -----------------------------------------------------------------------------
 # Default: build, then the function bench at the typical corner
@@ -95,7 +95,7 @@ flow:
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: test-tcl test-model test-ctrl reset-test signoff
+test: test-tcl test-model model-sleep-test test-ctrl reset-test signoff
 
 test-tcl:
 	$(TCLSH) tests/margin.test
@@ -121,6 +121,14 @@ build/logic/ctrl_tb.vvp: tests/ctrl_tb.sv $(RTL) rtl/tcam_model.sv
 	$(IVERILOG) -g2012 -Wall -s ctrl_tb -o $@ $(RTL) rtl/tcam_model.sv $<
 
 logic-test: build/logic/ctrl_tb.vvp
+	$(VVP) -n $<
+
+# The model's sleep and wake-up, driven without the controller
+build/logic/model_sleep_tb.vvp: tests/model_sleep_tb.sv rtl/tcam_model.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -s model_sleep_tb -o $@ rtl/tcam_model.sv $<
+
+model-sleep-test: build/logic/model_sleep_tb.vvp
 	$(VVP) -n $<
 
 signoff: build layout

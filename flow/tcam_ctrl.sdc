@@ -42,7 +42,7 @@ proc ports_apart {ports patterns} {
   return $kept
 }
 
-set macro_output_names {wl* we data1* data2* sl1* sl2* mlen mlrst seg*}
+set macro_output_names {wl* we data1* data2* sl1* sl2* mlen mlrst seg* sleep}
 
 set sense_inputs   [get_ports {mlso[*]}]
 set reset_inputs   [get_ports rst_n]
@@ -67,7 +67,8 @@ set_load 0.010 $result_outputs
 
 set outside [at_mean_arrival clk]
 
-# Requests and results, from and to a host on clk
+# Requests and results, from and to a host on clk. sleep_req comes from the
+# host's power control on clk and is a request input like the others.
 set_input_delay  {*}$outside -max 1.0 $request_inputs
 set_input_delay  {*}$outside -min 0.1 $request_inputs
 set_output_delay {*}$outside -max 1.0 $result_outputs
@@ -77,7 +78,9 @@ set_output_delay {*}$outside -min 0.0 $result_outputs
 # SL and WL must settle at the far row a cycle before MLEN rises and before
 # the word-line pulse ends. 0.3 ns holds the worst driver (sl_driver,
 # wl_driver, write_driver, en_driver, rst_driver) into 17 rows at ss_hot,
-# input stage and wire included.
+# input stage and wire included. SLEEP is held to the same 0.3 ns, because
+# the wake-up count starts at the edge that lowers it and the macro's
+# wake-up time runs from its pin.
 set_output_delay {*}$outside -max 0.3 $macro_outputs
 set_output_delay {*}$outside -min 0.0 $macro_outputs
 

@@ -5,9 +5,13 @@
 `timescale 1ns / 1ps
 
 module tcam_ctrl #(
-  parameter int WORDS    = 16,
-  parameter int DIGITS   = 16,
-  parameter int SEGMENTS = (WORDS + 15) / 16
+  parameter int WORDS       = 16,
+  parameter int DIGITS      = 16,
+  parameter int SEGMENTS    = (WORDS + 15) / 16,
+
+  // Macro wake-up time at the slowest corner in cycles, at least 1. Four
+  // cycles hold the 10 ns budget until the macro's own figure is measured.
+  parameter int WAKE_CYCLES = 4
 ) (
   input  logic                     clk,
   input  logic                     rst_n,
@@ -22,6 +26,7 @@ module tcam_ctrl #(
   input  logic [DIGITS-1:0]        req_key,
   input  logic [DIGITS-1:0]        req_mask,
   input  logic [SEGMENTS-1:0]      req_segments,
+  input  logic                     sleep_req,
 
   // Macro
   output logic [WORDS-1:0]         wl,
@@ -33,6 +38,7 @@ module tcam_ctrl #(
   output logic                     mlen,
   output logic                     mlrst,
   output logic [SEGMENTS-1:0]      segen,
+  output logic                     sleep,
   input  logic [WORDS-1:0]         mlso,
 
   // Results
@@ -43,6 +49,9 @@ module tcam_ctrl #(
 );
 
   localparam int ADDR_BITS = $clog2(WORDS);
+  localparam int WAKE_BITS = $clog2(WAKE_CYCLES + 1);
+
+  localparam logic [WAKE_BITS-1:0] WAKE_LOAD = WAKE_BITS'(WAKE_CYCLES - 1);
 
   localparam logic [1:0] E0 = 2'd0;
   localparam logic [1:0] E1 = 2'd1;
@@ -62,6 +71,8 @@ module tcam_ctrl #(
   logic [DIGITS-1:0]    mask_held;
   logic [SEGMENTS-1:0]  segments_held;
   logic                 result_due;
+  logic                 drain_slot;
+  logic [WAKE_BITS-1:0] wake_count;
 
   // ---------------------------------------------------------------------------
   // Reset synchroniser
@@ -94,37 +105,44 @@ module tcam_ctrl #(
   // ---------------------------------------------------------------------------
   // Sequencer
   // ---------------------------------------------------------------------------
-
-  // The first edge out of reset is an idle e3, which raises req_ready, so a
-  // requester never sees req_ready while the synchroniser holds the reset.
+  // Every reset loads the wake-up count, as the edge that lowers SLEEP does.
+  // A reset asserted in sleep clears the SLEEP flop with the rest, so the
+  // controller cannot tell it from any other reset, and the macro's rails and
+  // lines are unknown after either. The count runs out on an idle e3, which
+  // raises req_ready, so a requester never sees req_ready while the
+  // synchroniser holds the reset or the macro wakes.
 
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
       slot_edge     <= E3;
       slot_search   <= 1'b0;
       slot_write    <= 1'b0;
-      slot_addr     <= '0;
-      key_held      <= '0;
-      mask_held     <= '0;
-      segments_held <= '1;
       result_due    <= 1'b0;
+      drain_slot    <= 1'b0;
+      wake_count    <= WAKE_LOAD;
       req_ready     <= 1'b0;
       wl            <= '0;
       we            <= 1'b0;
-      data1         <= '0;
-      data2         <= '0;
       sl1           <= '0;
       sl2           <= '0;
       mlen          <= 1'b0;
       mlrst         <= 1'b1;
       segen         <= '1;
+      sleep         <= 1'b0;
       match         <= '0;
       hit           <= 1'b0;
       hit_addr      <= '0;
       result_valid  <= 1'b0;
+    end else if (sleep) begin
+      if (!sleep_req) begin
+        sleep      <= 1'b0;
+        wake_count <= WAKE_LOAD;
+      end
+    end else if (wake_count != '0) begin
+      wake_count <= wake_count - 1'b1;
     end else begin
       slot_edge     <= slot_edge + 2'd1;
-      req_ready     <= (slot_edge == E3);
+      req_ready     <= (slot_edge == E3) && !sleep_req;
       result_valid  <= (slot_edge == E1) && result_due;
 
       case (slot_edge)
@@ -135,22 +153,19 @@ module tcam_ctrl #(
             result_due <= 1'b1;
           end
 
-          slot_search <= req_valid && !req_write;
-          slot_write  <= req_valid && req_write;
-
-          if (req_valid && !req_write) begin
-            key_held      <= req_key;
-            mask_held     <= req_mask;
-            segments_held <= req_segments;
-          end
-
           // WE stays high through back-to-back writes, because the drivers
           // hold the bit lines and no precharge is needed between them.
-          we <= req_valid && req_write;
-          if (req_valid && req_write) begin
-            slot_addr <= req_addr;
-            data1     <= req_d1;
-            data2     <= req_d2;
+          slot_search <= req_ready && req_valid && !req_write;
+          slot_write  <= req_ready && req_valid && req_write;
+          we          <= req_ready && req_valid && req_write;
+
+          // req_ready low at e0 means that sleep_req held it at e3. The
+          // first such slot is idle and clears the search lines, and the
+          // boundary after it raises SLEEP.
+          drain_slot <= !req_ready && !drain_slot;
+          if (!req_ready && drain_slot) begin
+            sleep     <= 1'b1;
+            slot_edge <= E3;
           end
         end
 
@@ -162,6 +177,10 @@ module tcam_ctrl #(
             sl1   <= ~key_held & ~mask_held;
             sl2   <=  key_held & ~mask_held;
             segen <= segments_held;
+          end
+          if (drain_slot) begin
+            sl1 <= '0;
+            sl2 <= '0;
           end
           if (slot_write)
             wl <= {{(WORDS - 1){1'b0}}, 1'b1} << slot_addr;
@@ -183,6 +202,35 @@ module tcam_ctrl #(
           wl <= '0;
         end
       endcase
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Request registers
+  // ---------------------------------------------------------------------------
+  // req_ready is high only in the cycle before the e0 of an awake controller,
+  // so it enables the capture alone. The sequencer's state stays out of the
+  // enable of the request flops, whose setup from req_valid is the worst path
+  // at the slow corner.
+
+  always_ff @(posedge clk or negedge run_n) begin
+    if (!run_n) begin
+      slot_addr     <= '0;
+      key_held      <= '0;
+      mask_held     <= '0;
+      segments_held <= '1;
+      data1         <= '0;
+      data2         <= '0;
+    end else if (req_ready && req_valid) begin
+      if (req_write) begin
+        slot_addr <= req_addr;
+        data1     <= req_d1;
+        data2     <= req_d2;
+      end else begin
+        key_held      <= req_key;
+        mask_held     <= req_mask;
+        segments_held <= req_segments;
+      end
     end
   end
 

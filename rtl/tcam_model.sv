@@ -16,6 +16,8 @@ module tcam_word #(
 ) (
   input  logic              wl,
   input  logic              we,
+  input  logic              write_lost,
+  output logic              leg_unknown,
   input  logic [DIGITS-1:0] data1,
   input  logic [DIGITS-1:0] data2,
   input  logic [DIGITS-1:0] sl1,
@@ -56,10 +58,12 @@ module tcam_word #(
 
   always @* begin
     if (we && wl) begin
-      d1 = data1;
-      d2 = data2;
+      d1 = write_lost ? 'x : data1;
+      d2 = write_lost ? 'x : data2;
     end
   end
+
+  assign leg_unknown = $isunknown((sl1 & d1) | (sl2 & d2));
 
   // search state
   wire active = mlen && !mlrst;
@@ -250,6 +254,7 @@ module tcam_model #(
   input  logic [DIGITS-1:0] sl2,
   input  logic              mlen,
   input  logic              mlrst,
+  input  logic              sleep = 1'b0,
   output logic [WORDS-1:0]  mlso
 );
 
@@ -305,7 +310,10 @@ module tcam_model #(
   // Dummy and words
   // ---------------------------------------------------------------------------
 
-  logic mloff;
+  logic             mloff;
+  logic             write_lost = 1'b0;
+  logic [WORDS-1:0] leg_unknown;
+  logic [WORDS-1:0] mlso_word;
 
   tcam_dummy u_dummy (
     .mlen   (mlen),
@@ -332,6 +340,8 @@ module tcam_model #(
     ) u_word (
       .wl            (wl[w]),
       .we            (we),
+      .write_lost    (write_lost),
+      .leg_unknown   (leg_unknown[w]),
       .data1         (data1),
       .data2         (data2),
       .sl1           (sl1),
@@ -348,12 +358,66 @@ module tcam_model #(
       .t_en          (t_en),
       .t_out         (t_out),
       .tau_t         (tau_t),
-      .mlso          (mlso[w]),
+      .mlso          (mlso_word[w]),
       .mismatches    (mismatches),
       .v_miss        (v_miss),
       .ml_at_mloff   (ml_at_mloff),
       .trig_at_mloff (trig_at_mloff)
     );
   end
+
+  // ---------------------------------------------------------------------------
+  // Sleep and wake-up
+  // ---------------------------------------------------------------------------
+  // Cells hold their data in sleep. The macro is awake once SLEEP has been low
+  // for t_wake, and a search or a word-line pulse that overlaps sleep or the
+  // wake-up leaves its flags or its word unknown. An unknown SLEEP counts as
+  // asleep. A word whose unknown cells meet a high search line also gives an
+  // unknown flag, because the word's compare counts an unknown leg as off.
+
+  real t_wake_ns = 10.0;   // wake-up budget, not yet measured on the macro
+
+  initial void'($value$plusargs("t_wake_ns=%f", t_wake_ns));
+
+  logic             awake      = 1'b1;
+  logic [WORDS-1:0] flags_lost = '0;
+  int               wake_id    = 0;
+
+  task automatic wake(input int id);
+    #(t_wake_ns);
+    if (id == wake_id)
+      awake = 1'b1;
+  endtask
+
+  // The model starts awake. A SLEEP tied low settles at time zero, which is
+  // no wake-up, so benches that never drive SLEEP run as before. Any later
+  // change restarts the wake-up.
+  always @(sleep)
+    if (sleep !== 1'b0 || $realtime > 0.0) begin
+      wake_id++;
+      awake = 1'b0;
+      if (sleep === 1'b0)
+        fork
+          wake(wake_id);
+        join_none
+    end
+
+  // Lost flags stay unknown until MLRST resets the lines
+  always @(mlen or mlrst or awake)
+    if (mlen === 1'b1 && mlrst === 1'b0)
+      flags_lost = flags_lost | leg_unknown | {WORDS{!awake}};
+    else if (mlrst === 1'b1)
+      flags_lost = '0;
+
+  // A lost write stays lost until its word line falls
+  always @(we or wl or awake)
+    if (we === 1'b1 && wl !== '0 && !awake)
+      write_lost = 1'b1;
+    else if (wl === '0)
+      write_lost = 1'b0;
+
+  always @*
+    for (int w = 0; w < WORDS; w++)
+      mlso[w] = flags_lost[w] ? 1'bx : mlso_word[w];
 
 endmodule

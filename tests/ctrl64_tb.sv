@@ -28,6 +28,7 @@ module ctrl64_tb;
   logic [DIGITS-1:0]    req_key;
   logic [DIGITS-1:0]    req_mask;
   logic [SEGMENTS-1:0]  req_segments;
+  logic                 sleep_req = 1'b0;
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -44,6 +45,7 @@ module ctrl64_tb;
   logic                 mlen;
   logic                 mlrst;
   logic [SEGMENTS-1:0]  segen;
+  logic                 sleep;
   logic [WORDS-1:0]     mlso;
   logic [WORDS-1:0]     match;
   logic                 hit;
@@ -62,6 +64,7 @@ module ctrl64_tb;
     .req_key      (req_key),
     .req_mask     (req_mask),
     .req_segments (req_segments),
+    .sleep_req    (sleep_req),
     .wl           (wl),
     .we           (we),
     .data1        (data1),
@@ -71,6 +74,7 @@ module ctrl64_tb;
     .mlen         (mlen),
     .mlrst        (mlrst),
     .segen        (segen),
+    .sleep        (sleep),
     .mlso         (mlso),
     .match        (match),
     .hit          (hit),
@@ -315,6 +319,14 @@ module ctrl64_tb;
     idle_slot();
     search("segment 1 only", words(16, 18, 30));
     search("no match again", '0);
+
+    // Sleep between searches, the next one with other enables. The slot in
+    // flight, the slot that clears the search lines and the boundary after it
+    // take at most nine cycles.
+    @(negedge clk) sleep_req = 1'b1;
+    repeat (12) @(negedge clk);
+    check("sleep", "SLEEP low 12 cycles after sleep_req", sleep === 1'b1);
+    sleep_req = 1'b0;
 
     // Disabled segments report no match
     search("segment 0 disabled", words(3, 35), 4'b1110);

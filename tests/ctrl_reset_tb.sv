@@ -8,7 +8,7 @@ module ctrl_reset_tb;
 
   localparam int  WORDS   = 16;
   localparam int  DIGITS  = 16;
-  localparam int  OUTPUTS = 1 + WORDS + 1 + 4 * DIGITS + 2 + 1 + WORDS + 1 + 4 + 1;
+  localparam int  OUTPUTS = 1 + WORDS + 1 + 4 * DIGITS + 2 + 1 + 1 + WORDS + 1 + 4 + 1;
   localparam real PERIOD  = 2.5;
 
   logic              clk = 1'b0;
@@ -21,6 +21,7 @@ module ctrl_reset_tb;
   logic [DIGITS-1:0] req_key;
   logic [DIGITS-1:0] req_mask;
   logic              req_segments;
+  logic              sleep_req;
   logic [WORDS-1:0]  mlso;
 
   logic              req_ready;
@@ -33,6 +34,7 @@ module ctrl_reset_tb;
   logic              mlen;
   logic              mlrst;
   logic              segen;
+  logic              sleep;
   logic [WORDS-1:0]  match;
   logic              hit;
   logic [3:0]        hit_addr;
@@ -52,6 +54,7 @@ module ctrl_reset_tb;
     .req_key      (req_key),
     .req_mask     (req_mask),
     .req_segments (req_segments),
+    .sleep_req    (sleep_req),
     .wl           (wl),
     .we           (we),
     .data1        (data1),
@@ -61,6 +64,7 @@ module ctrl_reset_tb;
     .mlen         (mlen),
     .mlrst        (mlrst),
     .segen        (segen),
+    .sleep        (sleep),
     .mlso         (mlso),
     .match        (match),
     .hit          (hit),
@@ -69,7 +73,7 @@ module ctrl_reset_tb;
   );
 
   wire [OUTPUTS-1:0] outputs = {req_ready, wl, we, data1, data2, sl1, sl2, mlen, mlrst, segen,
-                                match, hit, hit_addr, result_valid};
+                                sleep, match, hit, hit_addr, result_valid};
 
   // ---------------------------------------------------------------------------
   // Checks
@@ -86,10 +90,10 @@ module ctrl_reset_tb;
         unknown_seen[b] = 1'b1;
   endtask
 
-  // Idle state: MLRST high, MLEN, WE and every WL low, no result, no request
-  // taken, every segment enabled
+  // Idle state: MLRST high, MLEN, WE, SLEEP and every WL low, no result, no
+  // request taken, every segment enabled
   task automatic check_idle();
-    if (mlrst !== 1'b1 || mlen !== 1'b0 || we !== 1'b0 || wl !== '0
+    if (mlrst !== 1'b1 || mlen !== 1'b0 || we !== 1'b0 || wl !== '0 || sleep !== 1'b0
         || result_valid !== 1'b0 || req_ready !== 1'b0 || segen !== 1'b1) begin
       state_errors++;
       $display("error: outputs not idle in reset at %0.3f ns", $realtime);
@@ -119,6 +123,7 @@ module ctrl_reset_tb;
     req_key   = unknown_bits_in(DIGITS'($urandom));
     req_mask  = unknown_bits_in(DIGITS'($urandom));
     req_segments = ($urandom % 3 == 0) ? 1'bx : 1'($urandom);
+    sleep_req = ($urandom % 3 == 0) ? 1'bx : 1'($urandom);
     mlso      = unknown_bits_in(DIGITS'($urandom));
   endtask
 
@@ -131,6 +136,7 @@ module ctrl_reset_tb;
     req_key   = DIGITS'($urandom);
     req_mask  = DIGITS'($urandom);
     req_segments = 1'($urandom);
+    sleep_req = 1'($urandom);
     mlso      = DIGITS'($urandom);
   endtask
 

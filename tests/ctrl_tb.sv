@@ -9,10 +9,13 @@ module ctrl_tb;
   localparam int  WORDS       = 16;
   localparam int  DIGITS      = 16;
   localparam int  KEYS        = 20;
+  localparam int  SLEEPS      = 2;
   localparam real PERIOD      = 2.5;
   localparam real TOLERANCE   = 0.001;
 
-  typedef enum logic [1:0] {IDLE, SEARCH, WRITE} slot_kind_t;
+  typedef enum logic [1:0] {IDLE, SEARCH, WRITE, DRAIN} slot_kind_t;
+  typedef enum logic [2:0] {BEFORE_RESET, IN_RESET, LEAVING_RESET, RUNNING, ASLEEP,
+                            WAKING} phase_t;
 
   // ---------------------------------------------------------------------------
   // Clock, reset and requests
@@ -28,6 +31,7 @@ module ctrl_tb;
   logic [DIGITS-1:0] req_d2;
   logic [DIGITS-1:0] req_key;
   logic [DIGITS-1:0] req_mask;
+  logic              sleep_req = 1'b0;
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -43,6 +47,7 @@ module ctrl_tb;
   logic [DIGITS-1:0] sl2;
   logic              mlen;
   logic              mlrst;
+  logic              sleep;
   logic [WORDS-1:0]  mlso;
   logic [WORDS-1:0]  match;
   logic              hit;
@@ -61,6 +66,7 @@ module ctrl_tb;
     .req_key      (req_key),
     .req_mask     (req_mask),
     .req_segments (1'b1),
+    .sleep_req    (sleep_req),
     .wl           (wl),
     .we           (we),
     .data1        (data1),
@@ -70,6 +76,7 @@ module ctrl_tb;
     .mlen         (mlen),
     .mlrst        (mlrst),
     .segen        (),
+    .sleep        (sleep),
     .mlso         (mlso),
     .match        (match),
     .hit          (hit),
@@ -92,6 +99,7 @@ module ctrl_tb;
     .sl2   (sl2),
     .mlen  (mlen),
     .mlrst (mlrst),
+    .sleep (sleep),
     .mlso  (mlso)
   );
 
@@ -208,6 +216,35 @@ module ctrl_tb;
     #0.1 req_valid = 1'bx;
   endtask
 
+  // Offered while req_ready is low, and held until the controller takes it
+  task automatic search_held(input string text);
+    logic [DIGITS-1:0] key;
+    logic [DIGITS-1:0] mask;
+    parse_key(text, key, mask);
+    req_valid = 1'b1;
+    req_write = 1'b0;
+    req_addr  = 4'($urandom);
+    req_key   = key ^ (DIGITS'($urandom) & mask);
+    req_mask  = mask;
+    key_number++;
+    expected_flags.push_back(ref_flags(req_key, mask));
+    expected_key.push_back(key_number);
+    do @(negedge clk); while (!req_ready);
+    @(posedge clk);
+    #0.1 req_valid = 1'bx;
+  endtask
+
+  // sleep_req rises inside a slot, so req_ready stays low at its e3, the
+  // next slot clears the search lines and SLEEP rises at the boundary after
+  // it. The slot in flight, the drain slot and the boundary take at most
+  // nine cycles.
+  task automatic enter_sleep();
+    @(negedge clk) sleep_req = 1'b1;
+    repeat (12) @(negedge clk);
+    if (sleep !== 1'b1)
+      schedule_error("SLEEP low 12 cycles after sleep_req");
+  endtask
+
   // ---------------------------------------------------------------------------
   // Result checker
   // ---------------------------------------------------------------------------
@@ -273,7 +310,9 @@ module ctrl_tb;
   // ---------------------------------------------------------------------------
   // The checker follows the slot from req_ready and the request taken at e0,
   // then holds every macro output to its level between edges and every
-  // transition to its edge.
+  // transition to its edge. A boundary without req_ready starts the drain
+  // slot, which sleep_req must have held at e3, and the boundary after the
+  // drain slot must raise SLEEP.
 
   int               edge_index = 3;
   slot_kind_t       slot_kind  = IDLE;
@@ -285,6 +324,9 @@ module ctrl_tb;
   real              mlen_rise_time;
   real              wl_rise_time;
   logic [WORDS-1:0] wl_before = '0;
+  logic             sleep_req_at_edge = 1'b0;
+  logic             sleep_due         = 1'b0;
+  real              edge_time;
 
   task automatic schedule_error(input string what);
     schedule_errors++;
@@ -296,27 +338,49 @@ module ctrl_tb;
     near = value > target - TOLERANCE && value < target + TOLERANCE;
   endfunction
 
+  task automatic start_slot(input slot_kind_t kind);
+    tracking      = 1'b1;
+    edge_index    = 0;
+    e0_time       = $realtime;
+    prev_kind     = slot_kind;
+    slot_kind     = kind;
+    slot_addr     = req_addr;
+    mlso_at_latch = mlso;
+  endtask
+
+  // Sleep and wake-up phases, read from SLEEP, rst_n and req_ready
+  phase_t phase = BEFORE_RESET;
+  int     edges_to_ready;
+  int     sleep_entries      = 0;
+  int     wake_ready_cycles  = -1;
+  int     reset_ready_cycles = -1;
+
   always @(posedge clk) begin
+    edge_time = $realtime;
+    edges_to_ready++;
     if (!rst_n) begin
-      tracking = 1'b0;
+      tracking  = 1'b0;
+      slot_kind = IDLE;
     end else if (req_ready) begin
-      tracking   = 1'b1;
-      edge_index = 0;
-      e0_time    = $realtime;
-      prev_kind  = slot_kind;
       if (!req_valid)
-        slot_kind = IDLE;
+        start_slot(IDLE);
       else if (req_write)
-        slot_kind = WRITE;
+        start_slot(WRITE);
       else
-        slot_kind = SEARCH;
-      slot_addr  = req_addr;
-      mlso_at_latch = mlso;
+        start_slot(SEARCH);
+    end else if (tracking && edge_index == 3 && slot_kind != DRAIN) begin
+      if (!sleep_req_at_edge)
+        schedule_error("req_ready low at e3 without sleep_req");
+      start_slot(DRAIN);
+    end else if (tracking && edge_index == 3) begin
+      sleep_due = 1'b1;
+      tracking  = 1'b0;
     end else begin
       edge_index++;
       if (tracking && edge_index > 3)
         schedule_error("slot longer than four cycles");
     end
+    sleep_req_at_edge = sleep_req;
   end
 
   // Levels between edges
@@ -337,13 +401,37 @@ module ctrl_tb;
         schedule_error("WE level");
       if (wl !== wl_level)
         schedule_error("WL level");
-      if (req_ready !== (edge_index == 3))
+      if (req_ready !== (edge_index == 3 && !sleep_req_at_edge))
         schedule_error("req_ready level");
       if (result_valid !== (prev_kind == SEARCH && edge_index == 1))
         schedule_error("result_valid level");
       if (prev_kind == SEARCH && edge_index == 0 && match !== mlso_at_latch)
         schedule_error("MLSO not latched at e0");
+      if (slot_kind == DRAIN && edge_index >= 1 && (sl1 !== '0 || sl2 !== '0))
+        schedule_error("search lines not cleared in the drain slot");
+      if (sleep !== 1'b0)
+        schedule_error("SLEEP high in a slot");
     end
+    if (sleep_due) begin
+      schedule_error("no SLEEP at the boundary after the drain slot");
+      sleep_due = 1'b0;
+    end
+  end
+
+  // Macro idle in reset, in sleep and while waking: MLRST high, MLEN, WE,
+  // WL and every SL low, no request taken and no result
+  always @(negedge clk) begin
+    if (phase != BEFORE_RESET && phase != RUNNING) begin
+      if (mlrst !== 1'b1 || mlen !== 1'b0 || we !== 1'b0 || wl !== '0
+          || sl1 !== '0 || sl2 !== '0)
+        schedule_error("macro not idle in reset, sleep or wake-up");
+      if (req_ready !== 1'b0 || result_valid !== 1'b0)
+        schedule_error("req_ready or result_valid in reset, sleep or wake-up");
+      if (sleep !== (phase == ASLEEP))
+        schedule_error("SLEEP level");
+    end
+    if (phase == ASLEEP && !sleep_req_at_edge)
+      schedule_error("SLEEP held after sleep_req fell");
   end
 
   // Transitions
@@ -366,7 +454,7 @@ module ctrl_tb;
       schedule_error("MLRST rise off e1 after a search");
 
   always @(posedge we)
-    if (tracking && (slot_kind != WRITE || edge_index != 0))
+    if (phase != RUNNING || tracking && (slot_kind != WRITE || edge_index != 0))
       schedule_error("WE rise off e0 of a write");
 
   always @(negedge we)
@@ -378,8 +466,8 @@ module ctrl_tb;
       schedule_error("write data change off e0 of a write");
 
   always @(sl1 or sl2)
-    if (tracking && (slot_kind != SEARCH || edge_index != 1))
-      schedule_error("search line change off e1 of a search");
+    if (tracking && (slot_kind == IDLE || slot_kind == WRITE || edge_index != 1))
+      schedule_error("search line change off e1 of a search or drain slot");
 
   always @(wl) begin
     for (int w = 0; w < WORDS; w++) begin
@@ -394,6 +482,68 @@ module ctrl_tb;
           schedule_error("WL pulse not 5.0 ns");
     end
     wl_before = wl;
+  end
+
+  // SLEEP rises on the boundary edge after the drain slot, with the macro idle
+  always @(posedge sleep) begin
+    if (!sleep_due || !near($realtime, edge_time))
+      schedule_error("SLEEP rise off the boundary after a drain slot");
+    if (mlrst !== 1'b1 || mlen !== 1'b0 || we !== 1'b0 || wl !== '0
+        || sl1 !== '0 || sl2 !== '0)
+      schedule_error("SLEEP rise with the macro not idle");
+    sleep_due = 1'b0;
+    sleep_entries++;
+    phase = ASLEEP;
+  end
+
+  // SLEEP falls on the edge that finds sleep_req low, or at once in reset
+  always @(negedge sleep)
+    if (phase == ASLEEP) begin
+      if (sleep_req_at_edge || !near($realtime, edge_time))
+        schedule_error("SLEEP fall with sleep_req high or off an edge");
+      phase          = WAKING;
+      edges_to_ready = 0;
+    end
+
+  // Reset returns the macro to idle with SLEEP low at once, before any edge
+  always @(negedge rst_n) begin
+    tracking  = 1'b0;
+    slot_kind = IDLE;
+    sleep_due = 1'b0;
+    phase     = IN_RESET;
+    #0.1;
+    if (mlrst !== 1'b1 || mlen !== 1'b0 || we !== 1'b0 || wl !== '0
+        || req_ready !== 1'b0 || sleep !== 1'b0)
+      schedule_error("outputs not idle at reset");
+  end
+
+  always @(posedge rst_n)
+    if (phase == IN_RESET) begin
+      phase          = LEAVING_RESET;
+      edges_to_ready = 0;
+    end
+
+  // Rising edges from SLEEP's fall, or from the release of rst_n, to the edge
+  // that raises req_ready. The release adds the synchroniser's two.
+  always @(posedge req_ready) begin
+    case (phase)
+      WAKING: begin
+        if (edges_to_ready != dut.WAKE_CYCLES)
+          schedule_error($sformatf("req_ready %0d cycles after SLEEP fell", edges_to_ready));
+        if (wake_ready_cycles < 0 || edges_to_ready < wake_ready_cycles)
+          wake_ready_cycles = edges_to_ready;
+      end
+      LEAVING_RESET: begin
+        if (edges_to_ready != dut.WAKE_CYCLES + 2)
+          schedule_error($sformatf("req_ready %0d cycles after rst_n released", edges_to_ready));
+        if (reset_ready_cycles < 0 || edges_to_ready < reset_ready_cycles)
+          reset_ready_cycles = edges_to_ready;
+      end
+      RUNNING: ;
+      default:
+        schedule_error("req_ready in reset or sleep");
+    endcase
+    phase = RUNNING;
   end
 
   // ---------------------------------------------------------------------------
@@ -446,27 +596,54 @@ module ctrl_tb;
     search("1010 0101 1011 1011");
     search("1010 0101 0001 1010");
 
-    // Higher addresses, masks and writes just before a search, still back
-    // to back
-    search("0110 1001 1100 0110");
+    // Sleep after a search. Key 13 is offered a cycle before sleep_req rises
+    // and must wait through the drain slot, the sleep and the wake-up.
+    @(negedge clk);
+    fork
+      search_held("0110 1001 1100 0110");
+      begin
+        enter_sleep();
+        repeat (3) @(negedge clk);
+        sleep_req = 1'b0;
+      end
+    join
+
+    // Higher addresses, masks and writes just before a search, back to back
     search("0110 1001 1100 0111");
     search("1100 0011 MMMM MMMM");
     search("0011 1100 0011 1101");
     search("0011 1100 0111 1101");
     search("1MMM MMMM MMMM MMMM");
     write_entry(0, "IIII IIII IIII IIII");
+
+    // Sleep after a write, left by a reset in the middle of a cycle. The
+    // next key reads the word written before the sleep.
+    enter_sleep();
+    repeat (3) @(negedge clk);
+    #0.7 begin
+      rst_n     = 1'b0;
+      sleep_req = 1'b0;
+    end
+    repeat (3) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+
     search("1MMM MMMM MMMM MMMM");
     write_entry(2, "0101 1010 0110 0100");
     search("0101 1010 0110 0100");
 
     repeat (3) idle_slot();
 
-    // A wrong key or a schedule error is a figure. Missing results leave
-    // nothing to count, so the run fails.
+    // A wrong key or a schedule error is a figure. Missing results, sleeps
+    // or wake-ups leave nothing to count, so the run fails.
     $display("keys_passed = %0d", keys_passed);
     $display("schedule_errors = %0d", schedule_errors);
+    $display("sleep_entries = %0d", sleep_entries);
+    $display("wake_ready_cycles = %0d", wake_ready_cycles);
+    $display("reset_ready_cycles = %0d", reset_ready_cycles);
     if (expected_flags.size() != 0 || results_seen != KEYS)
       $fatal(1, "%0d results for %0d keys", results_seen, KEYS);
+    if (sleep_entries != SLEEPS || wake_ready_cycles < 0 || reset_ready_cycles < 0)
+      $fatal(1, "%0d sleeps for %0d, or no wake-up seen", sleep_entries, SLEEPS);
     $finish;
   end
 

@@ -143,11 +143,38 @@ The model bench (tools/model.tcl and the decks in benches/model/) runs at every 
 
 ## 7 Controller
 
-rst_n is asserted asynchronously and released through a two-flop synchroniser, so the slot counter and req_ready leave reset on the same edge. The first edge after the release is an idle e3 that raises req_ready, and the first request is taken at the edge after it. The reset test (tests/ctrl_reset_tb.sv) drives inputs with unknown bits through two resets and fails on any unknown output bit.
+rst_n is asserted asynchronously and released through a two-flop synchroniser, so the slot counter and req_ready leave reset on the same edge. Every reset is then treated as a wake-up from sleep (section 7.1), because a reset asserted in sleep clears the sleep state with every other flop and the macro's lines are unknown after any reset. req_ready rises on an idle e3 WAKE_CYCLES cycles after the synchroniser lets go, which is the sixth rising edge after the release with WAKE_CYCLES = 4, and the first request is taken at the edge after it. That is three cycles (7.5 ns) later than with no wake-up count. The reset test (tests/ctrl_reset_tb.sv) drives every input, sleep_req included, with unknown bits through two resets and fails on any unknown output bit.
 
-The logic bench (tests/ctrl_tb.sv) runs tcam_ctrl around tcam_model. It writes a 16-entry table with don't-care and invalid digits through the controller, then searches 20 keys back to back, among them one-digit near misses, masked keys and writes followed at once by a search. The expected flags, hit and address come from the ternary rules in the testbench, not from the model. It prints keys_passed and schedule_errors, which counts every macro output off its edge or level, and one line for each wrong key.
+The logic bench (tests/ctrl_tb.sv) runs tcam_ctrl around tcam_model. It writes a 16-entry table with don't-care and invalid digits through the controller, then searches 20 keys, among them one-digit near misses, masked keys and a write followed at once by a search. The keys run back to back except for two sleeps. The first follows key 12, and key 13 is offered while the macro sleeps. The second follows a write and is left by a reset. The expected flags, hit and address come from the ternary rules in the testbench, not from the model, which gives unknown flags for a search inside its wake-up time. The bench prints the figures below and one line for each wrong key. It fails when a result, a sleep or a wake-up is missing.
+
+| Figure | Counts | Expected |
+|---|---|---|
+| keys_passed | keys whose flags, hit and address are right | 20 |
+| schedule_errors | macro outputs off their edge or level, SLEEP off its boundary, req_ready or a macro operation in reset, sleep or wake-up | 0 |
+| sleep_entries | rises of SLEEP | 2 |
+| wake_ready_cycles | rising edges from the fall of SLEEP to the edge that raises req_ready, fewest over the sleeps | WAKE_CYCLES |
+| reset_ready_cycles | rising edges from the release of rst_n to the edge that raises req_ready, fewest over the resets | WAKE_CYCLES + 2 |
 
 flow/flow.tcl takes tcam_ctrl (WORDS = 16) through the stock OpenROAD flow on ihp-sg13g2 with CORNERS = slow fast, the kit's Liberty files, a 5% derate and the IHP clock-tree and track settings, and then reads the routed design in OpenSTA with one Liberty corner loaded at a time. flow/tcam_ctrl.sdc holds one 2.5 ns clock, MLSO as a two-cycle path from the MLEN register, an input or output delay on every other port and the false path of rst_n into its synchroniser, each with its reason. In the sign-off run of section 4 the flow bench took 124 s of wall time and 182 s of CPU on two cores, and the controller's standard cells, fill excluded, cover 14043 um². In that run the detailed router left one violation until its 19th iteration (of 64 allowed), where it reached 0.
+
+### 7.1 Sleep
+
+The macro has one standby input, SLEEP, which the controller drives from its registered output sleep. The host raises sleep_req on clk. At the next e3 the controller keeps req_ready low, so no request is taken at the boundary, and the slot that follows (the drain slot) lowers every search line at e1, where MLRST rises after a search. SLEEP rises at the boundary after the drain slot. A request offered at the same boundary waits, so back-to-back requests never hold off a sleep. SLEEP stays high until an edge finds sleep_req low, and that edge lowers it and loads the wake-up count. req_ready then stays low for WAKE_CYCLES cycles while the rails recover, MLRST resets every line and trigger node and the bit lines precharge. A request offered in sleep or wake-up is taken at the first boundary after the count. WAKE_CYCLES defaults to 4, which holds the 10 ns wake-up budget at 400 MHz until the macro's own figure is known. SEGEN holds through sleep.
+
+The table below gives the schedule in rising edges, where edge 0 is the e3 that finds sleep_req high and edge k the first edge that finds it low.
+
+| Edge | Slot edge | Controller |
+|---|---|---|
+| 0 | e3 | req_ready stays low |
+| 1 | e0 of the drain slot | MLEN low and MLSO latched after a search, WE low after a write, no request taken |
+| 2 | e1 | MLRST high, every SL low, result of a search in the slot before registered |
+| 4 | e3 | req_ready stays low, or rises if sleep_req has fallen |
+| 5 | e0 | SLEEP high, with MLRST high and MLEN, WE, every WL and every SL low |
+| k | | SLEEP low, wake-up count loaded |
+| k + WAKE_CYCLES | idle e3 | req_ready high |
+| k + WAKE_CYCLES + 1 | e0 | first request taken, WE high for a write, MLEN high at e2 of a search |
+
+rst_n asserted in sleep lowers SLEEP at once, with every other output at its reset level, and the wake-up count runs after the release as after any reset. tcam_model has a SLEEP input, which reads low when left open, and a wake-up time t_wake (10.0 ns, plusarg +t_wake_ns). Its cells keep their data in sleep. A search during sleep or within t_wake after SLEEP falls gives unknown MLSO flags, and a word-line pulse in that time leaves the word's cells unknown until it is written again. tests/model_sleep_tb.sv (`make model-sleep-test`, part of `make test`) holds the model to these rules.
 
 ## 8 64-word bank
 
