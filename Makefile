@@ -22,8 +22,8 @@ SEQ     := benches/cosim/function_seq.sv benches/cosim/function_top.sv
 
 all: function
 
-GENERATED := build/leakage_ic.spice build/leakage_bias.spice build/power_keys.txt \
-             build/power_flags.spice
+GENERATED := build/leakage_ic.spice build/leakage_bias.spice build/sleep_hold.spice \
+             build/power_keys.txt build/power_flags.spice
 
 build: $(COSIM) $(GENERATED)
 
@@ -31,6 +31,9 @@ build/leakage_ic.spice: tools/leakage_ic.tcl
 	$(TCLSH) $< $@ ic
 
 build/leakage_bias.spice: tools/cell_bias.tcl
+	$(TCLSH) $< $@ xmacro
+
+build/sleep_hold.spice: tools/sleep_hold.tcl
 	$(TCLSH) $< $@ xmacro
 
 build/power_keys.txt build/power_flags.spice &: tools/power_keys.tcl

@@ -45,6 +45,8 @@ VFALL  fall_s  0 pwl(0 {vdd} {te1} {vdd} {te1+tedge} 0)
 
 XBEN  mlen  mlen_s  vdda vss sg13g2_buf_1
 XBRST mlrst mlrst_s vdda vss sg13g2_buf_1
+XBSLP sleep_in vss vdda vss sg13g2_buf_1
+XSLEEP sleep_in sleep_gate sleep_b vdda vss sleep_buffer
 
 * segment enables
 XBSEG0 segen_0 vdda vdda vss sg13g2_buf_1
@@ -139,7 +141,7 @@ XSEG0
 + s0_sl1_8 s0_sl1_9 s0_sl1_10 s0_sl1_11 s0_sl1_12 s0_sl1_13 s0_sl1_14
 + s0_sl1_15 s0_sl2_0 s0_sl2_1 s0_sl2_2 s0_sl2_3 s0_sl2_4 s0_sl2_5 s0_sl2_6
 + s0_sl2_7 s0_sl2_8 s0_sl2_9 s0_sl2_10 s0_sl2_11 s0_sl2_12 s0_sl2_13
-+ s0_sl2_14 s0_sl2_15 s0_mlen_b s0_rst s0_mloff vseg0 vss bank_segment
++ s0_sl2_14 s0_sl2_15 s0_mlen_b s0_rst s0_mloff sleep_gate sleep_b vseg0 vss bank_segment
 
 XSEG1
 + slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8
@@ -150,7 +152,7 @@ XSEG1
 + s1_sl1_8 s1_sl1_9 s1_sl1_10 s1_sl1_11 s1_sl1_12 s1_sl1_13 s1_sl1_14
 + s1_sl1_15 s1_sl2_0 s1_sl2_1 s1_sl2_2 s1_sl2_3 s1_sl2_4 s1_sl2_5 s1_sl2_6
 + s1_sl2_7 s1_sl2_8 s1_sl2_9 s1_sl2_10 s1_sl2_11 s1_sl2_12 s1_sl2_13
-+ s1_sl2_14 s1_sl2_15 s1_mlen_b s1_rst s1_mloff vseg1 vss bank_segment
++ s1_sl2_14 s1_sl2_15 s1_mlen_b s1_rst s1_mloff sleep_gate sleep_b vseg1 vss bank_segment
 
 XSEG2
 + slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8
@@ -161,7 +163,7 @@ XSEG2
 + s2_sl1_8 s2_sl1_9 s2_sl1_10 s2_sl1_11 s2_sl1_12 s2_sl1_13 s2_sl1_14
 + s2_sl1_15 s2_sl2_0 s2_sl2_1 s2_sl2_2 s2_sl2_3 s2_sl2_4 s2_sl2_5 s2_sl2_6
 + s2_sl2_7 s2_sl2_8 s2_sl2_9 s2_sl2_10 s2_sl2_11 s2_sl2_12 s2_sl2_13
-+ s2_sl2_14 s2_sl2_15 s2_mlen_b s2_rst s2_mloff vseg2 vss bank_segment
++ s2_sl2_14 s2_sl2_15 s2_mlen_b s2_rst s2_mloff sleep_gate sleep_b vseg2 vss bank_segment
 
 XSEG3
 + slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8
@@ -172,7 +174,7 @@ XSEG3
 + s3_sl1_8 s3_sl1_9 s3_sl1_10 s3_sl1_11 s3_sl1_12 s3_sl1_13 s3_sl1_14
 + s3_sl1_15 s3_sl2_0 s3_sl2_1 s3_sl2_2 s3_sl2_3 s3_sl2_4 s3_sl2_5 s3_sl2_6
 + s3_sl2_7 s3_sl2_8 s3_sl2_9 s3_sl2_10 s3_sl2_11 s3_sl2_12 s3_sl2_13
-+ s3_sl2_14 s3_sl2_15 s3_mlen_b s3_rst s3_mloff vseg3 vss bank_segment
++ s3_sl2_14 s3_sl2_15 s3_mlen_b s3_rst s3_mloff sleep_gate sleep_b vseg3 vss bank_segment
 
 * -----------------------------------------------------------------------------
 * Sixteenth rows

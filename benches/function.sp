@@ -9,6 +9,9 @@ Wramsa function, two words and the dummy under the controller
 .include $ROOT/cells/dummy_sense.spice
 .include $ROOT/cells/load_word.spice
 .include $ROOT/cells/periphery.spice
+.include $ROOT/cells/sleep_buffer.spice
+.include $ROOT/cells/array_switch.spice
+.include $ROOT/cells/driver_header.spice
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -169,11 +172,18 @@ XBSLIN2_14  slin2_14  sl2_14_a    vio vss sg13g2_buf_1
 XBSLIN2_15  slin2_15  sl2_15_a    vio vss sg13g2_buf_1
 XBMLEN      mlen      mlen_a      vio vss sg13g2_buf_1
 XBMLRST     mlrst     mlrst_a     vio vss sg13g2_buf_1
+XBSLEEP     sleep     vss         vio vss sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
 * Drivers and line wires
 * -----------------------------------------------------------------------------
-* The macro's periphery. Word lines 2 to 15 stay low.
+* The macro's periphery and its sleep switches, with SLEEP held low. The
+* cells' rails and the drivers' supply come through the macro's own header,
+* footer and driver header. Word lines 2 to 15 stay low.
+
+XSLEEP sleep sleep_gate sleep_b vdda vss sleep_buffer
+XARRAY sleep_gate sleep_b rail_vdda rail_vssa vdda vss array_switch
+XDRIVE sleep_gate rail_vddp vdda driver_header
 
 XSEARCH
 + slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8
@@ -182,8 +192,8 @@ XSEARCH
 + slin2_10 slin2_11 slin2_12 slin2_13 slin2_14 slin2_15 mlen mlrst sl1_0
 + sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
 + sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8
-+ sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mlrst_l mloff vdda
-+ vss
++ sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mlrst_l mloff rail_vddp
++ vdda vss
 + search_periphery
 
 XWRITE
@@ -199,7 +209,7 @@ XWRITE
 + blb1_9 blb1_10 blb1_11 blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2
 + bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13
 + bl2_14 bl2_15 blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7
-+ blb2_8 blb2_9 blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 vdda vss
++ blb2_8 blb2_9 blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 rail_vddp vss
 + write_periphery
 
 * -----------------------------------------------------------------------------
@@ -216,7 +226,7 @@ XWORD0 wl0 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8
 + sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14
 + sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8
 + sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mloff mlrst_l
-+ ml0 trig0 mlso0 vdda vss
++ ml0 trig0 mlso0 rail_vdda rail_vssa vdda vss
 + word
 
 XWORD1 wl1 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8
@@ -229,13 +239,13 @@ XWORD1 wl1 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8
 + sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14
 + sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8
 + sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mloff mlrst_l
-+ ml1 trig1 mlso1 vdda vss
++ ml1 trig1 mlso1 rail_vdda rail_vssa vdda vss
 + word
 
 XDUMMY sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
 + sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
 + sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 mlen_b mlrst_l mld trigd mloff vdda vss
++ sl2_14 sl2_15 mlen_b mlrst_l sleep_b mld trigd mloff vdda vss
 + dummy_sense
 
 * Fourteen words that are not simulated load the search lines, bit lines and
@@ -421,11 +431,11 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * Run
 * -----------------------------------------------------------------------------
 * rst_n is released at 2.52 ns. The controller's reset synchroniser lets go
-* after the clock edge at 6.25 ns, the idle e3 at 8.75 ns raises req_ready,
-* and the first e0 is the edge at 11.25 ns. Each operation takes one 10 ns
-* slot: four writes, then twelve searches. The result of search k is
-* registered at e1 of the slot after it and is read 5 ns later, at
-* 68.75 + 10 (k - 1) ns.
+* after the clock edge at 6.25 ns, and a reset is followed by the wake-up
+* count, so req_ready rises at 16.25 ns and the first e0 is the edge at
+* 18.75 ns. Each operation takes one 10 ns slot: four writes, then twelve
+* searches. The result of search k is registered at e1 of the slot after it
+* and is read 5 ns later, at 76.25 + 10 (k - 1) ns.
 *
 * d_cosim gives the controller's outputs as low at the operating point, before
 * Icarus has applied the reset, so each match line, its feed nodes and its
@@ -442,7 +452,7 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * The KLU solver took the ss_cold run from 19.0 to 9.2 min of CPU with the
 * same figures.
 .options num_threads=1 klu
-.tran 20p 180n
+.tran 20p 190n
 
 .control
 set num_threads=1
@@ -500,7 +510,7 @@ echo "latch_ns = $&latch_ns"
 let correct = 0
 let key = 1
 repeat 12
-  let t_read = 68.75n + (key - 1) * 10n
+  let t_read = 76.25n + (key - 1) * 10n
   meas tran flag0  find v(match0_a)     at=$&t_read
   meas tran flag1  find v(match1_a)     at=$&t_read
   meas tran hit    find v(hit_a)        at=$&t_read

@@ -7,6 +7,7 @@ Wramsa standby and idle leakage bench
 .include $ROOT/cells/tcam16x16.spice
 .include $ROOT/build/leakage_ic.spice
 .include $ROOT/build/leakage_bias.spice
+.include $ROOT/build/sleep_hold.spice
 
 * Direct Newton never converges on the idle operating point, and each
 * iteration costs about 0.8 s with 1024 .ic nodes, so noopiter goes straight
@@ -78,21 +79,16 @@ XMACRO
 * starts every cell at its symmetric point. In the transient they are off,
 * and the .ic file holds the cells instead.
 *
-* From 5.2 to 30.5 ns the transient holds VDDA, VSSA and VDDP at the levels
-* of the DC balance point through 1 ohm, faded in and out as rails_s^3. The
-* hold stands in for the hundreds of nanoseconds (ff_hot) to milliseconds
-* (cold) in which leakage alone brings the rails there. The rails' drift
-* over the window after it shows that the levels are the balance.
+* From 5.2 to 30.5 ns the transient holds VDDA, VSSA, VDDP and every word
+* line at its level of the DC balance point, through the 1 kOhm holds of
+* build/sleep_hold.spice faded in and out as rails_s^3. The hold
+* stands in for the hundreds of nanoseconds (ff_hot) to milliseconds (cold)
+* in which leakage alone brings them there. The rails' drift over the window
+* after it shows that the levels are the balance.
 
 .param cell_bias=1u
 VHOLD  hold    0 dc 1 pwl(0 0 1n 0)
 VRAILS rails_s 0 dc 0 pwl(0 0 5.2n 0 5.7n 1 30n 1 30.5n 0)
-VFA    fa      0 dc 0
-VFS    fs      0 dc 0
-VFP    fp      0 dc 0
-BFA 0 xmacro.vdda I=(v(fa) - v(xmacro.vdda)) * v(rails_s) * v(rails_s) * v(rails_s)
-BFS 0 xmacro.vssa I=(v(fs) - v(xmacro.vssa)) * v(rails_s) * v(rails_s) * v(rails_s)
-BFP 0 xmacro.vddp I=(v(fp) - v(xmacro.vddp)) * v(rails_s) * v(rails_s) * v(rails_s)
 
 * -----------------------------------------------------------------------------
 * Runs and figures
@@ -116,6 +112,9 @@ set digits = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 
 save von#branch varr#branch vdrv#branch v(hold) v(vctl)
 save v(xmacro.vdda) v(xmacro.vssa) v(xmacro.vddp)
+foreach w $words
+  save v(xmacro.wl_{$w})
+end
 foreach w $words
   foreach d $digits
     save v(xmacro.xw{$w}.d1_{$d}) v(xmacro.xw{$w}.xd1_{$d}.qb)
@@ -160,10 +159,21 @@ set balance = ( $&vdda_balance $&vssa_balance $&vddp_balance $&balance_min_cell_
 * Idle, then sleep from the balance levels
 * -------------------------------------------------------------------------
 
-alter vfa dc = $&vdda_balance
-alter vfs dc = $&vssa_balance
-alter vfp dc = $&vddp_balance
-tran 20p 50n 0 200p
+* A source's dc value sets the transient's operating point, so each is put
+* back to the level that its waveform starts from.
+alter vsleep dc = 0
+let key_level = v(vctl)[last]
+alter vkey dc = $&key_level
+alter vhold dc = 0
+foreach net vdda vssa vddp
+  let level = v(xmacro.{$net})[last]
+  alter vhold_{$net} dc = $&level
+end
+foreach w $words
+  let level = v(xmacro.wl_{$w})[last]
+  alter vhold_wl_{$w} dc = $&level
+end
+tran 20p 50n 0 1n
 meas tran i_on    avg von#branch  from=2n to=4n
 meas tran i_array avg varr#branch from=2n to=4n
 meas tran i_drive avg vdrv#branch from=2n to=4n
@@ -181,6 +191,13 @@ meas tran vddp_close find v(xmacro.vddp) at=49.8n
 let vdda_drift_mv = (vdda_close - vdda_open) * 1e3
 let vssa_drift_mv = (vssa_close - vssa_open) * 1e3
 let vddp_drift_mv = (vddp_close - vddp_open) * 1e3
+
+* largest absolute drift, max(a, b) = (a + b + abs(a - b)) / 2
+let drift_a = abs(vdda_drift_mv)
+let drift_s = abs(vssa_drift_mv)
+let drift_p = abs(vddp_drift_mv)
+let rail_drift_mv = (drift_a + drift_s + abs(drift_a - drift_s)) / 2
+let rail_drift_mv = (rail_drift_mv + drift_p + abs(rail_drift_mv - drift_p)) / 2
 
 let split = 2 * v(vctl)
 foreach w $words
@@ -228,7 +245,7 @@ let vddp_mv             = $balance[3] * 1e3
 let array_rails_mv      = vdda_mv - vssa_mv
 let balance_min_cell_mv = $balance[4]
 print vdda_mv vssa_mv vddp_mv array_rails_mv balance_min_cell_mv
-print vdda_drift_mv vssa_drift_mv vddp_drift_mv sleep_min_cell_mv
+print vdda_drift_mv vssa_drift_mv vddp_drift_mv rail_drift_mv sleep_min_cell_mv
 print idle_ua idle_on_ua idle_array_ua idle_drive_ua idle_min_cell_mv
 .endc
 

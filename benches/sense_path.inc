@@ -6,6 +6,8 @@
 
 .include $ROOT/cells/periphery.spice
 .include $ROOT/cells/load_word.spice
+.include $ROOT/cells/sleep_buffer.spice
+.include $ROOT/cells/driver_header.spice
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -25,8 +27,9 @@ VMLRST mlrst_s 0 pwl(0 {vdd} {te2} {vdd} {te2+tedge} 0)
 VKEY1  key1_s  0 pwl(0 0 {te1} 0 {te1+tedge} {vdd})
 VKEY2  key2_s  0 pwl(0 {vdd} {te1} {vdd} {te1+tedge} 0)
 
-XBEN  mlen  mlen_s  vdda vss sg13g2_buf_1
-XBRST rst_in mlrst_s vdda vss sg13g2_buf_1
+XBEN  mlen     mlen_s  vdda vss sg13g2_buf_1
+XBRST rst_in   mlrst_s vdda vss sg13g2_buf_1
+XBSLP sleep_in vss     vdda vss sg13g2_buf_1
 
 * key digits 1 to 15 hold i mod 2
 XBS1_0  sl1_in_0  key1_s vdda vss sg13g2_buf_1
@@ -65,8 +68,12 @@ XBS2_15 sl2_in_15 vdda    vdda vss sg13g2_buf_1
 * -----------------------------------------------------------------------------
 * Drivers and line wires
 * -----------------------------------------------------------------------------
-* The search half of the macro's periphery. The write half only idles in a
-* search, so it is left out.
+* The search half of the macro's periphery, with the search-line drivers
+* behind the macro's driver header and SLEEP held low. The write half only
+* idles in a search, so it is left out.
+
+XSLEEP sleep_in sleep_gate sleep_b vdda vss sleep_buffer
+XDRIVE sleep_gate vddp vdda driver_header
 
 XSEARCH
 + sl1_in_0 sl1_in_1 sl1_in_2 sl1_in_3 sl1_in_4 sl1_in_5 sl1_in_6 sl1_in_7
@@ -76,7 +83,7 @@ XSEARCH
 + sl2_in_14 sl2_in_15 mlen rst_in sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6
 + sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1
 + sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 mlen_b mlrst mloff vdda vss
++ sl2_14 sl2_15 mlen_b mlrst mloff vddp vdda vss
 + search_periphery
 
 * -----------------------------------------------------------------------------
@@ -106,7 +113,7 @@ XDUMMY
 + sl1_12 sl1_13 sl1_14 sl1_15
 + sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
 + sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mlrst ml_dummy trig_dummy mloff vdda vss dummy_sense
++ mlen_b mlrst sleep_b ml_dummy trig_dummy mloff vdda vss dummy_sense
 
 * switching-point probe
 * A current into the miss word's ML, zero through the transient, is swept in

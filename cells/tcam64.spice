@@ -8,10 +8,16 @@
 .include segment_sl_driver.spice
 .include segment_en_gate.spice
 .include segment_rst_gate.spice
+.include sleep_buffer.spice
+.include array_switch.spice
+.include driver_header.spice
 
 * The supply port is named VDDM. ngspice puts braces around a node named like
 * a .param (vdd) when it stands past the 99th node of an instance line, which
 * leaves it floating, and the word and segment instances below are longer.
+* Each segment has its own array rails and driver supply, switched by its
+* own sleep buffer from the bank's SLEEP, so a segment's rails carry 512
+* cells as in the 16-word macro.
 
 * -----------------------------------------------------------------------------
 * Search side of one segment
@@ -30,42 +36,42 @@
 + SLIN2_10 SLIN2_11 SLIN2_12 SLIN2_13 SLIN2_14 SLIN2_15 MLEN MLRST SEGEN
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
-+ SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B RST MLOFF VDDM
-+ VSS
++ SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B RST MLOFF VDDP
++ VDDM VSS
 
-* search lines
-XSD1_0   SLIN1_0   SEGEN SL1_0   VDDM VSS segment_sl_driver
-XSD1_1   SLIN1_1   SEGEN SL1_1   VDDM VSS segment_sl_driver
-XSD1_2   SLIN1_2   SEGEN SL1_2   VDDM VSS segment_sl_driver
-XSD1_3   SLIN1_3   SEGEN SL1_3   VDDM VSS segment_sl_driver
-XSD1_4   SLIN1_4   SEGEN SL1_4   VDDM VSS segment_sl_driver
-XSD1_5   SLIN1_5   SEGEN SL1_5   VDDM VSS segment_sl_driver
-XSD1_6   SLIN1_6   SEGEN SL1_6   VDDM VSS segment_sl_driver
-XSD1_7   SLIN1_7   SEGEN SL1_7   VDDM VSS segment_sl_driver
-XSD1_8   SLIN1_8   SEGEN SL1_8   VDDM VSS segment_sl_driver
-XSD1_9   SLIN1_9   SEGEN SL1_9   VDDM VSS segment_sl_driver
-XSD1_10  SLIN1_10  SEGEN SL1_10  VDDM VSS segment_sl_driver
-XSD1_11  SLIN1_11  SEGEN SL1_11  VDDM VSS segment_sl_driver
-XSD1_12  SLIN1_12  SEGEN SL1_12  VDDM VSS segment_sl_driver
-XSD1_13  SLIN1_13  SEGEN SL1_13  VDDM VSS segment_sl_driver
-XSD1_14  SLIN1_14  SEGEN SL1_14  VDDM VSS segment_sl_driver
-XSD1_15  SLIN1_15  SEGEN SL1_15  VDDM VSS segment_sl_driver
-XSD2_0   SLIN2_0   SEGEN SL2_0   VDDM VSS segment_sl_driver
-XSD2_1   SLIN2_1   SEGEN SL2_1   VDDM VSS segment_sl_driver
-XSD2_2   SLIN2_2   SEGEN SL2_2   VDDM VSS segment_sl_driver
-XSD2_3   SLIN2_3   SEGEN SL2_3   VDDM VSS segment_sl_driver
-XSD2_4   SLIN2_4   SEGEN SL2_4   VDDM VSS segment_sl_driver
-XSD2_5   SLIN2_5   SEGEN SL2_5   VDDM VSS segment_sl_driver
-XSD2_6   SLIN2_6   SEGEN SL2_6   VDDM VSS segment_sl_driver
-XSD2_7   SLIN2_7   SEGEN SL2_7   VDDM VSS segment_sl_driver
-XSD2_8   SLIN2_8   SEGEN SL2_8   VDDM VSS segment_sl_driver
-XSD2_9   SLIN2_9   SEGEN SL2_9   VDDM VSS segment_sl_driver
-XSD2_10  SLIN2_10  SEGEN SL2_10  VDDM VSS segment_sl_driver
-XSD2_11  SLIN2_11  SEGEN SL2_11  VDDM VSS segment_sl_driver
-XSD2_12  SLIN2_12  SEGEN SL2_12  VDDM VSS segment_sl_driver
-XSD2_13  SLIN2_13  SEGEN SL2_13  VDDM VSS segment_sl_driver
-XSD2_14  SLIN2_14  SEGEN SL2_14  VDDM VSS segment_sl_driver
-XSD2_15  SLIN2_15  SEGEN SL2_15  VDDM VSS segment_sl_driver
+* search lines, on the gated driver supply
+XSD1_0   SLIN1_0   SEGEN SL1_0   VDDP VSS segment_sl_driver
+XSD1_1   SLIN1_1   SEGEN SL1_1   VDDP VSS segment_sl_driver
+XSD1_2   SLIN1_2   SEGEN SL1_2   VDDP VSS segment_sl_driver
+XSD1_3   SLIN1_3   SEGEN SL1_3   VDDP VSS segment_sl_driver
+XSD1_4   SLIN1_4   SEGEN SL1_4   VDDP VSS segment_sl_driver
+XSD1_5   SLIN1_5   SEGEN SL1_5   VDDP VSS segment_sl_driver
+XSD1_6   SLIN1_6   SEGEN SL1_6   VDDP VSS segment_sl_driver
+XSD1_7   SLIN1_7   SEGEN SL1_7   VDDP VSS segment_sl_driver
+XSD1_8   SLIN1_8   SEGEN SL1_8   VDDP VSS segment_sl_driver
+XSD1_9   SLIN1_9   SEGEN SL1_9   VDDP VSS segment_sl_driver
+XSD1_10  SLIN1_10  SEGEN SL1_10  VDDP VSS segment_sl_driver
+XSD1_11  SLIN1_11  SEGEN SL1_11  VDDP VSS segment_sl_driver
+XSD1_12  SLIN1_12  SEGEN SL1_12  VDDP VSS segment_sl_driver
+XSD1_13  SLIN1_13  SEGEN SL1_13  VDDP VSS segment_sl_driver
+XSD1_14  SLIN1_14  SEGEN SL1_14  VDDP VSS segment_sl_driver
+XSD1_15  SLIN1_15  SEGEN SL1_15  VDDP VSS segment_sl_driver
+XSD2_0   SLIN2_0   SEGEN SL2_0   VDDP VSS segment_sl_driver
+XSD2_1   SLIN2_1   SEGEN SL2_1   VDDP VSS segment_sl_driver
+XSD2_2   SLIN2_2   SEGEN SL2_2   VDDP VSS segment_sl_driver
+XSD2_3   SLIN2_3   SEGEN SL2_3   VDDP VSS segment_sl_driver
+XSD2_4   SLIN2_4   SEGEN SL2_4   VDDP VSS segment_sl_driver
+XSD2_5   SLIN2_5   SEGEN SL2_5   VDDP VSS segment_sl_driver
+XSD2_6   SLIN2_6   SEGEN SL2_6   VDDP VSS segment_sl_driver
+XSD2_7   SLIN2_7   SEGEN SL2_7   VDDP VSS segment_sl_driver
+XSD2_8   SLIN2_8   SEGEN SL2_8   VDDP VSS segment_sl_driver
+XSD2_9   SLIN2_9   SEGEN SL2_9   VDDP VSS segment_sl_driver
+XSD2_10  SLIN2_10  SEGEN SL2_10  VDDP VSS segment_sl_driver
+XSD2_11  SLIN2_11  SEGEN SL2_11  VDDP VSS segment_sl_driver
+XSD2_12  SLIN2_12  SEGEN SL2_12  VDDP VSS segment_sl_driver
+XSD2_13  SLIN2_13  SEGEN SL2_13  VDDP VSS segment_sl_driver
+XSD2_14  SLIN2_14  SEGEN SL2_14  VDDP VSS segment_sl_driver
+XSD2_15  SLIN2_15  SEGEN SL2_15  VDDP VSS segment_sl_driver
 
 * sense control
 XENG  MLEN   SEGEN  MLEN_L VDDM VSS segment_en_gate
@@ -134,7 +140,15 @@ XCSL2_15  SL2_15  VSS cparasitic c=14f
 + SLIN1_15 SLIN2_0 SLIN2_1 SLIN2_2 SLIN2_3 SLIN2_4 SLIN2_5 SLIN2_6 SLIN2_7
 + SLIN2_8 SLIN2_9 SLIN2_10 SLIN2_11 SLIN2_12 SLIN2_13 SLIN2_14 SLIN2_15 MLEN
 + MLRST SEGEN MLSO_0 MLSO_1 MLSO_2 MLSO_3 MLSO_4 MLSO_5 MLSO_6 MLSO_7 MLSO_8
-+ MLSO_9 MLSO_10 MLSO_11 MLSO_12 MLSO_13 MLSO_14 MLSO_15 VDDM VSS
++ MLSO_9 MLSO_10 MLSO_11 MLSO_12 MLSO_13 MLSO_14 MLSO_15 SLEEP VDDM VSS
+
+* -----------------------------------------------------------------------------
+* Sleep control and switches
+* -----------------------------------------------------------------------------
+
+XSLEEP SLEEP      SLEEP_GATE SLEEP_B   VDDM VSS sleep_buffer
+XARRAY SLEEP_GATE SLEEP_B    VDDA VSSA VDDM VSS array_switch
+XDRIVE SLEEP_GATE VDDP       VDDM               driver_header
 
 * -----------------------------------------------------------------------------
 * Drivers and line wires
@@ -147,15 +161,15 @@ XSEARCH
 + SLIN2_10 SLIN2_11 SLIN2_12 SLIN2_13 SLIN2_14 SLIN2_15 MLEN MLRST SEGEN
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
-+ SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B RST MLOFF VDDM
-+ VSS
++ SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B RST MLOFF VDDP
++ VDDM VSS
 + tcam64_search
 
 * write enable repeater
 * A word-line buffer drives the segment's 32 WE inputs and 14 fF of wire,
 * about 55 fF. WE rises a full edge ahead of WL, so its slower edge is not
 * timed.
-XWEB  WE   WE_L VDDM VSS wl_driver
+XWEB  WE   WE_L VDDP VSS wl_driver
 XCWE  WE_L VSS  cparasitic c=14f
 
 XWRITE
@@ -171,7 +185,7 @@ XWRITE
 + BLB1_10 BLB1_11 BLB1_12 BLB1_13 BLB1_14 BLB1_15 BL2_0 BL2_1 BL2_2 BL2_3
 + BL2_4 BL2_5 BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11 BL2_12 BL2_13 BL2_14
 + BL2_15 BLB2_0 BLB2_1 BLB2_2 BLB2_3 BLB2_4 BLB2_5 BLB2_6 BLB2_7 BLB2_8
-+ BLB2_9 BLB2_10 BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15 VDDM VSS
++ BLB2_9 BLB2_10 BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15 VDDP VSS
 + write_periphery
 
 * -----------------------------------------------------------------------------
@@ -188,7 +202,7 @@ XW0 WL_0
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_0
-+ TRIG_0 MLSO_0 VDDM VSS word
++ TRIG_0 MLSO_0 VDDA VSSA VDDM VSS word
 
 XW1 WL_1
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -200,7 +214,7 @@ XW1 WL_1
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_1
-+ TRIG_1 MLSO_1 VDDM VSS word
++ TRIG_1 MLSO_1 VDDA VSSA VDDM VSS word
 
 XW2 WL_2
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -212,7 +226,7 @@ XW2 WL_2
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_2
-+ TRIG_2 MLSO_2 VDDM VSS word
++ TRIG_2 MLSO_2 VDDA VSSA VDDM VSS word
 
 XW3 WL_3
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -224,7 +238,7 @@ XW3 WL_3
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_3
-+ TRIG_3 MLSO_3 VDDM VSS word
++ TRIG_3 MLSO_3 VDDA VSSA VDDM VSS word
 
 XW4 WL_4
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -236,7 +250,7 @@ XW4 WL_4
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_4
-+ TRIG_4 MLSO_4 VDDM VSS word
++ TRIG_4 MLSO_4 VDDA VSSA VDDM VSS word
 
 XW5 WL_5
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -248,7 +262,7 @@ XW5 WL_5
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_5
-+ TRIG_5 MLSO_5 VDDM VSS word
++ TRIG_5 MLSO_5 VDDA VSSA VDDM VSS word
 
 XW6 WL_6
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -260,7 +274,7 @@ XW6 WL_6
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_6
-+ TRIG_6 MLSO_6 VDDM VSS word
++ TRIG_6 MLSO_6 VDDA VSSA VDDM VSS word
 
 XW7 WL_7
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -272,7 +286,7 @@ XW7 WL_7
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_7
-+ TRIG_7 MLSO_7 VDDM VSS word
++ TRIG_7 MLSO_7 VDDA VSSA VDDM VSS word
 
 XW8 WL_8
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -284,7 +298,7 @@ XW8 WL_8
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_8
-+ TRIG_8 MLSO_8 VDDM VSS word
++ TRIG_8 MLSO_8 VDDA VSSA VDDM VSS word
 
 XW9 WL_9
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -296,7 +310,7 @@ XW9 WL_9
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_9
-+ TRIG_9 MLSO_9 VDDM VSS word
++ TRIG_9 MLSO_9 VDDA VSSA VDDM VSS word
 
 XW10 WL_10
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -308,7 +322,7 @@ XW10 WL_10
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_10 TRIG_10 MLSO_10 VDDM VSS word
++ ML_10 TRIG_10 MLSO_10 VDDA VSSA VDDM VSS word
 
 XW11 WL_11
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -320,7 +334,7 @@ XW11 WL_11
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_11 TRIG_11 MLSO_11 VDDM VSS word
++ ML_11 TRIG_11 MLSO_11 VDDA VSSA VDDM VSS word
 
 XW12 WL_12
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -332,7 +346,7 @@ XW12 WL_12
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_12 TRIG_12 MLSO_12 VDDM VSS word
++ ML_12 TRIG_12 MLSO_12 VDDA VSSA VDDM VSS word
 
 XW13 WL_13
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -344,7 +358,7 @@ XW13 WL_13
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_13 TRIG_13 MLSO_13 VDDM VSS word
++ ML_13 TRIG_13 MLSO_13 VDDA VSSA VDDM VSS word
 
 XW14 WL_14
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -356,7 +370,7 @@ XW14 WL_14
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_14 TRIG_14 MLSO_14 VDDM VSS word
++ ML_14 TRIG_14 MLSO_14 VDDA VSSA VDDM VSS word
 
 XW15 WL_15
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -368,7 +382,7 @@ XW15 WL_15
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_15 TRIG_15 MLSO_15 VDDM VSS word
++ ML_15 TRIG_15 MLSO_15 VDDA VSSA VDDM VSS word
 
 * -----------------------------------------------------------------------------
 * Dummy word
@@ -377,8 +391,8 @@ XW15 WL_15
 XDUMMY
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
-+ SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B RST ML_DUMMY
-+ TRIG_DUMMY MLOFF VDDM VSS dummy_sense
++ SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B RST SLEEP_B
++ ML_DUMMY TRIG_DUMMY MLOFF VDDM VSS dummy_sense
 
 .ends tcam64_segment
 
@@ -412,7 +426,7 @@ XDUMMY
 + MLSO_36 MLSO_37 MLSO_38 MLSO_39 MLSO_40 MLSO_41 MLSO_42 MLSO_43 MLSO_44
 + MLSO_45 MLSO_46 MLSO_47 MLSO_48 MLSO_49 MLSO_50 MLSO_51 MLSO_52 MLSO_53
 + MLSO_54 MLSO_55 MLSO_56 MLSO_57 MLSO_58 MLSO_59 MLSO_60 MLSO_61 MLSO_62
-+ MLSO_63 VDDM VSS
++ MLSO_63 SLEEP VDDM VSS
 
 * -----------------------------------------------------------------------------
 * Segments
@@ -429,8 +443,8 @@ XSEG0
 + SLIN1_15 SLIN2_0 SLIN2_1 SLIN2_2 SLIN2_3 SLIN2_4 SLIN2_5 SLIN2_6 SLIN2_7
 + SLIN2_8 SLIN2_9 SLIN2_10 SLIN2_11 SLIN2_12 SLIN2_13 SLIN2_14 SLIN2_15 MLEN
 + MLRST SEGEN_0 MLSO_0 MLSO_1 MLSO_2 MLSO_3 MLSO_4 MLSO_5 MLSO_6 MLSO_7
-+ MLSO_8 MLSO_9 MLSO_10 MLSO_11 MLSO_12 MLSO_13 MLSO_14 MLSO_15 VDDM VSS
-+ tcam64_segment
++ MLSO_8 MLSO_9 MLSO_10 MLSO_11 MLSO_12 MLSO_13 MLSO_14 MLSO_15 SLEEP VDDM
++ VSS tcam64_segment
 
 XSEG1
 + WLIN_16 WLIN_17 WLIN_18 WLIN_19 WLIN_20 WLIN_21 WLIN_22 WLIN_23 WLIN_24
@@ -444,7 +458,7 @@ XSEG1
 + SLIN2_7 SLIN2_8 SLIN2_9 SLIN2_10 SLIN2_11 SLIN2_12 SLIN2_13 SLIN2_14
 + SLIN2_15 MLEN MLRST SEGEN_1 MLSO_16 MLSO_17 MLSO_18 MLSO_19 MLSO_20 MLSO_21
 + MLSO_22 MLSO_23 MLSO_24 MLSO_25 MLSO_26 MLSO_27 MLSO_28 MLSO_29 MLSO_30
-+ MLSO_31 VDDM VSS tcam64_segment
++ MLSO_31 SLEEP VDDM VSS tcam64_segment
 
 XSEG2
 + WLIN_32 WLIN_33 WLIN_34 WLIN_35 WLIN_36 WLIN_37 WLIN_38 WLIN_39 WLIN_40
@@ -458,7 +472,7 @@ XSEG2
 + SLIN2_7 SLIN2_8 SLIN2_9 SLIN2_10 SLIN2_11 SLIN2_12 SLIN2_13 SLIN2_14
 + SLIN2_15 MLEN MLRST SEGEN_2 MLSO_32 MLSO_33 MLSO_34 MLSO_35 MLSO_36 MLSO_37
 + MLSO_38 MLSO_39 MLSO_40 MLSO_41 MLSO_42 MLSO_43 MLSO_44 MLSO_45 MLSO_46
-+ MLSO_47 VDDM VSS tcam64_segment
++ MLSO_47 SLEEP VDDM VSS tcam64_segment
 
 XSEG3
 + WLIN_48 WLIN_49 WLIN_50 WLIN_51 WLIN_52 WLIN_53 WLIN_54 WLIN_55 WLIN_56
@@ -472,7 +486,7 @@ XSEG3
 + SLIN2_7 SLIN2_8 SLIN2_9 SLIN2_10 SLIN2_11 SLIN2_12 SLIN2_13 SLIN2_14
 + SLIN2_15 MLEN MLRST SEGEN_3 MLSO_48 MLSO_49 MLSO_50 MLSO_51 MLSO_52 MLSO_53
 + MLSO_54 MLSO_55 MLSO_56 MLSO_57 MLSO_58 MLSO_59 MLSO_60 MLSO_61 MLSO_62
-+ MLSO_63 VDDM VSS tcam64_segment
++ MLSO_63 SLEEP VDDM VSS tcam64_segment
 
 * -----------------------------------------------------------------------------
 * Global wires

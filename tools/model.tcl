@@ -284,7 +284,9 @@ proc model::spice {name fields parameters} {
         ".include [environment SIGNOFF_NETLIST]" \
         ".include [file join [environment PDK_ROOT] $stdcell]" \
         ".include [file join $root cells periphery.spice]" \
-        ".include [file join $root cells load_word.spice]"]
+        ".include [file join $root cells load_word.spice]" \
+        ".include [file join $root cells sleep_buffer.spice]" \
+        ".include [file join $root cells driver_header.spice]"]
     dict for {parameter value} $parameters {
         lappend includes [format ".param %-7s = %.6g" $parameter $value]
     }

@@ -34,7 +34,7 @@ XW
 XD
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss
 + vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
-+ vdd vss ml_d trig_d mloff_d vdd vss dummy_sense
++ vdd vss vdd ml_d trig_d mloff_d vdd vss dummy_sense
 
 * -----------------------------------------------------------------------------
 * Analysis

@@ -15,12 +15,17 @@ VSS vss 0 0
 VMLEN  mlen_s  0 pwl(0 0 {te} 0 {te+tedge} {vdd})
 VMLRST mlrst_s 0 pwl(0 {vdd} {te} {vdd} {te+tedge} 0)
 
-XBEN  mlen   mlen_s  vdd vss sg13g2_buf_1
-XBRST rst_in mlrst_s vdd vss sg13g2_buf_1
+XBEN  mlen     mlen_s  vdd vss sg13g2_buf_1
+XBRST rst_in   mlrst_s vdd vss sg13g2_buf_1
+XBSLP sleep_in vss     vdd vss sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
 * Drivers and line wires
 * -----------------------------------------------------------------------------
+* The search-line drivers sit behind the macro's driver header, SLEEP low.
+
+XSLEEP sleep_in sleep_gate sleep_b vdd vss sleep_buffer
+XDRIVE sleep_gate vddp vdd driver_header
 
 XSEARCH
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss
@@ -30,7 +35,7 @@ XSEARCH
 + sl1_12 sl1_13 sl1_14 sl1_15
 + sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
 + sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mlrst mloff vdd vss
++ mlen_b mlrst mloff vddp vdd vss
 + search_periphery
 
 * -----------------------------------------------------------------------------

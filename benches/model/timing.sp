@@ -51,7 +51,7 @@ XD
 + sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
 + sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
 + sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mlrst ml_d trig_d mloff vdd vss dummy_sense
++ mlen_b mlrst sleep_b ml_d trig_d mloff vdd vss dummy_sense
 
 * MLSO load, flip-flop D input and wire
 XFW qw qwb vss mlso_w vdd vdd vss sg13g2_dfrbp_1
