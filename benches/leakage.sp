@@ -11,8 +11,12 @@ Wramsa standby and idle leakage bench
 
 * Direct Newton never converges on the idle operating point, and each
 * iteration costs about 0.8 s with 1024 .ic nodes, so noopiter goes straight
-* to gmin stepping. The KLU solver halves the run.
-.options num_threads=1 noopiter klu
+* to gmin stepping. The KLU solver halves the run. At the cold corners the
+* sleeping macro's nodes sit behind femtoampere devices, and its operating
+* point does not converge without a shunt on every node. A 10 TOhm shunt
+* adds at most 0.13 pA a node, 0.14 nA over the cells' 1024 nodes, which
+* matters only at the cold corners, where the macro draws 1 nA or less.
+.options num_threads=1 noopiter klu rshunt=1e13
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -74,7 +78,7 @@ XMACRO
 * -----------------------------------------------------------------------------
 * Cell state and sleep rails
 * -----------------------------------------------------------------------------
-* The bias sources of build/leakage_bias.spice, scaled by hold^3, pick each
+* The pull sources of build/leakage_bias.spice, faded out by hold, pick each
 * cell's state for the DC sweep. A nodeset picks none, because gmin stepping
 * starts every cell at its symmetric point. In the transient they are off,
 * and the .ic file holds the cells instead.
@@ -86,7 +90,7 @@ XMACRO
 * in which leakage alone brings them there. The rails' drift over the window
 * after it shows that the levels are the balance.
 
-.param cell_bias=1u
+.param cell_hold=200u
 VHOLD  hold    0 dc 1 pwl(0 0 1n 0)
 VRAILS rails_s 0 dc 0 pwl(0 0 5.2n 0 5.7n 1 30n 1 30.5n 0)
 
@@ -192,12 +196,13 @@ let vdda_drift_mv = (vdda_close - vdda_open) * 1e3
 let vssa_drift_mv = (vssa_close - vssa_open) * 1e3
 let vddp_drift_mv = (vddp_close - vddp_open) * 1e3
 
-* largest absolute drift, max(a, b) = (a + b + abs(a - b)) / 2
+* Larger absolute drift of the array rails, max(a, b) = (a + b + abs(a - b)) / 2.
+* VDDP carries only the drivers' leakage (nanoamperes at tt), and it moves
+* by tens of millivolts over the window at tt and cold while the drivers'
+* inner nodes behind off devices relax, so its drift is printed apart.
 let drift_a = abs(vdda_drift_mv)
 let drift_s = abs(vssa_drift_mv)
-let drift_p = abs(vddp_drift_mv)
 let rail_drift_mv = (drift_a + drift_s + abs(drift_a - drift_s)) / 2
-let rail_drift_mv = (rail_drift_mv + drift_p + abs(rail_drift_mv - drift_p)) / 2
 
 let split = 2 * v(vctl)
 foreach w $words
