@@ -32,6 +32,8 @@ The macro has the following features:
   100 MHz, and a search held from a stopped clock
 - hit flag and lowest matching address, registered one edge after the latch
 - a 64-word bank of four segments, each of which can be disabled for a search
+- a sleep mode that keeps every cell's data on lowered array rails and gates
+  the drivers' supply, entered and left by one pin
 - a drawn and extracted sense core, and a real-number model of the macro
 
 Every result in this datasheet is generated from a sign-off run, as
@@ -99,6 +101,15 @@ The blocks of the macro are listed below.
    * - en_driver, rst_driver
      - MLEN to MLEN_B and MLRST to 17 sense amplifiers
      - schematic
+   * - sleep_buffer
+     - SLEEP pin to the switch gates and the dummy's MLOFF hold
+     - schematic
+   * - array_switch
+     - header and footer of the array rails and their retention clamps
+     - schematic
+   * - driver_header
+     - header of the search-line, word-line and write drivers
+     - schematic
    * - tcam_ctrl
      - search controller
      - SystemVerilog
@@ -138,9 +149,13 @@ to word i (WLIN, MLSO) or digit i (DATA, SLIN).
    * - MLSO[15:0]
      - output
      - match flag of each word, high for a match, read 5.0 ns after MLEN
+   * - SLEEP
+     - input
+     - sleep mode, high lowers the array rails to their retention levels and
+       turns the drivers' supply off (section 10)
    * - VDDM
      - supply
-     - 1.20 V nominal
+     - 1.20 V nominal, the macro's only supply
    * - VSS
      - supply
      - ground
@@ -173,9 +188,15 @@ the bank.
    * - req_segments
      - input
      - segments searched in the bank
+   * - sleep_req
+     - input
+     - sleep request, held high for as long as the macro is to sleep
    * - wl, we, data1, data2, sl1, sl2, mlen, mlrst, segen
      - output
      - macro controls
+   * - sleep
+     - output
+     - SLEEP of the macro
    * - mlso
      - input
      - macro match flags
@@ -273,7 +294,21 @@ with MLEN held for 1 us at ff_hot, the leakiest corner.
 
 Cells power up with random contents. Every entry must therefore be written,
 or written invalid, before it is searched. The controller's reset state is
-idle, and its outputs carry no unknown bit after reset.
+idle, and its outputs carry no unknown bit after reset. A reset is treated as
+a wake-up from sleep, so req_ready rises WAKE_CYCLES cycles after the reset
+synchroniser lets go.
+
+5.6 Sleep
+---------
+
+A sleep request is taken only at a slot boundary with nothing in flight. The
+controller then holds the idle levels, with MLRST high, MLEN and WE low and
+every search line low, and raises SLEEP. The macro keeps every cell's data,
+draws the standby current of section 10, and answers no search or write.
+When sleep_req falls, SLEEP falls and req_ready stays low for WAKE_CYCLES
+cycles while the rails recover and the bit lines precharge. rst_n asserted
+in sleep returns the controller to idle with SLEEP low through the same
+count. Section 10 gives the sequence and its figures.
 
 6 Timing diagram
 ================

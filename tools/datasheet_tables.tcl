@@ -80,6 +80,29 @@ table energy_corners "Miss-word energy at every corner" -corners $corners -group
 }
 
 # -----------------------------------------------------------------------------
+# Standby
+# -----------------------------------------------------------------------------
+
+table standby "Standby and idle leakage" -corners $corners {
+    line "Standby, whole macro"             wramsa:standby_corners   %.4g uA "at most 2 at ff_hot (stretch)"
+    line "Standby, always-on domain"        wramsa:standby_always_on %.4g uA ""
+    line "Standby, array domain"            wramsa:standby_array     %.4g uA ""
+    line "Standby, driver domain"           wramsa:standby_drivers   %.4g uA ""
+    line "Idle, whole macro"                wramsa:idle_leakage      %.4g uA ""
+    line "Idle, always-on domain"           wramsa:idle_always_on    %.4g uA ""
+    line "Idle, array domain"               wramsa:idle_array        %.4g uA ""
+    line "Idle, driver domain"              wramsa:idle_drivers      %.4g uA ""
+}
+
+table standby_rails "Settled sleep rails of the leakage bench" -corners $corners {
+    line "VDDA"                             wramsa:standby_vdda       %.1f mV ""
+    line "VSSA"                             wramsa:standby_vssa       %.1f mV ""
+    line "VDDP"                             wramsa:standby_vddp       %.1f mV ""
+    line "Array rail drift over the window" wramsa:standby_rail_drift %.2f mV "at most 5"
+    line "VDDP drift over the window"       wramsa:standby_vddp_drift %.1f mV ""
+}
+
+# -----------------------------------------------------------------------------
 # Mismatch
 # -----------------------------------------------------------------------------
 # mean - 4 sigma is computed here from the mean and sigma rows, as the goals

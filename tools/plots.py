@@ -208,6 +208,44 @@ def timing(search_raw, write_raw, supply, png, footer):
 
 
 # -----------------------------------------------------------------------------
+# Sleep entry and wake-up
+# -----------------------------------------------------------------------------
+
+SLEEP = [
+    ("v(sleep)", "SLEEP", "black", "-"),
+    ("v(xmacro.vdda)", "VDDA", "tab:red", "-"),
+    ("v(xmacro.vssa)", "VSSA", "tab:blue", "-"),
+    ("v(xmacro.vddp)", "VDDP", "tab:green", "-"),
+    ("v(xmacro.bl1_0)", "BL1[0]", "tab:olive", "--"),
+    ("v(mlso_0)", "MLSO[0]", "tab:purple", ":"),
+]
+
+
+def sleep(raw, supply, png, footer):
+    """Sleep entry and wake-up of the sleep bench, each on its own panel."""
+    supply = float(supply)
+    half = supply / 2
+    traces = read_raw(raw)
+    time = nanoseconds(traces["time"])
+    t_sleep = crossing(time, traces["v(sleep)"], half)
+    t_wake = crossing(time, traces["v(sleep)"], half, rising=False, after=t_sleep)
+    plot, (left, right) = figure(1, 2, sharey=True)
+    windows = [(left, t_sleep - 2.0, t_sleep + 14.0, "Sleep entry, rails held to the balance"),
+               (right, t_wake - 2.0, t_wake + 14.0, "Wake-up and first searches")]
+    for axis, start, end, title in windows:
+        for name, label, colour, style in SLEEP:
+            axis.plot(time, traces[name], color=colour, linestyle=style, linewidth=1.2, label=label)
+        axis.set_xlim(start, end)
+        axis.set_title(title, fontsize=10)
+        axis.set_xlabel("time (ns)", fontsize=9)
+        axis.grid(alpha=0.3)
+        axis.tick_params(labelsize=8)
+    left.set_ylabel("V", fontsize=9)
+    right.legend(fontsize=7, loc="center right")
+    save(plot, png, footer)
+
+
+# -----------------------------------------------------------------------------
 # Model against k
 # -----------------------------------------------------------------------------
 
@@ -315,7 +353,7 @@ def model_k(toml, values_csv, corner, vdd_mv, directory, png, footer):
     save(plot, png, footer)
 
 
-COMMANDS = {"race": race, "timing": timing, "model_k": model_k}
+COMMANDS = {"race": race, "timing": timing, "sleep": sleep, "model_k": model_k}
 
 if __name__ == "__main__":
     if len(sys.argv) < 2 or sys.argv[1] not in COMMANDS:
