@@ -23,7 +23,7 @@ SEQ     := benches/cosim/function_seq.sv benches/cosim/function_top.sv
 all: function
 
 GENERATED := build/leakage_ic.spice build/leakage_bias.spice build/power_keys.txt \
-             build/power_flags.spice
+             build/power_flags.spice build/sleep_vectors.spice
 
 build: $(COSIM) $(GENERATED)
 
@@ -32,6 +32,9 @@ build/leakage_ic.spice: tools/leakage_ic.tcl
 
 build/leakage_bias.spice: tools/cell_bias.tcl
 	$(TCLSH) $< $@ xmacro
+
+build/sleep_vectors.spice: tools/sleep_vectors.tcl
+	$(TCLSH) $< $@
 
 build/power_keys.txt build/power_flags.spice &: tools/power_keys.tcl
 	$(TCLSH) $< build/power_keys.txt build/power_flags.spice
@@ -60,12 +63,14 @@ function: build layout
 # Crossings, outside CI
 # -----------------------------------------------------------------------------
 # The sense and write benches at the process, supply and temperature
-# crossings, 30 mismatch samples at ss_hot and fs 1.08 V 125 C, and the cap
-# corners on the kit's hrhc and lrlc extractions. Every run goes on when one
-# fails; the target fails at the end if any did, and then if a table of
-# doc/crossings/, written by make crossings-tables, no longer matches a run.
+# crossings, 30 mismatch samples at ss_hot and fs 1.08 V 125 C, the cap
+# corners on the kit's hrhc and lrlc extractions, and the sleep and
+# retention benches at fs 1.08 V 125 C and sf 1.08 V -40 C. Every run goes
+# on when one fails; the target fails at the end if any did, and then if a
+# table of doc/crossings/, written by make crossings-tables, no longer
+# matches a run.
 
-CROSSINGS := pvt cap_wcs cap_bcs
+CROSSINGS := pvt cap_wcs cap_bcs sleep
 
 crossings: build layout
 	mkdir -p build/crossings
@@ -103,6 +108,8 @@ test: test-tcl test-model test-ctrl reset-test signoff
 
 test-tcl:
 	$(TCLSH) tests/margin.test
+	$(TCLSH) tests/hold_margin.test
+	$(TCLSH) tests/sleep_vectors.test
 	$(TCLSH) tests/datasheet.test
 	$(TCLSH) tests/flow.test
 
@@ -141,7 +148,7 @@ signoff: build layout
 # run folders of signoff/wramsa.toml are read instead: every run of a bench
 # that holds the sense path must carry both cells as Magic extracted them.
 
-DRAWN_BENCHES := function sense mismatch hold bank power leakage model
+DRAWN_BENCHES := function sense mismatch hold bank power leakage model sleep
 
 check-extracted:
 	@for bench in $(DRAWN_BENCHES); do \

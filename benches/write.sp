@@ -6,6 +6,9 @@ Wramsa write bench
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/word.spice
 .include $ROOT/cells/periphery.spice
+.include $ROOT/cells/sleep_buffer.spice
+.include $ROOT/cells/array_switch.spice
+.include $ROOT/cells/driver_header.spice
 
 .options num_threads=1
 
@@ -34,6 +37,7 @@ VEVEN EVEN_S 0 0
 * controller output buffers
 XBWE WE   WE_S VCTL VSS sg13g2_buf_1
 XBWL WLIN WL_S VCTL VSS sg13g2_buf_1
+XBSLP SLEEP VSS VCTL VSS sg13g2_buf_1
 XBD1_0    DATA1_0   EVEN_S VCTL VSS sg13g2_buf_1
 XBD2_0    DATA2_0   ODD_S  VCTL VSS sg13g2_buf_1
 XBD1_1    DATA1_1   ODD_S  VCTL VSS sg13g2_buf_1
@@ -68,6 +72,16 @@ XBD1_15   DATA1_15  ODD_S  VCTL VSS sg13g2_buf_1
 XBD2_15   DATA2_15  EVEN_S VCTL VSS sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
+* Supply switches
+* -----------------------------------------------------------------------------
+* SLEEP is held low. The cells' rails come through the array header and
+* footer, and the drivers' supply through their own header, as in the macro.
+
+XSLEEP SLEEP SLEEP_GATE SLEEP_B VDDM VSS sleep_buffer
+XARRAY SLEEP_GATE SLEEP_B VDDA VSSA VDDM VSS array_switch
+XDRIVE SLEEP_GATE VDDP VDDM driver_header
+
+* -----------------------------------------------------------------------------
 * Write path
 * -----------------------------------------------------------------------------
 
@@ -85,7 +99,7 @@ XWRITE
 + BLB1_11 BLB1_12 BLB1_13 BLB1_14 BLB1_15 BL2_0 BL2_1 BL2_2 BL2_3 BL2_4 BL2_5
 + BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11 BL2_12 BL2_13 BL2_14 BL2_15 BLB2_0
 + BLB2_1 BLB2_2 BLB2_3 BLB2_4 BLB2_5 BLB2_6 BLB2_7 BLB2_8 BLB2_9 BLB2_10
-+ BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15 VDDM VSS
++ BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15 VDDP VSS
 + write_periphery
 
 * bit-line loads
@@ -170,7 +184,7 @@ XWORD WL
 + BLB2_0 BLB2_1 BLB2_2 BLB2_3 BLB2_4 BLB2_5 BLB2_6 BLB2_7 BLB2_8 BLB2_9 BLB2_10 BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VDDM VSS VDDM ML TRIG MLSO VDDM VSS word
++ VDDM VSS VDDM ML TRIG MLSO VDDA VSSA VDDM VSS word
 
 * stored values, the complement of the data
 .ic v(xword.d1_0)={vdd} v(xword.xd1_0.qb)=0

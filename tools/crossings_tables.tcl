@@ -9,6 +9,7 @@ groups
 config pvt     crossings/pvt.toml     build/signoff/pvt
 config cap_wcs crossings/cap_wcs.toml build/signoff/cap_wcs
 config cap_bcs crossings/cap_bcs.toml build/signoff/cap_bcs
+config sleep   crossings/sleep.toml   build/signoff/sleep
 
 # -----------------------------------------------------------------------------
 # Process, supply and temperature
@@ -21,6 +22,19 @@ table pvt "Sense and write benches at the crossings" \
     line "Miss headroom"               pvt:miss_headroom  %.1f mV "at least 250"
     line "Miss-word energy"            pvt:energy_miss    %.1f fJ "printed"
     line "Write time, WL to last cell" pvt:write_time     %.3f ns "at most 5.0"
+}
+
+# -----------------------------------------------------------------------------
+# Sleep
+# -----------------------------------------------------------------------------
+
+table sleep "Sleep and retention benches at the skewed crossings" \
+    -corners {fs_1v08_125 sf_1v08_m40} {
+    line "Cells and flags right after sleep" sleep:retention_flags %.0f ""  "1088 of 1088"
+    line "Wake time, SLEEP to rails and bit lines" sleep:wake_time %.3f ns "at most 10"
+    line "VDDA - VSSA at the balance"       sleep:sleep_rails     %.1f mV "at least 500"
+    line "Retention voltage"                sleep:retention_drv   %.0f mV "at most 250"
+    line "Standby current at the balance"   sleep:sleep_standby   %.3g uA "printed"
 }
 
 # -----------------------------------------------------------------------------
