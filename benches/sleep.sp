@@ -255,6 +255,10 @@ foreach w $words
     end
   end
 end
+* A pseudo-transient operating point, tried once gmin and source stepping
+* fail, is cut from ngspice's 10 us to 10 ns. No corner of the macro needs
+* it, and the VSSA fault at ss_cold ran for over 11 minutes in it.
+optran 0 1 1 1n 10n 0
 dc vhold 1 0 -0.5
 
 let last = length(v(hold)) - 1
