@@ -27,7 +27,7 @@ XCELL wl bl blb q vdda vssa vdd_n 0 bitcell
 * One N-curve a span, 20 to 400 mV in 5 mV steps, each written to its own
 * raw file for tools/hold_margin.tcl. Q is swept from VSS to VDD in 1 mV
 * steps, because at ss_cold and ss_hot junction leakage holds a stable
-* point up to 100 mV outside the rails when the span is small.
+* point up to 0.3 V outside the rails when the span is small.
 
 .csparam supply = {vdd}
 
