@@ -183,7 +183,7 @@ check-extracted:
 # make datasheet RUN="clean-clone CI run of 58c8cf4". The checks regenerate
 # them from the same folders and fail on any cell that moved.
 
-.PHONY: datasheet crossings-tables check-datasheet check-crossings plots plot-packages plot-test plot-race plot-model
+.PHONY: datasheet crossings-tables check-datasheet check-crossings plots plot-packages plot-test plot-race plot-model plot-sleep
 
 DATASHEET := $(TCLSH) tools/datasheet.tcl
 
@@ -210,7 +210,7 @@ PLOT_PYTHON ?= /usr/bin/python3
 # tree as it was when make started.
 PLOT_COMMIT := $(shell git describe --always --dirty)
 
-plots: plot-race plot-model
+plots: plot-race plot-model plot-sleep
 
 plot-packages:
 	@dpkg-query -W -f='$${Status}' python3-matplotlib 2>/dev/null | grep -q "install ok installed" || { \
@@ -232,6 +232,11 @@ plot-race: plot-packages plot-test layout
 	$(PLOT_PYTHON) tools/plots.py timing build/plots/race_tt/spec/race/tt/race.raw \
 	  build/plots/write_tt/spec/write/tt/write.raw 1.20 doc/timing.png \
 	  "signoff sim plots/plots.toml race and write at tt, drawn cells extracted, $(PLOT_COMMIT)"
+
+plot-sleep: plot-packages plot-test build layout
+	$(SIGNOFF) sim plots/plots.toml sleep --corner tt --out build/plots/sleep_tt
+	$(PLOT_PYTHON) tools/plots.py sleep build/plots/sleep_tt/spec/sleep/tt/sleep.raw 1.20 doc/sleep.png \
+	  "signoff sim plots/plots.toml sleep at tt, drawn cells extracted, $(PLOT_COMMIT)"
 
 plot-model: plot-packages plot-test layout
 	$(SIGNOFF) sim signoff/wramsa.toml model --corner tt --out build/plots/model_tt

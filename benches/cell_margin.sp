@@ -13,8 +13,8 @@ Wramsa bitcell hold margin at the sleep rails
 * hold_rails_vssa_offset_mv hold that balance within 5 mV of these levels,
 * so a change that moves it fails until they are renewed.
 
-.param sleep_vdda = 1.0573
-.param sleep_vssa = 0.4315
+.param sleep_vdda = 1.0668
+.param sleep_vssa = 0.4633
 
 * -----------------------------------------------------------------------------
 * Cell

@@ -10,9 +10,10 @@ Wramsa bitcell leakage by device at trial sleep rails
 * -----------------------------------------------------------------------------
 * The idle point is the awake cell with both bit lines precharged. The first
 * point is the balance of the leakage bench at ff_hot with 1 um clamps at
-* L 0.13 um (VDDA 1054 mV, VSSA 252 mV), the sized point the balance of the
-* switch as drawn (1057 mV, 432 mV). In both the floating bit lines sit at
-* 80 mV and the word lines at 48 mV, below VSSA.
+* L 0.13 um (VDDA 1054 mV, VSSA 252 mV), where the floating bit lines sit at
+* 80 mV and the word lines at 48 mV. The sized point is the balance of the
+* switch as drawn, with the word lines clamped (VDDA 1067 mV, VSSA 463 mV,
+* bit lines at 56 mV, word lines at 0 V).
 
 .csparam idle_vdda  = {vdd}
 .csparam idle_vssa  = 0
@@ -20,10 +21,12 @@ Wramsa bitcell leakage by device at trial sleep rails
 .csparam idle_wl    = 0
 .csparam first_vdda = 1.054
 .csparam first_vssa = 0.252
-.csparam sized_vdda = 1.057
-.csparam sized_vssa = 0.432
+.csparam sized_vdda = 1.067
+.csparam sized_vssa = 0.463
 .csparam sleep_bl   = 0.080
 .csparam sleep_wl   = 0.048
+.csparam sized_bl   = 0.056
+.csparam sized_wl   = 0
 
 * -----------------------------------------------------------------------------
 * Cell
@@ -70,6 +73,9 @@ foreach index 1 2 3
   if $index = 3
     alter vdda dc = $&sized_vdda
     alter vssa dc = $&sized_vssa
+    alter vbl  dc = $&sized_bl
+    alter vblb dc = $&sized_bl
+    alter vwl  dc = $&sized_wl
   end
   op
 

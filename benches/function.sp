@@ -12,6 +12,7 @@ Wramsa function, two words and the dummy under the controller
 .include $ROOT/cells/sleep_buffer.spice
 .include $ROOT/cells/array_switch.spice
 .include $ROOT/cells/driver_header.spice
+.include $ROOT/cells/wl_clamp.spice
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -184,6 +185,8 @@ XBSLEEP     sleep     vss         vio vss sg13g2_buf_1
 XSLEEP sleep sleep_gate sleep_b vdda vss sleep_buffer
 XARRAY sleep_gate sleep_b rail_vdda rail_vssa vdda vss array_switch
 XDRIVE sleep_gate rail_vddp vdda driver_header
+XWLC0  wl0 sleep_gate vss wl_clamp
+XWLC1  wl1 sleep_gate vss wl_clamp
 
 XSEARCH
 + slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8
@@ -432,10 +435,10 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * -----------------------------------------------------------------------------
 * rst_n is released at 2.52 ns. The controller's reset synchroniser lets go
 * after the clock edge at 6.25 ns, and a reset is followed by the wake-up
-* count, so req_ready rises at 16.25 ns and the first e0 is the edge at
-* 18.75 ns. Each operation takes one 10 ns slot: four writes, then twelve
+* count, so req_ready rises at 11.25 ns and the first e0 is the edge at
+* 13.75 ns. Each operation takes one 10 ns slot: four writes, then twelve
 * searches. The result of search k is registered at e1 of the slot after it
-* and is read 5 ns later, at 76.25 + 10 (k - 1) ns.
+* and is read 5 ns later, at 71.25 + 10 (k - 1) ns.
 *
 * d_cosim gives the controller's outputs as low at the operating point, before
 * Icarus has applied the reset, so each match line, its feed nodes and its
@@ -452,7 +455,7 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * The KLU solver took the ss_cold run from 19.0 to 9.2 min of CPU with the
 * same figures.
 .options num_threads=1 klu
-.tran 20p 190n
+.tran 20p 185n
 
 .control
 set num_threads=1
@@ -510,7 +513,7 @@ echo "latch_ns = $&latch_ns"
 let correct = 0
 let key = 1
 repeat 12
-  let t_read = 76.25n + (key - 1) * 10n
+  let t_read = 71.25n + (key - 1) * 10n
   meas tran flag0  find v(match0_a)     at=$&t_read
   meas tran flag1  find v(match1_a)     at=$&t_read
   meas tran hit    find v(hit_a)        at=$&t_read

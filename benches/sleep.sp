@@ -208,9 +208,10 @@ XFF15 q15 qn15 vss mlso_15 vctl vctl vss sg13g2_dfrbp_1
 * The deck closes and opens the holds between time steps, because 67
 * behavioural holds faded in the transient tripled its Newton iterations.
 * The driver domain is held too, because its lines and inner nodes fall from
-* their awake levels by leakage alone: with the rails and bit lines held
-* alone, the word lines sat at 0 V against 48 mV at the balance, and VDDA
-* and VSSA drifted by 16 mV in the window at ff_hot.
+* their awake levels by leakage alone. With the rails and bit lines held
+* alone, and before the word lines were clamped, the word lines sat at 0 V
+* against 48 mV at the balance, and VDDA and VSSA drifted by 16 mV in the
+* window at ff_hot.
 
 .model cell_tie sw vt=0.5 vh=0 ron=10k roff=1e15
 VHOLD hold 0 dc 1 pwl(0 1 {tties} 1 {tties+50p} 0)
@@ -352,6 +353,10 @@ foreach node $holds
 end
 delete all
 resume
+
+* waveforms of the datasheet's sleep diagram
+set filetype=ascii
+write sleep.raw v(sleep) v(xmacro.vdda) v(xmacro.vssa) v(xmacro.vddp) v(xmacro.bl1_0) v(mlso_5) v(mlso_10)
 
 * rails and drift
 meas tran vdda_open  find v(xmacro.vdda) at=$&twin_open

@@ -9,6 +9,7 @@ Wramsa write bench
 .include $ROOT/cells/sleep_buffer.spice
 .include $ROOT/cells/array_switch.spice
 .include $ROOT/cells/driver_header.spice
+.include $ROOT/cells/wl_clamp.spice
 
 .options num_threads=1
 
@@ -80,6 +81,7 @@ XBD2_15   DATA2_15  EVEN_S VCTL VSS sg13g2_buf_1
 XSLEEP SLEEP SLEEP_GATE SLEEP_B VDDM VSS sleep_buffer
 XARRAY SLEEP_GATE SLEEP_B VDDA VSSA VDDM VSS array_switch
 XDRIVE SLEEP_GATE VDDP VDDM driver_header
+XWLC   WL SLEEP_GATE VSS wl_clamp
 
 * -----------------------------------------------------------------------------
 * Write path

@@ -11,6 +11,7 @@
 .include sleep_buffer.spice
 .include array_switch.spice
 .include driver_header.spice
+.include wl_clamp.spice
 
 * The supply port is named VDDM. ngspice puts braces around a node named like
 * a .param (vdd) when it stands past the 99th node of an instance line, which
@@ -149,6 +150,24 @@ XCSL2_15  SL2_15  VSS cparasitic c=14f
 XSLEEP SLEEP      SLEEP_GATE SLEEP_B   VDDM VSS sleep_buffer
 XARRAY SLEEP_GATE SLEEP_B    VDDA VSSA VDDM VSS array_switch
 XDRIVE SLEEP_GATE VDDP       VDDM               driver_header
+
+* word lines held low in sleep
+XWLC0   WL_0  SLEEP_GATE VSS wl_clamp
+XWLC1   WL_1  SLEEP_GATE VSS wl_clamp
+XWLC2   WL_2  SLEEP_GATE VSS wl_clamp
+XWLC3   WL_3  SLEEP_GATE VSS wl_clamp
+XWLC4   WL_4  SLEEP_GATE VSS wl_clamp
+XWLC5   WL_5  SLEEP_GATE VSS wl_clamp
+XWLC6   WL_6  SLEEP_GATE VSS wl_clamp
+XWLC7   WL_7  SLEEP_GATE VSS wl_clamp
+XWLC8   WL_8  SLEEP_GATE VSS wl_clamp
+XWLC9   WL_9  SLEEP_GATE VSS wl_clamp
+XWLC10  WL_10 SLEEP_GATE VSS wl_clamp
+XWLC11  WL_11 SLEEP_GATE VSS wl_clamp
+XWLC12  WL_12 SLEEP_GATE VSS wl_clamp
+XWLC13  WL_13 SLEEP_GATE VSS wl_clamp
+XWLC14  WL_14 SLEEP_GATE VSS wl_clamp
+XWLC15  WL_15 SLEEP_GATE VSS wl_clamp
 
 * -----------------------------------------------------------------------------
 * Drivers and line wires

@@ -10,10 +10,11 @@ Wramsa crossings
 ======
 
 The sense and write benches run once outside CI at the crossings that the
-specification's ranges allow, and the sense deck is drawn 30 times with fixed
-seeds at ss_hot and at fs 1.08 V 125 C. ``make crossings`` runs the three
-configurations in crossings/, so CI does not run them. The configurations
-are listed below.
+specification's ranges allow, the sense deck is drawn 30 times with fixed
+seeds at ss_hot and at fs 1.08 V 125 C, and the sleep and retention benches
+run at the skewed corners of a sleeping cell. ``make crossings`` runs the
+four configurations in crossings/, so CI does not run them. The
+configurations are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +33,9 @@ are listed below.
    * - crossings/cap_bcs.toml
      - tt 1.20 V 25 C with res and cap at bcs
      - extracted by crossings/extract.tcl in the kit's lrlc variant
+   * - crossings/sleep.toml
+     - fs 1.08 V 125 C, sf 1.08 V -40 C
+     - extracted by signoff at Magic's nominal capacitance
 
 The schematic wire loads of the drivers (cparasitic) follow the kit's cap
 corner. Magic extracts the drawn lines at one nominal capacitance, so the cap
@@ -39,11 +43,11 @@ corners take their own netlists. Before the runs, the target compares both
 netlists with signoff's extraction of the same layout, device by device
 (model, w, l and port nets), and stops if any device differs.
 
-The tables of sections 2 to 4 are written by tools/datasheet.tcl from the
+The tables of sections 2 to 5 are written by tools/datasheet.tcl from the
 spec/values.csv and run folders of one ``make crossings``, whose title each
 table names. The last step of ``make crossings`` regenerates them from the
 run that it has just made and fails when a cell has moved by more than its
-last printed digit or has no row. In that run all three configurations ended
+last printed digit or has no row. In that run all four configurations ended
 SIGNOFF PASS, and every device of both netlists agreed with signoff's
 extraction.
 
@@ -75,7 +79,19 @@ them as the goals of crossings/pvt.toml compute it.
 
 .. include:: crossings/mismatch.rst
 
-5 Failures and notes
+5 Sleep
+=======
+
+The sleep bench sleeps the whole macro from its own balance and wakes it, and
+the retention bench finds a cell's data-retention voltage from its
+N-curves. fs 1.08 V 125 C pairs fast compare stacks and pull-downs with slow
+pMOS clamps, so its array rails are the most compressed of the range. sf
+1.08 V -40 C holds the process, supply, temperature and passives of sf_cold
+in CI, so its figures are those of that corner.
+
+.. include:: crossings/sleep.rst
+
+6 Failures and notes
 ====================
 
 No block stopped working and no row was missed at a crossing, so no case was

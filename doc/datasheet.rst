@@ -37,7 +37,7 @@ The macro has the following features:
 - a drawn and extracted sense core, and a real-number model of the macro
 
 Every result in this datasheet is generated from a sign-off run, as
-section 16 describes.
+section 17 describes.
 
 2 Block diagram
 ===============
@@ -360,8 +360,8 @@ before MLOFF.
 The miss energy is drawn by one one-digit-miss word's match line and sense
 amplifier in one search. The macro power is that of back-to-back searches of
 all 16 words and the dummy at 100 MHz, the controller excluded, and the
-standby leakage is that of the idle macro. The standby leakage is a stretch
-row, which gates nothing, and the 512 bitcells give a large share of it.
+standby leakage is that of the macro in sleep at fast and 125 C (section
+10). The standby leakage is a stretch row, which gates nothing.
 
 .. include:: datasheet/power.rst
 
@@ -369,7 +369,99 @@ The miss energy at every corner is printed for reference.
 
 .. include:: datasheet/energy_corners.rst
 
-10 Mismatch margins
+10 Standby
+==========
+
+10.1 Power domains
+------------------
+
+The macro has one supply, VDD, and four power domains behind it. The domains
+are given below. No switch sits in a sense amplifier's feed, so no switch
+carries the 17 start currents of a search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 47 35
+
+   * - Domain
+     - Holds
+     - In sleep
+   * - always on (VDD)
+     - the 17 feeds and sense amplifiers with the dummy's, mloff_driver,
+       en_driver, rst_driver, the sleep buffer and the cells' n-well
+     - on, with MLEN_B and MLOFF high, so MPE and MPO are both off in every
+       feed, and every MLSO held low by its own output stage
+   * - array (VDDA, VSSA)
+     - the sources of the 512 cells' pull-ups (VDDA) and pull-downs (VSSA),
+       behind the header and footer of array_switch
+     - header and footer off, the retention clamps hold VDDA and VSSA at
+       their settled levels
+   * - drivers (VDDP)
+     - the search-line, word-line and write drivers with the bit-line
+       precharge, behind driver_header
+     - header off, VDDP decays to tens of millivolts, search and bit lines
+       float, word lines clamped to VSS
+   * - compare stacks
+     - the compare stacks' ground, on VSS
+     - unchanged
+
+10.2 Sequence
+-------------
+
+The controller takes a sleep request only at a slot boundary with nothing in
+flight. It finishes the slot that is running, holds MLRST high, MLEN and WE
+low and every search line low, and raises SLEEP at the next e0. The macro
+then draws only the standby current. SLEEP falls at the first edge after
+sleep_req falls, and req_ready stays low for WAKE_CYCLES = 2 cycles, so that
+the first request after a sleep is taken 7.5 ns after SLEEP falls and its
+key reaches the search lines at 10 ns. The wake-up time runs from SLEEP low
+at the pin to VDDA, VSSA and VDDP within 30 mV of their supplies and every
+bit line precharged within 30 mV of VDD. Its slowest corner is ss_hot, and
+two 2.5 ns cycles cover it. rst_n asserted in sleep returns the controller
+to idle with SLEEP low through the same count. A search or write issued in
+sleep, or inside the wake-up time, leaves its flags or its word unknown, as
+the model shows.
+
+The diagram below shows a sleep of the sleep bench at tt: two words are
+written, SLEEP rises with the clock stopped, the rails are brought to their
+settled levels and held there, SLEEP falls, and the two words are searched
+with a match and a one-digit miss each. It is drawn by ``make plots`` from a
+``signoff sim`` run of plots/plots.toml, and its footer names the commit.
+
+.. image:: sleep.png
+   :alt: SLEEP, VDDA, VSSA, VDDP, a bit line and two MLSO over sleep entry and wake-up at tt
+
+10.3 Standby figures
+--------------------
+
+The standby current is the supply current of the sleeping macro at its
+settled rails. The leakage bench finds that point as the DC balance of the
+whole macro, with every cell holding the leakage pattern, and reads each
+domain's share from its own supply. The idle current is that of the awake,
+idle macro with every cell written.
+
+.. include:: datasheet/standby.rst
+
+The settled rails of the leakage bench are given below. A transient enters
+sleep with the rails and word lines held at the balance, releases them, and
+reads their drift over the 18 ns after.
+
+.. include:: datasheet/standby_rails.rst
+
+The sleep bench writes two words, each first with its complement, sleeps the
+whole macro from its own balance, wakes it and searches the words. It counts
+every cell kept in sleep (against 0.8 of VDDA - VSSA) and after wake
+(against 0.8 VDD) and every MLSO flag of the four searches.
+
+.. include:: datasheet/sleep.rst
+
+The hold margin of a cell at the sleep rails of ff_hot, its worst CI corner,
+was drawn with 30 fixed seeds. It is the smaller of the two distances in Q
+from the metastable point of the cell's N-curve to a stable one.
+
+.. include:: datasheet/hold_margin.rst
+
+11 Mismatch margins
 ===================
 
 The sense deck was drawn with 30 fixed seeds at ss_cold and at ff_hot. The
@@ -380,7 +472,7 @@ computed from the rows above them.
 
 .. include:: datasheet/mismatch.rst
 
-11 Drawn sense core
+12 Drawn sense core
 ===================
 
 word_sense and dummy_sense are drawn in Magic from the kit's device
@@ -396,7 +488,7 @@ The areas of the drawn cells are given below.
 
 .. include:: datasheet/core.rst
 
-12 Model
+13 Model
 ========
 
 rtl/tcam_model.sv is a real-number SystemVerilog model of the macro. Its
@@ -443,7 +535,7 @@ by ``make plots``, and the footer names the run and its commit.
 .. image:: model_k.png
    :alt: V_SW - V_MISS and TRIG at MLOFF against k, model and transistors
 
-13 Search race
+14 Search race
 ==============
 
 The plot below shows the match line and trigger node of the matched,
@@ -455,7 +547,7 @@ the commit of the run.
 .. image:: race.png
    :alt: ML, TRIG and MLOFF of the matched, miss and dummy words at tt and ss_hot
 
-14 64-word bank
+15 64-word bank
 ===============
 
 cells/tcam64.spice joins four 16-word segments. Each segment has its own
@@ -468,7 +560,7 @@ and a one-digit-miss word in another, with segment 3 disabled.
 
 .. include:: datasheet/bank.rst
 
-15 Controller
+16 Controller
 =============
 
 rst_n is asserted asynchronously and released through a two-flop
@@ -481,13 +573,14 @@ with a 5% derate.
 
 .. include:: datasheet/controller.rst
 
-16 Operating range and sign-off
+17 Operating range and sign-off
 ===============================
 
 The macro is specified from 1.08 to 1.32 V and from -40 to 125 C. It is
 signed off at the corners below, and `make crossings` runs the sense and
-write benches at the remaining crossings of the range and at the cap corners
-(Wramsa crossings, sections 2 to 4).
+write benches at the remaining crossings of the range and at the cap corners,
+and the sleep bench at fs 1.08 V 125 C and sf 1.08 V -40 C, the skewed
+corners of a sleeping cell (Wramsa crossings).
 
 .. list-table::
    :header-rows: 1
@@ -531,7 +624,7 @@ however long MLEN is held. That condition is the miss headroom of section 8,
 held at 250 mV at every corner and every crossing, and above zero as mean
 minus 4 sigma in the mismatch runs.
 
-Every table of sections 7 to 15 is written by tools/datasheet.tcl from the
+Every table of sections 7 to 16 is written by tools/datasheet.tcl from the
 spec/values.csv of a run of signoff/wramsa.toml and signoff/core.toml and
 from that run's folders, and its title names the run and the commit. The
 netlist column says whether a figure came from the extracted drawn cells

@@ -15,6 +15,8 @@ plan followed later and added one case (S1). The layout and bank plan was
 reviewed once the schematic macro worked, which added R11 to R16, and the
 plan of the model, the controller's constraints and flow, the datasheet and
 standby was reviewed once the drawn core signed off, which added R17 to R21.
+The standby-mode plan was reviewed once the specification stood, which added
+R22 to R26.
 The findings below are those that were shown by a worked failing case. Each
 was fixed in the plan before design, and each is tied to the bench, row or
 run of this project that covers it.
@@ -256,6 +258,79 @@ covers it.
      - The five flow rows, the project row controller_unconstrained (0
        endpoints), controller_reset, and the function and logic benches,
        which take their first request after the synchroniser.
+   * - R22
+     - A header on the sense amplifiers' supply carries all 17 start currents
+       (17 x 25 uA at ss_hot). At 3 to 4 ps of search time a millivolt, a
+       30 ps budget needs about 20 ohm, 265 to 330 um of pMOS at L 0.3 um
+       that leaks 0.64 to 0.8 uA at ff_hot. The benches could not see it,
+       because load_word carries no feed.
+     - serious
+     - The 17 feeds, the amplifiers and the enable, reset and MLOFF drivers
+       stay on the always-on VDD. In sleep MLEN_B and MLOFF are high, so MPE
+       and MPO are both off in every feed (44.5 nA an amplifier at ff_hot
+       against 58.6 nA in idle). A header on the amplifiers' inverter and
+       output stages alone would save 0.47 uA more, but it would carry the
+       MLSO rise of every matched word at once, and it was not built. Only
+       the drivers sit behind a header, which carries their switching
+       current alone.
+     - The project row search_time_with_standby (search time at ss_hot within
+       10 ps of 1.616 ns) and the leakage bench's domain shares.
+   * - R23
+     - A sleep deck that carries 64 of the 512 cells puts each retention
+       clamp at an eighth of the array's current, about 85 mV a rail nearer
+       its supply at 125 C. The rails also take hundreds of nanoseconds
+       (ff_hot) to milliseconds (cold) to settle, beyond any clocked
+       transient.
+     - serious
+     - The settled rails are the DC balance of the whole 512-cell macro, at
+       every corner and crossing. Every sleep deck holds its rails at that
+       balance as it enters sleep, releases them before its window and prints
+       their drift over it.
+     - sleep_rails and retention_flags at every CI corner and at fs 1.08 V
+       125 C and sf 1.08 V -40 C, and the rows standby_rail_drift and
+       sleep_drift_vdda, sleep_drift_vssa.
+   * - R24
+     - The plan cut the cells' pull-down leakage a hundred times with 0.2 V
+       of source bias, but a cell's off pull-down has its gate on the low
+       node, which sits on VSSA with its source, so only body effect and
+       drain bias act. The 512 pull-downs stay near 0.3 uA, and the array
+       header's own line counted the cells' current twice.
+     - serious
+     - The cells' share is measured device by device at the sized sleep
+       rails before the switch is sized, and the double count is dropped.
+       At ff_hot one cell draws 1.22 nA from VDDA (off pull-up 0.52, off
+       pull-down 0.26 nA) and drives 0.73 nA into its floating bit lines,
+       because a bit line floats only 56 mV above VSS.
+     - The cell_sleep rows at ff_hot and the leakage bench's standby_array
+       row.
+   * - R25
+     - The leakage bench held every storage node through the operating point
+       and averaged 2 to 4 ns later. In sleep the on devices tie VDDA and
+       VSSA to the held nodes, so the rails start at full swing, the cells'
+       current comes out of the rails' capacitance, and the bench reads only
+       the headers' current.
+     - serious
+     - The standby current is the supply current of the DC balance of the
+       sleeping macro, where every node has settled. The bench then enters
+       sleep in a transient with the rails and word lines held at the
+       balance, releases them, and prints the rails' drift over the window.
+       In sleep the cells are judged against 0.8 (VDDA - VSSA), in idle
+       against 0.8 VDD.
+     - The locked row standby_leakage at ff_hot, its stretch row at every
+       corner, and standby_rail_drift.
+   * - R26
+     - A planted fault that removes word-line clamps cannot be caught,
+       because the word-line driver's pull-down is claimed to hold WL within
+       millivolts of VSS in sleep. Measured, it held WL at 48 mV at ff_hot,
+       and the VSSA clamp left out does not lose data either: VSSA rises to
+       0.95 V at ff_hot, where the cells still hold at 136 mV of rails,
+       because they retain down to 65 to 120 mV.
+     - serious
+     - Word-line clamps (wl_clamp, gate SLEEP) hold every WL at VSS in sleep,
+       which also cut standby by 0.10 uA at ff_hot. The standby fault is the
+       VSSA clamp left out, and the sleep bench sees it through sleep_rails,
+       not through lost data.
+     - fault_standby, caught by sleep_rails.
 
 3 Cases worked with no fault
 ============================
@@ -275,3 +350,12 @@ idle slot followed by a search and a SEGEN change while MLRST is high were
 worked through and showed no fault. That review did not check the extracted
 netlists, t_OFF, the OpenROAD flow and its repeatability across machines, or
 anything in Icarus.
+
+In the review of the standby plan, the access devices' cut with WL below
+the raised VSSA and the word-line driver holding WL low in sleep were worked
+through and showed no fault. The second was later measured at 48 mV (R26).
+That review did not check the drawn cells' junction areas, the wake-up time,
+sleep entry during a search, reset during sleep or the controller's new
+ports in the flow. The wake-up time is held by the sleep bench's wake_time
+row, reset during sleep and sleep entry by the logic bench, and the new
+ports by the flow rows.

@@ -9,9 +9,10 @@ module tcam_ctrl #(
   parameter int DIGITS      = 16,
   parameter int SEGMENTS    = (WORDS + 15) / 16,
 
-  // Macro wake-up time at the slowest corner in cycles, at least 1. Four
-  // cycles hold the 10 ns budget until the macro's own figure is measured.
-  parameter int WAKE_CYCLES = 4
+  // Macro wake-up time at the slowest corner in cycles, at least 1. The
+  // sleep bench woke the macro in 3.45 ns at ss_hot, its slowest corner, so
+  // two 2.5 ns cycles cover it.
+  parameter int WAKE_CYCLES = 2
 ) (
   input  logic                     clk,
   input  logic                     rst_n,

@@ -8,7 +8,6 @@ module model_sleep_tb;
 
   localparam int  WORDS  = 16;
   localparam int  DIGITS = 16;
-  localparam real T_WAKE = 10.0;
 
   logic [WORDS-1:0]  wl    = '0;
   logic              we    = 1'b0;
@@ -97,10 +96,10 @@ module model_sleep_tb;
     search(flags);
     check("search in sleep", flags, 2'bxx);
     sleep = 1'b0;
-    #(T_WAKE / 4);
+    #(dut.t_wake_ns / 4);
     search(flags);
     check("search inside the wake-up", flags, 2'bxx);
-    #(T_WAKE);
+    #(dut.t_wake_ns);
     search(flags);
     check("search after the wake-up, data held", flags, 2'b01);
 
@@ -108,9 +107,9 @@ module model_sleep_tb;
     sleep = 1'b1;
     #20;
     sleep = 1'b0;
-    #(T_WAKE / 4);
+    #(dut.t_wake_ns / 4);
     write(1, KEY);
-    #(T_WAKE);
+    #(dut.t_wake_ns);
     search(flags);
     check("word written inside the wake-up", flags, 2'bx1);
     write(1, KEY);

@@ -94,6 +94,22 @@ table standby "Standby and idle leakage" -corners $corners {
     line "Idle, driver domain"              wramsa:idle_drivers      %.4g uA ""
 }
 
+table sleep "Sleep, retention and wake-up" -corners $corners {
+    line "Cells kept and flags right after wake"  wramsa:retention_flags %.0f ""  "1088 of 1088"
+    line "VDDA - VSSA at the balance"             wramsa:sleep_rails     %.1f mV "at least 500"
+    line "Data-retention voltage of a cell"       wramsa:retention_drv   %.0f mV "at most 250"
+    line "Wake-up, SLEEP low to rails and lines"  wramsa:wake_time       %.2f ns "at most 10"
+    line "Standby of the sleep bench"             wramsa:sleep_standby   %.4g uA ""
+    line "VDDA drift over the window"             wramsa:sleep_drift_vdda %.2f mV ""
+    line "VSSA drift over the window"             wramsa:sleep_drift_vssa %.2f mV ""
+}
+
+table hold_margin "Cell hold margin in sleep, 30 fixed seeds" {
+    line "Hold margin, mean"           wramsa:hold_mean_ff_hot  %.1f mV "above 0" -at ff_hot
+    line "Hold margin, sigma"          wramsa:hold_sigma_ff_hot %.2f mV "" -at ff_hot
+    line "Hold margin, mean - 4 sigma" {wramsa:hold_mean_ff_hot - 4 * wramsa:hold_sigma_ff_hot} %.1f mV "above 0" -at ff_hot
+}
+
 table standby_rails "Settled sleep rails of the leakage bench" -corners $corners {
     line "VDDA"                             wramsa:standby_vdda       %.1f mV ""
     line "VSSA"                             wramsa:standby_vssa       %.1f mV ""

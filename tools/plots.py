@@ -217,7 +217,8 @@ SLEEP = [
     ("v(xmacro.vssa)", "VSSA", "tab:blue", "-"),
     ("v(xmacro.vddp)", "VDDP", "tab:green", "-"),
     ("v(xmacro.bl1_0)", "BL1[0]", "tab:olive", "--"),
-    ("v(mlso_0)", "MLSO[0]", "tab:purple", ":"),
+    ("v(mlso_5)", "MLSO[5]", "tab:purple", ":"),
+    ("v(mlso_10)", "MLSO[10]", "tab:brown", ":"),
 ]
 
 
@@ -231,7 +232,7 @@ def sleep(raw, supply, png, footer):
     t_wake = crossing(time, traces["v(sleep)"], half, rising=False, after=t_sleep)
     plot, (left, right) = figure(1, 2, sharey=True)
     windows = [(left, t_sleep - 2.0, t_sleep + 14.0, "Sleep entry, rails held to the balance"),
-               (right, t_wake - 2.0, t_wake + 14.0, "Wake-up and first searches")]
+               (right, t_wake - 2.0, t_wake + 26.0, "Wake-up and four searches")]
     for axis, start, end, title in windows:
         for name, label, colour, style in SLEEP:
             axis.plot(time, traces[name], color=colour, linestyle=style, linewidth=1.2, label=label)
