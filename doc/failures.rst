@@ -170,8 +170,8 @@ The stretch row asks at most 2 uA at ff_hot, and the leakage bench reads
 7.20 uA with the drawn cells extracted. Three attempts were made on copies of
 the cells of commit 58c8cf4, each run through ``signoff sim
 signoff/wramsa.toml leakage --corner ff_hot --schematic``, against the same
-run of the unchanged cells, which read 7.20 uA. None of them is adopted, and
-the row stays open on signoff/pending with the extracted figure.
+run of the unchanged cells, which read 7.20 uA. None of them was adopted.
+The row was met by the standby mode of 4.5.
 
 4.1 MLOFF high in idle
 ----------------------
@@ -208,8 +208,8 @@ floating lines still sit near VDD, so the 0.38 uA saved is the saving at
 the start of standby. A standby input would also need a precharge phase
 before the first write after wake-up, which was not built.
 
-4.4 Why the row is out of reach
--------------------------------
+4.4 Why the row needed a mode
+-----------------------------
 
 At ff_hot a bitcell draws about 6.5 nA: 2.1 nA through its off pull-down,
 2.3 nA through its off pull-up and 2.1 nA from the precharged bit line
@@ -219,8 +219,94 @@ cut to 0.4 nA (4.2) and the bit-line part removed by floating the lines
 512 pull-downs alone draw 1.1 uA, and the 17 feeds and the drivers left 2.8
 uA in 4.2. Reaching 2 uA therefore needs a standby mode that lowers the
 array supply to a retention level and gates the periphery's supply, with a
-retention row and a wake-up time of its own. That mode is not part of the
-macro.
+retention row and a wake-up time of its own. That mode was then built (4.5).
+
+4.5 Standby mode
+----------------
+
+The mode puts the cells' sources on VDDA and VSSA behind a header, a footer
+and two retention clamps, and the drivers on VDDP behind a header of their
+own. In sleep MLOFF is held high, so both feed devices of every amplifier
+are off, and the amplifiers, the dummy and the enable and reset drivers stay
+on VDD. Each step below was read by ``signoff sim signoff/wramsa.toml
+leakage --corner ff_hot``, whose standby figure is the supply current of the
+sleeping macro's DC balance.
+
+- First guess, clamps 1 um at L 0.13 um, with the cells of commit d8c26c5:
+  1.916 uA, of it 0.926 uA always on, 0.942 uA array and 0.048 uA drivers,
+  with VDDA 1054 mV and VSSA 252 mV.
+- Clamps lengthened to 4/1.0 um (pMOS) and 0.15/12 um (nMOS), so that the
+  skewed corners do not compress before ff_hot does, with the cells of
+  commit 4d88736: 1.707 uA, of it 0.734 uA array, with VDDA 1057 mV and
+  VSSA 432 mV.
+- Word lines clamped to VSS in sleep, with the cells of commit 6965409:
+  1.603 uA, of it 0.629 uA array, with VDDA 1067 mV and VSSA 463 mV.
+  Without the clamps the word lines float up to 48 mV, because the word-line driver's pull-down has
+  only the collapsed VDDP on its gate, and every access device then sees
+  only -30 mV of gate-source voltage against its floating bit line.
+
+The row is met, and the plan's budget of 1.6 uA is missed by 3 nA. The
+largest share left is the always-on domain: 17 amplifiers at 44.5 nA with
+both feed devices off, and the enable driver's 92 nA. A header on the
+amplifiers' inverter and output stages would cut an amplifier to 16.8 nA,
+0.47 uA for the 17, in a scratch run of one amplifier at ff_hot that is not
+kept, but that header would carry the MLSO rise of every word that matches
+at once, and it was not built. The array's share is set by the bit lines,
+which float 56 mV above VSS and keep 0.73 nA a cell of access-device leakage
+(cell_sleep bench). Holding them at VSSA would nearly remove it, but it
+needs a switch on each of the 64 lines.
+
+4.6 Operating point of the sleeping macro
+-----------------------------------------
+
+The standby current and the settled rails are a DC operating point, and it
+took four tries to find one with every cell in its stored state.
+
+- A .nodeset on every cell node left every cell at its symmetric point,
+  because gmin stepping starts there. In idle the array then drew 690 uA.
+- A fixed current of 1 uA from each cell's low node to its high node picked
+  the state at ff_hot in the DC sweep, but not in a transient's operating
+  point there, where every cell storing a 1 came out low, nor at ss_cold,
+  where every cell settled with Q low.
+- A pull of the cell's split toward VDD, faded out by a sweep, left every
+  cell storing a 1 at its symmetric point at ss_cold after the last step, and
+  a fade over 12 decades fell back to a pseudo-transient operating point and
+  ran for over 12 minutes.
+- What works in the leakage bench is a push that acts only below 0.1 V of
+  split, so that it carries nothing in the stored state, with 10 TOhm shunts
+  on every node for the cold corners. The sleep bench ties each cell to its
+  own rails instead, through switches opened by the sweep.
+
+4.7 Rails held in a transient
+-----------------------------
+
+A transient that enters sleep from idle holds the rails at the balance for a
+while, standing in for the hundreds of nanoseconds to milliseconds in which
+leakage alone brings them there.
+
+- A voltage-controlled switch that opened the hold stopped the run with
+  "timestep too small".
+- Behavioural holds of 1 ohm on the 64 bit lines and 32 search lines made a
+  run at ff_hot take over 10 minutes without finishing.
+- With only the three rails held, VDDA and VSSA drifted by 8.8 and 6.9 mV
+  over the 18 ns window at ff_hot, because the word lines crept from 0 V to
+  their balance level. Holding the word lines as well, and later clamping
+  them, brought the drift to 1.1 mV.
+- ngspice sets a transient's operating point from a source's dc value, not
+  from its waveform at 0, so every source of the DC sweep that has another
+  waveform is put back with alter before the transient.
+
+4.8 Standby fault
+-----------------
+
+The VSSA clamp left out does not lose data. VSSA rises until the footer and
+the cells' low nodes carry what the cells draw, 0.95 V at ff_hot and VDDA -
+VSSA 136 mV, while a cell keeps its data down to 65 to 120 mV of rails. The
+clamp of VDDA left out, both clamps left out and the header and footer gates
+swapped lose no data either, and only the last is caught by wake_time. The
+planted fault is therefore the VSSA clamp left out, caught by sleep_rails,
+in ``signoff sim`` runs of the sleep bench on a patched copy of commit
+6965409 (136 mV at ff_hot, 237 mV at sf_cold, both under 500 mV).
 
 5 Planted faults
 ================
