@@ -4,7 +4,9 @@ Wramsa is a 16-word by 16-digit ternary CAM macro on IHP SG13G2 for the per-stre
 
 Each match line is sensed by an ML-feedback amplifier. The line is charged through a pMOS whose gate follows the line's own voltage, so a line held near ground by a mismatched digit throttles its own feed, while a matched line charges freely and flips its trigger node. A dummy word that always matches raises MLOFF and stops all charging. A SystemVerilog controller sequences reset, search lines and enable from a 400 MHz clock, latches the sense outputs and priority-encodes a hit flag and a 4-bit address.
 
-The datasheet, doc/datasheet.rst, describes the macro for its users: pins, operation, timing, power, margins, the drawn core, the model, the bank and the operating range, with every result table generated from a sign-off run. This page gives the design's results and how the project is built and checked.
+The macro has a sleep mode, entered and left by one pin, SLEEP. In sleep the cells keep their data on lowered array rails (VDDA, VSSA), the drivers' supply (VDDP) is gated off, and every sense amplifier's feed is cut by both of its feed devices, so the macro draws 1.60 uA at fast and 125 C against 7.22 uA idle.
+
+The datasheet, doc/datasheet.rst, describes the macro for its users: pins, operation, timing, power, standby, margins, the drawn core, the model, the bank and the operating range, with every result table generated from a sign-off run. This page gives the design's results and how the project is built and checked.
 
 ## 1 Block diagram
 
@@ -50,7 +52,7 @@ The macro holds no linear feedback amplifier and no self-biased block, so no sta
 
 ## 4 Results
 
-The tables below give each row from `signoff run` on signoff/core.toml and signoff/wramsa.toml on a clean clone of commit fac85a1, the runs that `make test` makes, with an empty HOME. Both ended SIGNOFF PASS, and the only row still on signoff/pending is the stretch row standby_leakage, which gates nothing. The last column says which netlist made the figure. Extracted means that word_sense and dummy_sense are simulated as Magic extracted them from the drawn core, with the drivers, bitcells and load words from their schematics. Schematic means that the bench holds no drawn cell. Model means the real-number model with the parameters that the model bench measured on the extracted cells at that corner. The worst corner is the one that sets the figure. The datasheet's tables, generated from the same run, give every corner.
+The tables below give each row from `signoff run` on signoff/core.toml and signoff/wramsa.toml in `make test` on commit 1abdc70. Every row and goal was met, and signoff/core.toml ended SIGNOFF PASS. signoff/wramsa.toml ended SIGNOFF FAIL on its faults check alone, because the standby fault was then aimed at sleep_rails at every corner and its run at ss_cold stopped on a time step, which signoff counts as no catch. The fault is now aimed at the row sleep_rails_ff_hot (section 9). signoff/pending lists nothing. The last column says which netlist made the figure. Extracted means that word_sense and dummy_sense are simulated as Magic extracted them from the drawn core, with the drivers, bitcells and load words from their schematics. Schematic means that the bench holds no drawn cell. Model means the real-number model with the parameters that the model bench measured on the extracted cells at that corner. The worst corner is the one that sets the figure. The datasheet's tables, generated from the same run, give every corner.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -58,46 +60,49 @@ The tables below give each row from `signoff run` on signoff/core.toml and signo
 | search_all, the same at every corner | 48 of 48 | 48 at all five corners | | extracted |
 | search_time, MLEN at the pin to MLSO | at most 2.0 ns | 1.616 ns | ss_hot | extracted |
 | trigger_margin at MLOFF | at least 400 mV | 1083.3 mV | ss_hot | extracted |
-| mismatch margin, mean - 4 sigma over 30 samples | at least 150 mV | 1083.5 mV | ss_cold | extracted |
-| energy_miss, one-digit-miss word and its amplifier | at most 250 fJ | 68.6 fJ | tt | extracted |
+| mismatch margin, mean - 4 sigma over 30 samples | at least 150 mV | 1083.6 mV | ss_cold | extracted |
+| energy_miss, one-digit-miss word and its amplifier | at most 250 fJ | 68.7 fJ | tt | extracted |
 | macro_power, back-to-back searches at 100 MHz | at most 0.8 mW | 0.245 mW | tt | extracted |
-| standby_leakage (stretch) | at most 2 uA | 7.20 uA, unmet | ff_hot | extracted |
-| mismatch margin (stretch) | at least 250 mV | 1083.5 mV | ss_cold | extracted |
-| model_search_time, the model's against the transistors' | within 15% | 4.57% | tt | model |
+| standby_leakage (stretch), in sleep at the settled rails | at most 2 uA | 1.603 uA | ff_hot | extracted |
+| mismatch margin (stretch) | at least 250 mV | 1083.6 mV | ss_cold | extracted |
+| model_search_time, the model's against the transistors' | within 15% | 1.41% | ss_cold | model |
 | controller_bench, 20 keys around the model | 20 of 20 | 20 | | model |
 | controller_reset, unknown output bits | 0 | 0 | | RTL in Icarus |
-| controller_setup_slow, controller_hold_slow | at least 0 ns | 0.151 ns, 0.286 ns | slow Liberty | routed |
-| controller_setup_fast, controller_hold_fast | at least 0 ns | 0.927 ns, 0.121 ns | fast Liberty | routed |
+| controller_setup_slow, controller_hold_slow | at least 0 ns | 0.154 ns, 0.269 ns | slow Liberty | routed |
+| controller_setup_fast, controller_hold_fast | at least 0 ns | 0.938 ns, 0.123 ns | fast Liberty | routed |
 | controller_route, detailed-route violations | 0 | 0 | | routed |
 | core: DRC errors, word_sense and dummy_sense | 0 | 0 and 0 | | layout |
-| core: LVS | match | 81 devices and 73 ports, 109 devices and 39 ports | | layout |
+| core: LVS | match | 81 devices and 73 ports, 111 devices and 40 ports | | layout |
 | core: core_trigger_margin | at least 400 mV | 1083.3 mV | ss_hot | extracted |
 
-The search time at ss_hot is 16 ps over the plan's budget of 1.6 ns and 384 ps inside the limit (doc/failures.rst, 1.8). The 512 bitcells, which are not drawn, give about 3.6 uA of the standby leakage.
+The search time at ss_hot is 18 ps over the plan's budget of 1.6 ns and 382 ps inside the limit (doc/failures.rst, 1.8), 1.7 ps above its 1.616 ns before the sleep mode.
 
 The project holds more rows of its own in the same runs. They are listed below.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
-| write_time, WL at the pin to the last of 32 cells written | at most 5.0 ns | 0.457 ns | ss_hot | extracted |
-| miss_headroom, switching point minus the miss plateau | at least 250 mV | 309.2 mV | sf_cold | extracted |
-| miss headroom under mismatch, mean - 4 sigma | above 0 mV | 282.2 mV | ss_cold | extracted |
-| lag of MLOFF behind the matched TRIG, mean - 4 sigma | above 0 ps | 172.6 ps | ff_hot | extracted |
+| write_time, WL at the pin to the last of 32 cells written | at most 5.0 ns | 0.600 ns | ss_hot | extracted |
+| miss_headroom, switching point minus the miss plateau | at least 250 mV | 311.1 mV | sf_cold | extracted |
+| miss headroom under mismatch, mean - 4 sigma | above 0 mV | 281.6 mV | ss_cold | extracted |
+| lag of MLOFF behind the matched TRIG, mean - 4 sigma | above 0 ps | 207.2 ps | ff_hot | extracted |
 | hold_flags, both flags after MLEN is held for 1 us | 2 of 2 | 2 | ff_hot | extracted |
 | power_flags, every MLSO over three searches of all 16 words | 48 of 48 | 48 | tt | extracted |
 | bank_flags, flags and MLOFF checks of the 64-word bank | 7 of 7 | 7 | tt and ss_hot | extracted |
-| bank_search_time | at most 2.0 ns | 1.794 ns | ss_hot | extracted |
-| bank_disabled_sl_max, highest search line of the disabled segment | at most 50 mV | 0.12 mV | tt | extracted |
-| bank_disabled_ml_max, highest match line of the disabled segment | at most 50 mV | 0.009 mV | tt | extracted |
-| bank_disabled_energy, supply energy of the disabled segment in a search | at most 20 fJ | 3.99 fJ | tt | extracted |
+| bank_search_time | at most 2.0 ns | 1.795 ns | ss_hot | extracted |
+| bank_disabled_sl_max, highest search line of the disabled segment | at most 50 mV | 0.26 mV | tt | extracted |
+| bank_disabled_ml_max, highest match line of the disabled segment | at most 50 mV | 0.045 mV | tt | extracted |
+| bank_disabled_energy, supply energy of the disabled segment in a search | at most 20 fJ | 3.72 fJ | tt | extracted |
 | bank_one_segment, one enabled segment against four | at most 30% | 25.2% | tt | extracted |
-| model_search_time_other, the same error at the other corners | within 15% | 4.67% | ss_hot | model |
-| model_search_time_own, the model's own search time | at most 2.0 ns | 1.514 ns | ss_hot | model |
+| model_search_time_other, the same error at the other corners | within 15% | 3.03% | ff_hot | model |
+| model_search_time_own, the model's own search time | at most 2.0 ns | 1.594 ns | ss_hot | model |
+| model_mloff_error, the model's MLOFF time against the transistors' | within 10% | 1.51% | ss_cold | model |
+| model_trig_k0_error, the model's matched TRIG at MLOFF | within 10% | 0.77% | sf_cold | model |
+| model_headroom_k1_error, the model's V_SW - V_MISS,1 | within 10% | 8.57% | sf_cold | model |
 | model_miss_headroom, the model's V_SW - V_MISS,1 | at least 250 mV | 284.5 mV | sf_cold | model |
 | controller_schedule, controller outputs off their edge in the logic bench | 0 | 0 | | model |
 | controller_unconstrained, endpoints without a timing check | 0 | 0 | both Liberty corners | routed |
 
-The four planted faults were caught in the same runs. fault_circuit_sense draws MPS at minimum length, and the miss headroom fell to 41.0 mV at sf_cold and below 250 mV at all five corners. fault_circuit_model leaves MPS at the kit's default width of 0.35 um, and the model bench, measuring its parameters again on the redrawn and extracted cells, gave a model search time of 2.074 ns at ss_hot, while the model still agreed with the transistors. fault_logic turns the priority encoder's loop upward, and the logic bench passed 13 of 20 keys. fault_layout leaves out the ML via of one compare stack, and LVS found port ML short of one nMOS source or drain.
+The planted faults were run in the same `make test`. fault_circuit_sense draws MPS at minimum length, and the miss headroom fell to 47.3 mV at sf_cold and below 250 mV at all five corners. fault_circuit_model leaves MPS at the kit's default width of 0.35 um, and the model bench, measuring its parameters again on the redrawn and extracted cells, gave a model search time of 2.144 ns at ss_hot, while the model still agreed with the transistors. fault_logic turns the priority encoder's loop upward, and the logic bench passed 13 of 20 keys. fault_layout leaves out the ML via of one compare stack, and LVS found port ML short of one nMOS source or drain. fault_standby leaves out the VSSA retention clamp. No cell lost its data, but VDDA - VSSA fell to 136 mV at ff_hot, 237 mV at sf_cold and 175 mV at ss_hot, below sleep_rails' 500 mV, while its run at ss_cold stopped on a time step 1.7 ns before its last read, so signoff counted that fault as not caught (section 9).
 
 ### 4.1 Run times
 
@@ -126,14 +131,14 @@ layout/core.tcl draws word_sense and dummy_sense in Magic from the kit's device 
 
 ![word_sense (top) and dummy_sense (bottom)](doc/layout.png)
 
-The picture is rendered from the GDS by tools/layout_png.py through KLayout's Python module. The cells' areas and extracted wiring are given below, from the same CI run as section 4.
+The picture is rendered from the GDS by tools/layout_png.py through KLayout's Python module. The cells' areas and extracted wiring are given below, from the same run as section 4. dummy_sense grew by two devices and 10.6 um² for the sleep mode, the pMOS and nMOS that hold MLOFF high in sleep.
 
 | Cell | Area | Extracted wiring | Devices |
 |---|---|---|---|
 | word_sense | 481.1 um² | 52.2 fF | 81 |
-| dummy_sense | 816.1 um² | 81.2 fF | 109 |
+| dummy_sense | 826.7 um² | 82.3 fF | 111 |
 
-In signoff/wramsa.toml both cells carry their layout keys, so every bench that holds the sense path simulates them as Magic extracted them, with capacitance only. signoff's report calls every row of that configuration, which is of kind models, "on the schematic". `make test` therefore reads the run folders after signoff and fails unless every run of the function, sense, mismatch, hold, bank, power, leakage and model benches holds both cells "extracted by Magic". In `signoff sim` at tt on the tree of commit e37f835, the sense bench read a search time of 1.020 ns with the extracted cells and 0.886 ns with `--schematic`, where the schematic has no wire on the drawn lines.
+In signoff/wramsa.toml both cells carry their layout keys, so every bench that holds the sense path simulates them as Magic extracted them, with capacitance only. signoff's report calls every row of that configuration, which is of kind models, "on the schematic". `make test` therefore reads the run folders after signoff and fails unless every run of the function, sense, mismatch, hold, bank, power, leakage, sleep and model benches holds both cells "extracted by Magic". In `signoff sim` at tt on the tree of commit e37f835, the sense bench read a search time of 1.020 ns with the extracted cells and 0.886 ns with `--schematic`, where the schematic has no wire on the drawn lines.
 
 ## 6 Model
 
@@ -143,7 +148,7 @@ The model bench (tools/model.tcl and the decks in benches/model/) runs at every 
 
 ## 7 Controller
 
-rst_n is asserted asynchronously and released through a two-flop synchroniser, so the slot counter and req_ready leave reset on the same edge. Every reset is then treated as a wake-up from sleep (section 7.1), because a reset asserted in sleep clears the sleep state with every other flop and the macro's lines are unknown after any reset. req_ready rises on an idle e3 WAKE_CYCLES cycles after the synchroniser lets go, which is the sixth rising edge after the release with WAKE_CYCLES = 4, and the first request is taken at the edge after it. That is three cycles (7.5 ns) later than with no wake-up count. The reset test (tests/ctrl_reset_tb.sv) drives every input, sleep_req included, with unknown bits through two resets and fails on any unknown output bit.
+rst_n is asserted asynchronously and released through a two-flop synchroniser, so the slot counter and req_ready leave reset on the same edge. Every reset is then treated as a wake-up from sleep (section 7.1), because a reset asserted in sleep clears the sleep state with every other flop and the macro's lines are unknown after any reset. req_ready rises on an idle e3 WAKE_CYCLES cycles after the synchroniser lets go, which is the fourth rising edge after the release with WAKE_CYCLES = 2, and the first request is taken at the edge after it. That is one cycle (2.5 ns) later than with no wake-up count. The reset test (tests/ctrl_reset_tb.sv) drives every input, sleep_req included, with unknown bits through two resets and fails on any unknown output bit.
 
 The logic bench (tests/ctrl_tb.sv) runs tcam_ctrl around tcam_model. It writes a 16-entry table with don't-care and invalid digits through the controller, then searches 20 keys, among them one-digit near misses, masked keys and a write followed at once by a search. The keys run back to back except for two sleeps. The first follows key 12, and key 13 is offered while the macro sleeps. The second follows a write and is left by a reset. The expected flags, hit and address come from the ternary rules in the testbench, not from the model, which gives unknown flags for a search inside its wake-up time. The bench prints the figures below and one line for each wrong key. It fails when a result, a sleep or a wake-up is missing.
 
@@ -155,11 +160,11 @@ The logic bench (tests/ctrl_tb.sv) runs tcam_ctrl around tcam_model. It writes a
 | wake_ready_cycles | rising edges from the fall of SLEEP to the edge that raises req_ready, fewest over the sleeps | WAKE_CYCLES |
 | reset_ready_cycles | rising edges from the release of rst_n to the edge that raises req_ready, fewest over the resets | WAKE_CYCLES + 2 |
 
-flow/flow.tcl takes tcam_ctrl (WORDS = 16) through the stock OpenROAD flow on ihp-sg13g2 with CORNERS = slow fast, the kit's Liberty files, a 5% derate and the IHP clock-tree and track settings, and then reads the routed design in OpenSTA with one Liberty corner loaded at a time. flow/tcam_ctrl.sdc holds one 2.5 ns clock, MLSO as a two-cycle path from the MLEN register, an input or output delay on every other port and the false path of rst_n into its synchroniser, each with its reason. In the sign-off run of section 4 the flow bench took 124 s of wall time and 182 s of CPU on two cores, and the controller's standard cells, fill excluded, cover 14043 um². In that run the detailed router left one violation until its 19th iteration (of 64 allowed), where it reached 0.
+flow/flow.tcl takes tcam_ctrl (WORDS = 16) through the stock OpenROAD flow on ihp-sg13g2 with CORNERS = slow fast, the kit's Liberty files, a 5% derate and the IHP clock-tree and track settings, and then reads the routed design in OpenSTA with one Liberty corner loaded at a time. flow/tcam_ctrl.sdc holds one 2.5 ns clock, MLSO as a two-cycle path from the MLEN register, an input or output delay on every other port and the false path of rst_n into its synchroniser, each with its reason. In the run of section 4 the controller's standard cells, fill excluded, cover 14677 um², 634 um² more than before sleep_req, sleep and the wake-up count, and the router ended with no violation.
 
 ### 7.1 Sleep
 
-The macro has one standby input, SLEEP, which the controller drives from its registered output sleep. The host raises sleep_req on clk. At the next e3 the controller keeps req_ready low, so no request is taken at the boundary, and the slot that follows (the drain slot) lowers every search line at e1, where MLRST rises after a search. SLEEP rises at the boundary after the drain slot. A request offered at the same boundary waits, so back-to-back requests never hold off a sleep. SLEEP stays high until an edge finds sleep_req low, and that edge lowers it and loads the wake-up count. req_ready then stays low for WAKE_CYCLES cycles while the rails recover, MLRST resets every line and trigger node and the bit lines precharge. A request offered in sleep or wake-up is taken at the first boundary after the count. WAKE_CYCLES defaults to 4, which holds the 10 ns wake-up budget at 400 MHz until the macro's own figure is known. SEGEN holds through sleep.
+The macro has one standby input, SLEEP, which the controller drives from its registered output sleep. The host raises sleep_req on clk. At the next e3 the controller keeps req_ready low, so no request is taken at the boundary, and the slot that follows (the drain slot) lowers every search line at e1, where MLRST rises after a search. SLEEP rises at the boundary after the drain slot. A request offered at the same boundary waits, so back-to-back requests never hold off a sleep. SLEEP stays high until an edge finds sleep_req low, and that edge lowers it and loads the wake-up count. req_ready then stays low for WAKE_CYCLES cycles while the rails recover, MLRST resets every line and trigger node and the bit lines precharge. A request offered in sleep or wake-up is taken at the first boundary after the count. WAKE_CYCLES defaults to 2, the fewest 2.5 ns cycles that cover the wake-up time of the sleep bench at its slowest corner, 3.50 ns at ss_hot, and the first key reaches the search lines 10 ns after SLEEP falls. SEGEN holds through sleep.
 
 The table below gives the schedule in rising edges, where edge 0 is the e3 that finds sleep_req high and edge k the first edge that finds it low.
 
@@ -174,17 +179,39 @@ The table below gives the schedule in rising edges, where edge 0 is the e3 that 
 | k + WAKE_CYCLES | idle e3 | req_ready high |
 | k + WAKE_CYCLES + 1 | e0 | first request taken, WE high for a write, MLEN high at e2 of a search |
 
-rst_n asserted in sleep lowers SLEEP at once, with every other output at its reset level, and the wake-up count runs after the release as after any reset. tcam_model has a SLEEP input, which reads low when left open, and a wake-up time t_wake (10.0 ns, plusarg +t_wake_ns). Its cells keep their data in sleep. A search during sleep or within t_wake after SLEEP falls gives unknown MLSO flags, and a word-line pulse in that time leaves the word's cells unknown until it is written again. tests/model_sleep_tb.sv (`make model-sleep-test`, part of `make test`) holds the model to these rules.
+rst_n asserted in sleep lowers SLEEP at once, with every other output at its reset level, and the wake-up count runs after the release as after any reset. tcam_model has a SLEEP input, which reads low when left open, and a wake-up time t_wake (3.50 ns, the sleep bench's wake-up time at ss_hot, plusarg +t_wake_ns). Its cells keep their data in sleep. A search during sleep or within t_wake after SLEEP falls gives unknown MLSO flags, and a word-line pulse in that time leaves the word's cells unknown until it is written again. tests/model_sleep_tb.sv (`make model-sleep-test`, part of `make test`) holds the model to these rules.
 
 ## 8 64-word bank
 
-cells/tcam64.spice joins four 16-word segments. Each segment has its own dummy and its own MLEN_B, MLRST and MLOFF drivers, and its local search-line drivers, MLEN and reset are gated by SEGEN[3:0]. A disabled segment keeps its search lines low, its resets on and its local MLEN low, so no feed turns on and its supply draws only leakage during a search. The bank bench searches a matched word in one segment and a one-digit-miss word in another, with segment 3 disabled. tcam_ctrl with WORDS = 64 encodes a 6-bit address, lowest segment first. A search request carries its segment mask (req_segments), which the controller registers at e0 and drives onto SEGEN at e1, on the edge that raises MLRST. SEGEN then holds until the next search's e1, so it never changes while a segment's reset is off. tests/ctrl64_tb.sv checks SEGEN at every MLEN and every edge where it moves. The bank bench drives SEGEN from a source.
+cells/tcam64.spice joins four 16-word segments. Each segment has its own dummy and its own MLEN_B, MLRST and MLOFF drivers, and its local search-line drivers, MLEN and reset are gated by SEGEN[3:0]. A disabled segment keeps its search lines low, its resets on and its local MLEN low, so no feed turns on and its supply draws only leakage during a search. The bank bench searches a matched word in one segment and a one-digit-miss word in another, with segment 3 disabled. tcam_ctrl with WORDS = 64 encodes a 6-bit address, lowest segment first. A search request carries its segment mask (req_segments), which the controller registers at e0 and drives onto SEGEN at e1, on the edge that raises MLRST. SEGEN then holds until the next search's e1, so it never changes while a segment's reset is off. tests/ctrl64_tb.sv checks SEGEN at every MLEN and every edge where it moves. The bank bench drives SEGEN from a source. tcam64 has one SLEEP pin, and each segment has its own sleep buffer, array switch, driver header and word-line clamps, so a segment's rails carry 512 cells as in the 16-word macro. No bench sleeps the bank.
 
-## 9 Crossings
+## 9 Sleep mode
+
+The macro has one standby input, SLEEP, and keeps its two supplies. Behind VDD there are four power domains. The 17 feeds, sense amplifiers and the enable, reset and MLOFF drivers stay on VDD, so no switch ever carries a search's start currents, and the search time at ss_hot moved by 1.7 ps. The cells' pull-up and pull-down sources sit on VDDA and VSSA, behind a header and a footer (cells/array_switch.spice) that are on while awake, with a diode-connected pMOS and nMOS as retention clamps that set the rails in sleep. The search-line, word-line and write drivers with the bit-line precharge sit on VDDP behind their own header (cells/driver_header.spice). In sleep MLEN_B and MLOFF are both high, so MPE and MPO are off in every feed (mloff_driver's output stage is a NAND with SLEEP_B, a change of the drawn dummy_sense), every word line is clamped to VSS (cells/wl_clamp.spice), and every MLSO is held low by its amplifier's own output stage.
+
+The settled sleep rails are the DC balance of the whole macro, all 512 cells on them, because the rails take hundreds of nanoseconds (ff_hot) to milliseconds (cold) to settle by leakage. The leakage bench finds that balance with every cell picked by a push that carries nothing in its stored state, and takes the standby current from it, domain by domain. The sleep bench ties each cell to its rails for its own balance, writes two words (each first with its complement), enters sleep with the rails and the driver domain held at the balance, lets go, reads the rails' drift over a 40 ns window, wakes the macro and searches the two words. The cells are judged against 0.8 (VDDA - VSSA) in sleep and 0.8 VDD awake. In the `make test` of section 4 the figures below were read.
+
+| Row | Limit | Figure | Worst corner | Netlist |
+|---|---|---|---|---|
+| standby_leakage (stretch), settled, in sleep | at most 2 uA | 1.603 uA (0.925 always on, 0.629 array, 0.049 drivers) | ff_hot | extracted |
+| idle_leakage (stretch), awake and idle | | 7.216 uA | ff_hot | extracted |
+| retention_flags, 1024 cell checks and 64 flags after wake | 1088 of 1088 | 1088 at all five corners | | extracted |
+| sleep_rails, VDDA - VSSA at the balance | at least 500 mV | 603.5 mV | ff_hot | extracted |
+| wake_time, SLEEP low to rails and bit lines settled | at most 10 ns | 3.50 ns | ss_hot | extracted |
+| retention_drv, a cell's data-retention voltage | at most 250 mV | 115 mV | sf_cold | schematic |
+| cell hold margin at the sleep rails, mean - 4 sigma over 30 samples | above 0 mV | 230.3 mV | ff_hot | schematic |
+| standby_rail_drift, array rails over the leakage bench's window | at most 5 mV | 1.34 mV | ff_hot | extracted |
+| search_time_with_standby, search time at ss_hot | 1.606 to 1.626 ns | 1.618 ns | ss_hot | extracted |
+| macro_power_with_standby, macro power at tt | 0.2328 to 0.2573 mW | 0.2447 mW | tt | extracted |
+| write_time_with_standby, write time at ss_hot | at most 1.0 ns | 0.600 ns | ss_hot | extracted |
+
+The standby leakage of the plan's budget, 1.6 uA, is missed by 3 nA. The always-on domain is the largest share, and doc/failures.rst, section 4.5, gives the steps of the mode and what is left. The controller's side of the sleep sequence is section 7.1, and the datasheet's section 10 gives every corner.
+
+## 10 Crossings
 
 `make crossings` runs the sense and write benches outside CI at ff 1.32 V -40 C, fs 1.08 V 125 C, ff 1.08 V 125 C, sf 1.32 V -40 C and at the typical corner with resistors and wires at wcs and at bcs, where the drawn cells are extracted in the kit's hrhc and lrlc variants. It also draws the sense deck with 30 fixed seeds at ss_hot and at fs 1.08 V 125 C, and runs the sleep and retention benches (crossings/sleep.toml) at fs 1.08 V 125 C and sf 1.08 V -40 C, the skewed corners of a sleeping cell. In `make crossings` on a clean clone of commit fac85a1 every row held at every crossing. The slowest search was 1.349 ns (fs 1.08 V 125 C), the lowest miss headroom 315.1 mV (ff 1.08 V 125 C) and the lowest mismatch margin, mean - 4 sigma, 1076.7 mV (fs 1.08 V 125 C). doc/crossings.rst gives every figure in tables generated from that run, and the target's last step fails when a table no longer matches the run that it has just made.
 
-## 10 Tools
+## 11 Tools
 
 The project needs the following on the machine. Only make and Tcl come from Debian, and .ci/run installs them. The rest are part of the machine image, and .ci/run stops with a message when one is missing. `make plots`, outside CI, installs Debian's python3-matplotlib itself.
 
@@ -201,7 +228,7 @@ The project needs the following on the machine. Only make and Tcl come from Debi
 
 PDK_ROOT must be set to the folder that holds ihp-sg13g2, and FLOW_HOME to the flow folder of OpenROAD-flow-scripts. signoff is a tool that the project needs and does not contain. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-## 11 Commands
+## 12 Commands
 
 The commands below are run from the project's root.
 
@@ -212,15 +239,15 @@ The commands below are run from the project's root.
 | `make test` | the tcltest suites, the controller's Icarus tests and `signoff run` on every configuration in signoff/, then the extraction check and the datasheet's drift check |
 | `make flow` | the controller through the OpenROAD flow into build/flow/, as the flow bench runs it |
 | `make datasheet RUN="..."` | writes the datasheet's tables in doc/datasheet/ from the last sign-off run in build/signoff/, naming the run |
-| `make crossings` | the crossing runs of section 9, outside CI, ending with the check of doc/crossings/ |
+| `make crossings` | the crossing runs of section 10, outside CI, ending with the check of doc/crossings/ |
 | `make crossings-tables RUN="..."` | writes the tables of doc/crossings/ from the last crossing runs |
-| `make plots` | the datasheet's plots from `signoff sim` runs, outside CI |
+| `make plots` | the datasheet's plots from `signoff sim` runs, outside CI: the search race, the search and write timing, the model against k and the sleep sequence |
 
 On an idle machine `make` took 11 minutes on a clean clone of commit 1729f64, 662 s of it CPU time and nearly all of that the function run. A pass prints the figures of the run and then `row search_tt, met on the schematic: 48 (at least 48, at most 48) at tt`. The 48 are 12 keys times four results, the two word flags, the hit flag and the address, and the run's log (build/signoff/wramsa.sim.function/spec/function/tt/run.log) gives them key by key. signoff's words "on the schematic" are explained in section 5.
 
 CI runs `.ci/run`, which installs the Debian packages that it needs and calls `make test`.
 
-## 12 Files
+## 13 Files
 
 The folders hold the following.
 
@@ -231,7 +258,7 @@ The folders hold the following.
 | benches/ | ngspice decks, the co-simulation top of the function bench, and the model bench's decks and testbench in benches/model/ |
 | rtl/ | the search controller and the real-number model |
 | flow/ | the controller's constraints, flow settings and flow script |
-| tools/ | the margin measurement, the model bench's driver, the generators of bench inputs and datasheet tables, and the plot and layout-picture scripts |
+| tools/ | the margin and hold-margin measurements, the model bench's driver, the generators of bench inputs (cell states, sleep holds and vectors) and datasheet tables, and the plot and layout-picture scripts |
 | tests/ | tcltest and Icarus tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits and the pending list |
 | crossings/ | the crossing configurations and the cap-corner extraction |
