@@ -442,9 +442,11 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 *
 * d_cosim gives the controller's outputs as low at the operating point, before
 * Icarus has applied the reset, so each match line, its feed nodes and its
-* TRIG float on leakage there. At ss_cold ngspice needs dynamic gmin stepping
-* to find that point, and in runs before the reset synchroniser it fell back
-* to a transient operating point, which signoff notes. .ic on the cells and
+* TRIG float on leakage there. At ss_cold ngspice's gmin and source stepping
+* fail to find that point and it falls back to a transient operating point,
+* which signoff notes (clean-clone CI run of 7f9d3da; with the reset
+* synchroniser and before the power domains, dynamic gmin stepping found it).
+* The other corners need dynamic gmin stepping. .ic on the cells and
 * .nodeset on the lines do not avoid it. The node that stops the operating
 * point was not traced. The deck shows instead, at 11 ns, before the first
 * write, that every driven control is at its idle level (MLRST and MLEN_B

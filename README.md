@@ -52,7 +52,7 @@ The macro holds no linear feedback amplifier and no self-biased block, so no sta
 
 ## 4 Results
 
-The tables below give each row from `signoff run` on signoff/core.toml and signoff/wramsa.toml in `make test` on commit 1abdc70. Every row and goal was met, and signoff/core.toml ended SIGNOFF PASS. signoff/wramsa.toml ended SIGNOFF FAIL on its faults check alone, because the standby fault was then aimed at sleep_rails at every corner and its run at ss_cold stopped on a time step, which signoff counts as no catch. The fault is now aimed at the row sleep_rails_ff_hot (section 9). signoff/pending lists nothing. The last column says which netlist made the figure. Extracted means that word_sense and dummy_sense are simulated as Magic extracted them from the drawn core, with the drivers, bitcells and load words from their schematics. Schematic means that the bench holds no drawn cell. Model means the real-number model with the parameters that the model bench measured on the extracted cells at that corner. The worst corner is the one that sets the figure. The datasheet's tables, generated from the same run, give every corner.
+The tables below give each row from `signoff run` on signoff/core.toml and signoff/wramsa.toml in `.ci/run` on a clean clone of commit 7f9d3da, with an empty HOME. Every row and goal was met, both configurations ended SIGNOFF PASS and all five faults were caught. That run then stopped on the datasheet's drift check, because the tables of the standby section had not yet been written; they were written from its run folders afterwards, and the check then found every cell unchanged. signoff/pending lists nothing. The last column says which netlist made the figure. Extracted means that word_sense and dummy_sense are simulated as Magic extracted them from the drawn core, with the drivers, bitcells and load words from their schematics. Schematic means that the bench holds no drawn cell. Model means the real-number model with the parameters that the model bench measured on the extracted cells at that corner. The worst corner is the one that sets the figure. The datasheet's tables, generated from the same run, give every corner.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -102,28 +102,31 @@ The project holds more rows of its own in the same runs. They are listed below.
 | controller_schedule, controller outputs off their edge in the logic bench | 0 | 0 | | model |
 | controller_unconstrained, endpoints without a timing check | 0 | 0 | both Liberty corners | routed |
 
-The planted faults were run in the same `make test`. fault_circuit_sense draws MPS at minimum length, and the miss headroom fell to 47.3 mV at sf_cold and below 250 mV at all five corners. fault_circuit_model leaves MPS at the kit's default width of 0.35 um, and the model bench, measuring its parameters again on the redrawn and extracted cells, gave a model search time of 2.144 ns at ss_hot, while the model still agreed with the transistors. fault_logic turns the priority encoder's loop upward, and the logic bench passed 13 of 20 keys. fault_layout leaves out the ML via of one compare stack, and LVS found port ML short of one nMOS source or drain. fault_standby leaves out the VSSA retention clamp. No cell lost its data, but VDDA - VSSA fell to 136 mV at ff_hot, 237 mV at sf_cold and 175 mV at ss_hot, below sleep_rails' 500 mV, while its run at ss_cold stopped on a time step 1.7 ns before its last read, so signoff counted that fault as not caught (section 9).
+The planted faults were run in the same `.ci/run`. fault_circuit_sense draws MPS at minimum length, and the miss headroom fell to 47.3 mV at sf_cold and below 250 mV at all five corners. fault_circuit_model leaves MPS at the kit's default width of 0.35 um, and the model bench, measuring its parameters again on the redrawn and extracted cells, gave a model search time of 2.144 ns at ss_hot, while the model still agreed with the transistors. fault_logic turns the priority encoder's loop upward, and the logic bench passed 13 of 20 keys. fault_layout leaves out the ML via of one compare stack, and LVS found port ML short of one nMOS source or drain. fault_standby leaves out the VSSA retention clamp, and its run, at ff_hot alone, gave VDDA - VSSA of 135.6 mV against sleep_rails_ff_hot's 500 mV. The deck still printed 1088 of 1088 retention checks right, so no cell lost its data over its window. In an earlier `make test` on commit 1abdc70, with the fault run at all five corners, the span fell to 237 mV at sf_cold and 175 mV at ss_hot, while the run at ss_cold stopped on a time step 1.7 ns before its last read, which signoff counts as no catch; hence the row at ff_hot alone (section 9).
 
 ### 4.1 Run times
 
-`.ci/run` on a clean clone of commit b280556, with an empty HOME, repeated the runs of section 4. Both configurations ended SIGNOFF PASS, all four faults were caught as above, and the datasheet's drift check found every generated cell unchanged. The table below gives each bench's runs in that CI run. signoff runs one ngspice thread a run and at most eight runs at once on the eight cores, and the time of a run is read from its folder, from the deck's or command's writing to its log's last line. It is wall time under CI's full load, so it bounds the run's CPU time from above.
+The table below gives each bench's runs in the `.ci/run` of section 4. signoff runs one ngspice thread a run and at most eight runs at once on the eight cores, and the time of a run is read from its folder, from the deck's or command's writing to its log's last line. It is wall time under CI's full load, so it bounds the run's CPU time from above.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| function | 5 | 524 s (tt) | 2486 s |
-| mismatch | 60 | 64 s (ss_cold) | 2209 s |
-| power | 1 | 335 s (tt) | 335 s |
-| model | 5 | 98 s (ss_cold) | 230 s |
-| bank | 2 | 106 s (tt) | 199 s |
-| core, in signoff/core.toml | 5 | 51 s (ss_cold) | 146 s |
-| sense | 5 | 52 s (ss_cold) | 144 s |
-| flow | 1 | 130 s | 130 s |
-| write | 5 | 14 s (sf_cold) | 61 s |
-| leakage | 1 | 57 s (ff_hot) | 57 s |
+| function | 5 | 550 s (ss_cold) | 2577 s |
+| mismatch | 60 | 62 s (ss_cold) | 2262 s |
+| sleep | 5 | 147 s (ss_cold) | 687 s |
+| leakage | 5 | 107 s (ss_hot) | 488 s |
+| power | 1 | 360 s (tt) | 360 s |
+| model | 5 | 104 s (ss_cold) | 230 s |
+| sense | 5 | 54 s (ss_cold) | 155 s |
+| core, in signoff/core.toml | 5 | 47 s (ss_cold) | 133 s |
+| bank | 2 | 67 s (ss_hot) | 129 s |
+| flow | 1 | 101 s | 101 s |
+| write | 5 | 13 s (ss_cold) | 61 s |
+| retention | 5 | 6 s (ff_hot) | 27 s |
 | hold | 1 | 11 s (ff_hot) | 11 s |
-| logic, reset | 1 each | under 1 s | under 1 s |
+| cell_margin | 30 | 1 s | 7 s |
+| cell_sleep, logic, reset | 1 each | 1 s or less | 2 s |
 
-The whole CI run took 1098 s of wall time and 104 minutes of user CPU time (of every process that it ran, which .ci/run prints), against the plan's estimate of about 155 with the model, the controller flow and the faults. The function and power runs are longer than 5 minutes. Fewer keys, writes or searches would lose what they check, so the function bench carries `minutes = 60` and the power bench `minutes = 45`, with the reason beside each in signoff/wramsa.toml, to hold a machine that runs them four times slower. The function, power and leakage benches use ngspice's KLU solver. It took the function run at ss_cold from 19.0 to 9.2 CPU minutes and the leakage run at ff_hot from 106 to 55 s with the same figures, in `signoff sim` runs at those corners when the solver was adopted in commit 3386fad.
+The faults took 133 s of wall time in signoff's report. The whole CI run took 1166 s of wall time and 129 minutes of CPU time, 128.2 user and 0.8 system (bash's `time` around `.ci/run`), against the plan's estimate of about 155 with the model, the controller flow and the faults, and CI's budget of 150. The function and power runs are longer than 5 minutes. Fewer keys, writes or searches would lose what they check, so the function bench carries `minutes = 60` and the power bench `minutes = 45`, with the reason beside each in signoff/wramsa.toml, to hold a machine that runs them four times slower. The function, power and leakage benches use ngspice's KLU solver. It took the function run at ss_cold from 19.0 to 9.2 CPU minutes and the leakage run at ff_hot from 106 to 55 s with the same figures, in `signoff sim` runs at those corners when the solver was adopted in commit 3386fad.
 
 ## 5 Drawn sense core
 
@@ -189,7 +192,7 @@ cells/tcam64.spice joins four 16-word segments. Each segment has its own dummy a
 
 The macro has one standby input, SLEEP, and keeps its two supplies. Behind VDD there are four power domains. The 17 feeds, sense amplifiers and the enable, reset and MLOFF drivers stay on VDD, so no switch ever carries a search's start currents, and the search time at ss_hot moved by 1.7 ps. The cells' pull-up and pull-down sources sit on VDDA and VSSA, behind a header and a footer (cells/array_switch.spice) that are on while awake, with a diode-connected pMOS and nMOS as retention clamps that set the rails in sleep. The search-line, word-line and write drivers with the bit-line precharge sit on VDDP behind their own header (cells/driver_header.spice). In sleep MLEN_B and MLOFF are both high, so MPE and MPO are off in every feed (mloff_driver's output stage is a NAND with SLEEP_B, a change of the drawn dummy_sense), every word line is clamped to VSS (cells/wl_clamp.spice), and every MLSO is held low by its amplifier's own output stage.
 
-The settled sleep rails are the DC balance of the whole macro, all 512 cells on them, because the rails take hundreds of nanoseconds (ff_hot) to milliseconds (cold) to settle by leakage. The leakage bench finds that balance with every cell picked by a push that carries nothing in its stored state, and takes the standby current from it, domain by domain. The sleep bench ties each cell to its rails for its own balance, writes two words (each first with its complement), enters sleep with the rails and the driver domain held at the balance, lets go, reads the rails' drift over a 40 ns window, wakes the macro and searches the two words. The cells are judged against 0.8 (VDDA - VSSA) in sleep and 0.8 VDD awake. In the `make test` of section 4 the figures below were read.
+The settled sleep rails are the DC balance of the whole macro, all 512 cells on them, because the rails take hundreds of nanoseconds (ff_hot) to milliseconds (cold) to settle by leakage. The leakage bench finds that balance with every cell picked by a push that carries nothing in its stored state, and takes the standby current from it, domain by domain. The sleep bench ties each cell to its rails for its own balance, writes two words (each first with its complement), enters sleep with the rails and the driver domain held at the balance, lets go, reads the rails' drift over a 40 ns window, wakes the macro and searches the two words. The cells are judged against 0.8 (VDDA - VSSA) in sleep and 0.8 VDD awake. In the run of section 4 the figures below were read.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
