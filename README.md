@@ -212,7 +212,7 @@ The standby leakage of the plan's budget, 1.6 uA, is missed by 3 nA. The always-
 
 ## 10 Crossings
 
-`make crossings` runs the sense and write benches outside CI at ff 1.32 V -40 C, fs 1.08 V 125 C, ff 1.08 V 125 C, sf 1.32 V -40 C and at the typical corner with resistors and wires at wcs and at bcs, where the drawn cells are extracted in the kit's hrhc and lrlc variants. It also draws the sense deck with 30 fixed seeds at ss_hot and at fs 1.08 V 125 C, and runs the sleep and retention benches (crossings/sleep.toml) at fs 1.08 V 125 C and sf 1.08 V -40 C, the skewed corners of a sleeping cell. In `make crossings` on a clean clone of commit 7f9d3da every row held at every crossing. The slowest search was 1.350 ns (fs 1.08 V 125 C), the lowest miss headroom 316.1 mV (ff 1.08 V 125 C), the lowest mismatch margin, mean - 4 sigma, 1078.5 mV (fs 1.08 V 125 C) and the longest write 0.493 ns (fs 1.08 V 125 C), up from 0.370 ns before the sleep mode, because the write drivers now sit behind the driver header and the cells behind the array switch (at ss_hot in CI, 0.457 ns before and 0.600 ns now). Every cell and flag was right after sleep at both sleep crossings, VDDA - VSSA was 546.7 mV at fs 1.08 V 125 C and 724.7 mV at sf 1.08 V -40 C, and the wake-up took 3.00 and 2.39 ns. doc/crossings.rst gives every figure in tables generated from that run, and the target's last step fails when a table no longer matches the run that it has just made.
+`make crossings` runs the sense and write benches outside CI at ff 1.32 V -40 C, fs 1.08 V 125 C, ff 1.08 V 125 C, sf 1.32 V -40 C and at the typical corner with resistors and wires at wcs and at bcs, where the drawn cells are extracted in the kit's hrhc and lrlc variants. It also draws the sense deck with 30 fixed seeds at ss_hot and at fs 1.08 V 125 C, and runs the sleep and retention benches (crossings/sleep.toml) at fs 1.08 V 125 C and sf 1.08 V -40 C, the skewed corners of a sleeping cell. In `make crossings` on a clean clone of commit 7f9d3da every row held at every crossing. The slowest search was 1.350 ns (fs 1.08 V 125 C), the lowest miss headroom 316.1 mV (ff 1.08 V 125 C), the lowest mismatch margin, mean - 4 sigma, 1078.5 mV (fs 1.08 V 125 C) and the longest write 0.493 ns (fs 1.08 V 125 C), up from 0.370 ns before the sleep mode, because the write drivers now sit behind the driver header and the cells behind the array switch (at ss_hot, 0.457 ns in the crossings run of fac85a1 and 0.600 ns now). Every cell and flag was right after sleep at both sleep crossings, VDDA - VSSA was 546.7 mV at fs 1.08 V 125 C and 724.7 mV at sf 1.08 V -40 C, and the wake-up took 3.00 and 2.39 ns. doc/crossings.rst gives every figure in tables generated from that run, and the target's last step fails when a table no longer matches the run that it has just made.
 
 ## 11 Tools
 
