@@ -81,6 +81,17 @@ def figure(rows, columns, **options):
     return plot, axes
 
 
+def lines(axis, time, traces, signals, start, end, title, xlabel):
+    """Signals on one voltage axis, each with its colour and line style."""
+    for name, label, colour, style in signals:
+        axis.plot(time, traces[name], color=colour, linestyle=style, linewidth=1.2, label=label)
+    axis.set_xlim(start, end)
+    axis.set_title(title, fontsize=10)
+    axis.set_xlabel(xlabel, fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.tick_params(labelsize=8)
+
+
 def save(plot, path, footer):
     plot.text(0.01, 0.01, footer, fontsize=7, color="#555555")
     plot.tight_layout(rect=(0, 0.03, 1, 1))
@@ -119,13 +130,7 @@ def race(raws, png, footer):
     for axis, (corner, path) in zip(axes, corners):
         traces = read_raw(path)
         time = nanoseconds(traces["time"])
-        for name, label, colour, style in RACE:
-            axis.plot(time, traces[name], color=colour, linestyle=style, linewidth=1.2, label=label)
-        axis.set_xlim(4.8, 8.0)
-        axis.set_title(corner, fontsize=10)
-        axis.set_xlabel("time (ns), MLEN at 5.0 ns", fontsize=9)
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
+        lines(axis, time, traces, RACE, 4.8, 8.0, corner, "time (ns), MLEN at 5.0 ns")
     axes[0].set_ylabel("V", fontsize=9)
     axes[0].legend(fontsize=7, loc="center right")
     save(plot, png, footer)
@@ -234,13 +239,7 @@ def sleep(raw, supply, png, footer):
     windows = [(left, t_sleep - 2.0, t_sleep + 14.0, "Sleep entry, rails held to the balance"),
                (right, t_wake - 2.0, t_wake + 26.0, "Wake-up and four searches")]
     for axis, start, end, title in windows:
-        for name, label, colour, style in SLEEP:
-            axis.plot(time, traces[name], color=colour, linestyle=style, linewidth=1.2, label=label)
-        axis.set_xlim(start, end)
-        axis.set_title(title, fontsize=10)
-        axis.set_xlabel("time (ns)", fontsize=9)
-        axis.grid(alpha=0.3)
-        axis.tick_params(labelsize=8)
+        lines(axis, time, traces, SLEEP, start, end, title, "time (ns)")
     left.set_ylabel("V", fontsize=9)
     right.legend(fontsize=7, loc="center right")
     save(plot, png, footer)

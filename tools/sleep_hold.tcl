@@ -9,10 +9,14 @@
 # 1 kOhm, scaled by v(rails_s)^3. A deck alters the sources to the levels of
 # its DC balance point and fades rails_s in and out, so that a transient
 # enters sleep with the rails already settled. The word lines are held too,
-# because with VDDP collapsed their drivers hold them only weakly, and a
-# word line that creeps from 0 V to its balance level (48 mV at ff_hot)
-# over the window moves every access device's leakage and the rails with
-# it. The bit and search lines settle within the hold without one.
+# at their balance level. Before cells/wl_clamp.spice a word line crept from
+# 0 V to 48 mV at ff_hot over the window, moving every access device's
+# leakage and the rails with it. With the clamps their balance level is
+# tens of microvolts, and the hold changes the rails' drift by under 5 uV,
+# but it moves VDDP's printed drift by up to 0.1 mV (leakage bench at the
+# five corners with the word-line holds left out, against the clean-clone
+# CI run of 7f9d3da), so it is kept. The bit and search lines settle within
+# the hold without one.
 
 set usage "usage: tclsh tools/sleep_hold.tcl OUTPUT ?PREFIX?"
 if {$argc < 1 || $argc > 2} {
