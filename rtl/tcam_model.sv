@@ -269,7 +269,11 @@ module tcam_model #(
   // ---------------------------------------------------------------------------
   // Typical values, each overridden at run time by a plusarg of its name
   // (+i_st_ua=42.8). All were printed by signoff sim of the model bench at
-  // tt, on the extracted word_sense and dummy_sense.
+  // tt, on the extracted word_sense and dummy_sense, before the macro had its
+  // power domains. With them, in the clean-clone CI run of 7f9d3da, the
+  // bench at tt printed each within 0.3% of the value below except t_en
+  // (146.5 ps) and t_off (150.9 ps). The model bench passes every corner's
+  // own figures, so these typical values serve the logic benches alone.
 
   real i_st_ua    = 42.82;   // model bench, tt, extracted: feed current, ML at V_SW / 2
   real i_leak_na  = 0.108;   // model bench, tt, extracted: 32 off legs at V_SW
