@@ -2,9 +2,10 @@
 * en_driver.spice  MLEN to MLEN_B for 17 sense amplifiers
 * =============================================================================
 * Inverting, so that a rising MLEN at the pin turns every feed on through
-* the nMOS, which is the faster edge.
+* the nMOS, which is the faster edge. MLRST and SLEEP_B cross it on their
+* way up the sense column.
 
-.subckt en_driver IN OUT VDD VSS
+.subckt en_driver IN OUT VDD VSS MLRST SLEEP_B
 
 * input stage
 XMN1 MID IN  VSS VSS sg13_lv_nmos w=1.0u  l=0.13u   ; MID falls first on the timed edge

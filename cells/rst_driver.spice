@@ -2,7 +2,9 @@
 * rst_driver.spice  MLRST buffer for 17 sense amplifiers
 * =============================================================================
 
-.subckt rst_driver IN OUT VDD VSS
+* MLEN crosses it on its way up to en_driver.
+
+.subckt rst_driver IN OUT VDD VSS MLEN
 
 * input stage
 XMN1 MID IN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
