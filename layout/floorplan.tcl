@@ -75,3 +75,17 @@ set x_data2  $x_d2
 # Left of digit 0: one wl_row a row, the corner leaves under them.
 
 set wl_width 6.4
+
+# Vertical Metal4 straps of the word-line column, x from its left edge,
+# 0.7 um wide; SLEEP is 0.2 um wide.
+set x_wl_vdd   0.7
+set x_wl_vdda  1.7
+set x_wl_vssa  2.7
+set x_wl_vss   3.7
+set x_wl_vddp  4.7
+set x_wl_sleep 5.75
+set wl_strap_width 0.7
+
+# The compare band's VSS rail, Metal1 along its bottom edge
+set band_vss_y1 0.0
+set band_vss_y2 0.4
