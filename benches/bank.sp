@@ -188,20 +188,38 @@ XMISS
 + s0_sl2_14 s0_sl2_15 vseg0 vseg0 vss vseg0 vss vseg0 vss vseg0 vss vseg0 vss
 + vseg0 vss vseg0 vss vseg0 vss vss vseg0 vss vseg0 vss vseg0 vss vseg0 vss
 + vseg0 vss vseg0 vss vseg0 vss s0_mlen_b s0_mloff s0_rst ml_miss g_miss
-+ trig_miss mlso_miss vseg0 vss word_sense
++ trig_miss mlso_miss vseg0 vss
++ vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0
++ vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0
++ vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0
++ vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0
++ vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0
++ vseg0 vseg0 vseg0 vseg0 sleep_b word_sense
+XPAIRS0
++ vss s0_sl1_0 s0_sl1_1 s0_sl1_2 s0_sl1_3 s0_sl1_4 s0_sl1_5 s0_sl1_6 s0_sl1_7
++ s0_sl1_8 s0_sl1_9 s0_sl1_10 s0_sl1_11 s0_sl1_12 s0_sl1_13 s0_sl1_14
++ s0_sl1_15 s0_sl2_0 s0_sl2_1 s0_sl2_2 s0_sl2_3 s0_sl2_4 s0_sl2_5 s0_sl2_6
++ s0_sl2_7 s0_sl2_8 s0_sl2_9 s0_sl2_10 s0_sl2_11 s0_sl2_12 s0_sl2_13
++ s0_sl2_14 s0_sl2_15 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0
++ vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0
++ vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0
++ vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0
++ vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0
++ vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 vseg0 load_pairs rows=1
+XFILL0 s0_mlen_b s0_mloff s0_rst sleep_b vseg0 vss sense_filler
 
 XLOAD1
-+ s1_sl1_0 s1_sl1_1 s1_sl1_2 s1_sl1_3 s1_sl1_4 s1_sl1_5 s1_sl1_6 s1_sl1_7
-+ s1_sl1_8 s1_sl1_9 s1_sl1_10 s1_sl1_11 s1_sl1_12 s1_sl1_13 s1_sl1_14
-+ s1_sl1_15 s1_sl2_0 s1_sl2_1 s1_sl2_2 s1_sl2_3 s1_sl2_4 s1_sl2_5 s1_sl2_6
-+ s1_sl2_7 s1_sl2_8 s1_sl2_9 s1_sl2_10 s1_sl2_11 s1_sl2_12 s1_sl2_13
-+ s1_sl2_14 s1_sl2_15 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1
++ s1_mlen_b s1_mloff s1_rst sleep_b vseg1 vss s1_sl1_0 s1_sl1_1 s1_sl1_2
++ s1_sl1_3 s1_sl1_4 s1_sl1_5 s1_sl1_6 s1_sl1_7 s1_sl1_8 s1_sl1_9 s1_sl1_10
++ s1_sl1_11 s1_sl1_12 s1_sl1_13 s1_sl1_14 s1_sl1_15 s1_sl2_0 s1_sl2_1
++ s1_sl2_2 s1_sl2_3 s1_sl2_4 s1_sl2_5 s1_sl2_6 s1_sl2_7 s1_sl2_8 s1_sl2_9
++ s1_sl2_10 s1_sl2_11 s1_sl2_12 s1_sl2_13 s1_sl2_14 s1_sl2_15 vseg1 vseg1
 + vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1
 + vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1
 + vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1
 + vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1
-+ vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 s1_mlen_b s1_mloff s1_rst vseg1
-+ vss load_word
++ vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1 vseg1
++ vseg1 vseg1 load_word
 
 XMATCH
 + s2_sl1_0 s2_sl1_1 s2_sl1_2 s2_sl1_3 s2_sl1_4 s2_sl1_5 s2_sl1_6 s2_sl1_7
@@ -211,20 +229,38 @@ XMATCH
 + s2_sl2_14 s2_sl2_15 vss vseg2 vss vseg2 vss vseg2 vss vseg2 vss vseg2 vss
 + vseg2 vss vseg2 vss vseg2 vseg2 vss vseg2 vss vseg2 vss vseg2 vss vseg2 vss
 + vseg2 vss vseg2 vss vseg2 vss s2_mlen_b s2_mloff s2_rst ml_match g_match
-+ trig_match mlso_match vseg2 vss word_sense
++ trig_match mlso_match vseg2 vss
++ vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2
++ vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2
++ vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2
++ vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2
++ vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2
++ vseg2 vseg2 vseg2 vseg2 sleep_b word_sense
+XPAIRS2
++ vss s2_sl1_0 s2_sl1_1 s2_sl1_2 s2_sl1_3 s2_sl1_4 s2_sl1_5 s2_sl1_6 s2_sl1_7
++ s2_sl1_8 s2_sl1_9 s2_sl1_10 s2_sl1_11 s2_sl1_12 s2_sl1_13 s2_sl1_14
++ s2_sl1_15 s2_sl2_0 s2_sl2_1 s2_sl2_2 s2_sl2_3 s2_sl2_4 s2_sl2_5 s2_sl2_6
++ s2_sl2_7 s2_sl2_8 s2_sl2_9 s2_sl2_10 s2_sl2_11 s2_sl2_12 s2_sl2_13
++ s2_sl2_14 s2_sl2_15 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2
++ vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2
++ vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2
++ vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2
++ vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2
++ vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 vseg2 load_pairs rows=1
+XFILL2 s2_mlen_b s2_mloff s2_rst sleep_b vseg2 vss sense_filler
 
 XLOAD3
-+ s3_sl1_0 s3_sl1_1 s3_sl1_2 s3_sl1_3 s3_sl1_4 s3_sl1_5 s3_sl1_6 s3_sl1_7
-+ s3_sl1_8 s3_sl1_9 s3_sl1_10 s3_sl1_11 s3_sl1_12 s3_sl1_13 s3_sl1_14
-+ s3_sl1_15 s3_sl2_0 s3_sl2_1 s3_sl2_2 s3_sl2_3 s3_sl2_4 s3_sl2_5 s3_sl2_6
-+ s3_sl2_7 s3_sl2_8 s3_sl2_9 s3_sl2_10 s3_sl2_11 s3_sl2_12 s3_sl2_13
-+ s3_sl2_14 s3_sl2_15 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3
++ s3_mlen_b s3_mloff s3_rst sleep_b vseg3 vss s3_sl1_0 s3_sl1_1 s3_sl1_2
++ s3_sl1_3 s3_sl1_4 s3_sl1_5 s3_sl1_6 s3_sl1_7 s3_sl1_8 s3_sl1_9 s3_sl1_10
++ s3_sl1_11 s3_sl1_12 s3_sl1_13 s3_sl1_14 s3_sl1_15 s3_sl2_0 s3_sl2_1
++ s3_sl2_2 s3_sl2_3 s3_sl2_4 s3_sl2_5 s3_sl2_6 s3_sl2_7 s3_sl2_8 s3_sl2_9
++ s3_sl2_10 s3_sl2_11 s3_sl2_12 s3_sl2_13 s3_sl2_14 s3_sl2_15 vseg3 vseg3
 + vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3
 + vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3
 + vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3
 + vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3
-+ vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 s3_mlen_b s3_mloff s3_rst vseg3
-+ vss load_word
++ vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3 vseg3
++ vseg3 vseg3 load_word
 
 * MLSO loads, flip-flop D input and wire
 XFMATCH qm qmb vss mlso_match vdda vdda vss sg13g2_dfrbp_1

@@ -12,7 +12,6 @@ Wramsa function, two words and the dummy under the controller
 .include $ROOT/cells/sleep_buffer.spice
 .include $ROOT/cells/array_switch.spice
 .include $ROOT/cells/driver_header.spice
-.include $ROOT/cells/wl_clamp.spice
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -176,7 +175,7 @@ XBMLRST     mlrst     mlrst_a     vio vss sg13g2_buf_1
 XBSLEEP     sleep     vss         vio vss sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
-* Drivers and line wires
+* Drivers
 * -----------------------------------------------------------------------------
 * The macro's periphery and its sleep switches, with SLEEP held low. The
 * cells' rails and the drivers' supply come through the macro's own header,
@@ -185,8 +184,6 @@ XBSLEEP     sleep     vss         vio vss sg13g2_buf_1
 XSLEEP sleep sleep_gate sleep_b vdda vss sleep_buffer
 XARRAY sleep_gate sleep_b rail_vdda rail_vssa vdda vss array_switch
 XDRIVE sleep_gate rail_vddp vdda driver_header
-XWLC0  wl0 sleep_gate vss wl_clamp
-XWLC1  wl1 sleep_gate vss wl_clamp
 
 XSEARCH
 + slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8
@@ -195,9 +192,14 @@ XSEARCH
 + slin2_10 slin2_11 slin2_12 slin2_13 slin2_14 slin2_15 mlen mlrst sl1_0
 + sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12
 + sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8
-+ sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mlrst_l mloff rail_vddp
-+ vdda vss
-+ search_periphery
++ sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mlrst_l rail_vddp
++ vdda vss bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8 bl1_9 bl1_10
++ bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1 blb1_2 blb1_3 blb1_4
++ blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11 blb1_12 blb1_13 blb1_14
++ blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9 bl2_10
++ bl2_11 bl2_12 bl2_13 bl2_14 bl2_15 blb2_0 blb2_1 blb2_2 blb2_3 blb2_4
++ blb2_5 blb2_6 blb2_7 blb2_8 blb2_9 blb2_10 blb2_11 blb2_12 blb2_13 blb2_14
++ blb2_15 sleep_b search_periphery
 
 XWRITE
 + wlin0 wlin1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss we
@@ -213,7 +215,11 @@ XWRITE
 + bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13
 + bl2_14 bl2_15 blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7
 + blb2_8 blb2_9 blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 rail_vddp vss
-+ write_periphery
++ slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8
++ slin1_9 slin1_10 slin1_11 slin1_12 slin1_13 slin1_14 slin1_15 slin2_0
++ slin2_1 slin2_2 slin2_3 slin2_4 slin2_5 slin2_6 slin2_7 slin2_8 slin2_9
++ slin2_10 slin2_11 slin2_12 slin2_13 slin2_14 slin2_15 sleep_gate rail_vdda
++ rail_vssa vdda write_periphery
 
 * -----------------------------------------------------------------------------
 * Words
@@ -229,7 +235,7 @@ XWORD0 wl0 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8
 + sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14
 + sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8
 + sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mloff mlrst_l
-+ ml0 trig0 mlso0 rail_vdda rail_vssa vdda vss
++ ml0 trig0 mlso0 rail_vdda rail_vssa vdda vss sleep_b
 + word
 
 XWORD1 wl1 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8
@@ -242,7 +248,7 @@ XWORD1 wl1 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8
 + sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14
 + sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8
 + sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 mlen_b mloff mlrst_l
-+ ml1 trig1 mlso1 rail_vdda rail_vssa vdda vss
++ ml1 trig1 mlso1 rail_vdda rail_vssa vdda vss sleep_b
 + word
 
 XDUMMY sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
@@ -253,174 +259,17 @@ XDUMMY sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
 
 * Fourteen words that are not simulated load the search lines, bit lines and
 * match-line controls.
-XLOAD2 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD3 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD4 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD5 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD6 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD7 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD8 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD9 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD10 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD11 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD12 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD13 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD14 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
-XLOAD15 sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9
-+ sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3
-+ sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7
-+ bl1_8 bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1
-+ blb1_2 blb1_3 blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11
-+ blb1_12 blb1_13 blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5
-+ bl2_6 bl2_7 bl2_8 bl2_9 bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15
-+ blb2_0 blb2_1 blb2_2 blb2_3 blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9
-+ blb2_10 blb2_11 blb2_12 blb2_13 blb2_14 blb2_15 mlen_b mloff mlrst_l vdda
-+ vss
-+ load_word
+XLOAD
++ mlen_b mloff mlrst_l sleep_b vdda vss sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5
++ sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0
++ sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12
++ sl2_13 sl2_14 sl2_15 bl1_0 bl1_1 bl1_2 bl1_3 bl1_4 bl1_5 bl1_6 bl1_7 bl1_8
++ bl1_9 bl1_10 bl1_11 bl1_12 bl1_13 bl1_14 bl1_15 blb1_0 blb1_1 blb1_2 blb1_3
++ blb1_4 blb1_5 blb1_6 blb1_7 blb1_8 blb1_9 blb1_10 blb1_11 blb1_12 blb1_13
++ blb1_14 blb1_15 bl2_0 bl2_1 bl2_2 bl2_3 bl2_4 bl2_5 bl2_6 bl2_7 bl2_8 bl2_9
++ bl2_10 bl2_11 bl2_12 bl2_13 bl2_14 bl2_15 blb2_0 blb2_1 blb2_2 blb2_3
++ blb2_4 blb2_5 blb2_6 blb2_7 blb2_8 blb2_9 blb2_10 blb2_11 blb2_12 blb2_13
++ blb2_14 blb2_15 load_word words=14
 
 * -----------------------------------------------------------------------------
 * Sense outputs
@@ -469,8 +318,8 @@ set words  = ( 0 1 )
 set digits = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 foreach w $words
   foreach d $digits
-    save v(xword{$w}.d1_{$d}) v(xword{$w}.xd1_{$d}.qb)
-    save v(xword{$w}.d2_{$d}) v(xword{$w}.xd2_{$d}.qb)
+    save v(xword{$w}.d1_{$d}) v(xword{$w}.xp{$d}.xd1_qb)
+    save v(xword{$w}.d2_{$d}) v(xword{$w}.xp{$d}.xd2_qb)
   end
 end
 run
@@ -491,9 +340,9 @@ end
 let split = 2 * v(vdda)
 foreach w $words
   foreach d $digits
-    let next  = abs(v(xword{$w}.d1_{$d}) - v(xword{$w}.xd1_{$d}.qb))
+    let next  = abs(v(xword{$w}.d1_{$d}) - v(xword{$w}.xp{$d}.xd1_qb))
     let split = (split + next - abs(split - next)) / 2
-    let next  = abs(v(xword{$w}.d2_{$d}) - v(xword{$w}.xd2_{$d}.qb))
+    let next  = abs(v(xword{$w}.d2_{$d}) - v(xword{$w}.xp{$d}.xd2_qb))
     let split = (split + next - abs(split - next)) / 2
   end
 end

@@ -121,8 +121,8 @@ foreach w $words
 end
 foreach w $words
   foreach d $digits
-    save v(xmacro.xw{$w}.d1_{$d}) v(xmacro.xw{$w}.xd1_{$d}.qb)
-    save v(xmacro.xw{$w}.d2_{$d}) v(xmacro.xw{$w}.xd2_{$d}.qb)
+    save v(xmacro.xw{$w}.d1_{$d}) v(xmacro.xw{$w}.xp{$d}.xd1_qb)
+    save v(xmacro.xw{$w}.d2_{$d}) v(xmacro.xw{$w}.xp{$d}.xd2_qb)
   end
 end
 dc vhold 1 0 -0.1
@@ -144,9 +144,9 @@ foreach w $words
     let digit = ($w + $d) - 3 * floor(($w + $d) / 3)
     let sign1 = 2 * (digit eq 1) - 1
     let sign2 = 2 * (digit eq 0) - 1
-    let next  = sign1 * (v(xmacro.xw{$w}.d1_{$d}) - v(xmacro.xw{$w}.xd1_{$d}.qb))
+    let next  = sign1 * (v(xmacro.xw{$w}.d1_{$d}) - v(xmacro.xw{$w}.xp{$d}.xd1_qb))
     let split = (split + next - abs(split - next)) / 2
-    let next  = sign2 * (v(xmacro.xw{$w}.d2_{$d}) - v(xmacro.xw{$w}.xd2_{$d}.qb))
+    let next  = sign2 * (v(xmacro.xw{$w}.d2_{$d}) - v(xmacro.xw{$w}.xp{$d}.xd2_qb))
     let split = (split + next - abs(split - next)) / 2
   end
 end
@@ -210,9 +210,9 @@ foreach w $words
     let digit = ($w + $d) - 3 * floor(($w + $d) / 3)
     let sign1 = 2 * (digit eq 1) - 1
     let sign2 = 2 * (digit eq 0) - 1
-    let next  = sign1 * (v(xmacro.xw{$w}.d1_{$d}) - v(xmacro.xw{$w}.xd1_{$d}.qb))
+    let next  = sign1 * (v(xmacro.xw{$w}.d1_{$d}) - v(xmacro.xw{$w}.xp{$d}.xd1_qb))
     let split = (split + next - abs(split - next)) / 2
-    let next  = sign2 * (v(xmacro.xw{$w}.d2_{$d}) - v(xmacro.xw{$w}.xd2_{$d}.qb))
+    let next  = sign2 * (v(xmacro.xw{$w}.d2_{$d}) - v(xmacro.xw{$w}.xp{$d}.xd2_qb))
     let split = (split + next - abs(split - next)) / 2
   end
 end

@@ -155,8 +155,8 @@ save vddm#branch v(vddm)
 foreach w $words
   save v(mlso_{$w})
   foreach d $digits
-    save v(xmacro.xw{$w}.d1_{$d}) v(xmacro.xw{$w}.xd1_{$d}.qb)
-    save v(xmacro.xw{$w}.d2_{$d}) v(xmacro.xw{$w}.xd2_{$d}.qb)
+    save v(xmacro.xw{$w}.d1_{$d}) v(xmacro.xw{$w}.xp{$d}.xd1_qb)
+    save v(xmacro.xw{$w}.d2_{$d}) v(xmacro.xw{$w}.xp{$d}.xd2_qb)
   end
 end
 run
@@ -181,9 +181,9 @@ end
 let split = 2 * v(vddm)
 foreach w $words
   foreach d $digits
-    let next  = abs(v(xmacro.xw{$w}.d1_{$d}) - v(xmacro.xw{$w}.xd1_{$d}.qb))
+    let next  = abs(v(xmacro.xw{$w}.d1_{$d}) - v(xmacro.xw{$w}.xp{$d}.xd1_qb))
     let split = (split + next - abs(split - next)) / 2
-    let next  = abs(v(xmacro.xw{$w}.d2_{$d}) - v(xmacro.xw{$w}.xd2_{$d}.qb))
+    let next  = abs(v(xmacro.xw{$w}.d2_{$d}) - v(xmacro.xw{$w}.xp{$d}.xd2_qb))
     let split = (split + next - abs(split - next)) / 2
   end
 end

@@ -50,7 +50,7 @@ set filetype=ascii
 write sense.raw v(trig_match) v(trig_miss) v(mloff)
 
 * static switching point of the miss word
-dc iprb 0 400u 1u
+dc iprb 0 400u 2u
 let vhalf = vsup/2
 meas dc v_sw find v(ml_miss) when v(g_miss)=$&vhalf fall=1
 setplot tran1

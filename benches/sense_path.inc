@@ -8,6 +8,7 @@
 .include $ROOT/cells/load_word.spice
 .include $ROOT/cells/sleep_buffer.spice
 .include $ROOT/cells/driver_header.spice
+.include $ROOT/cells/sense_filler.spice
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -17,6 +18,7 @@
 VDD  vdda  0 {vdd}
 VSS  vss  0 0
 VMIS vddm 0 {vdd}
+VBL  vbl  0 {vdd}
 
 * -----------------------------------------------------------------------------
 * Controller outputs
@@ -66,11 +68,12 @@ XBS1_15 sl1_in_15 vss    vdda vss sg13g2_buf_1
 XBS2_15 sl2_in_15 vdda    vdda vss sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
-* Drivers and line wires
+* Drivers
 * -----------------------------------------------------------------------------
 * The search half of the macro's periphery, with the search-line drivers
 * behind the macro's driver header and SLEEP held low. The write half only
-* idles in a search, so it is left out.
+* idles in a search, so it is left out, and the bit lines that cross the
+* search half and the compare bands sit at VBL, as precharged.
 
 XSLEEP sleep_in sleep_gate sleep_b vdda vss sleep_buffer
 XDRIVE sleep_gate vddp vdda driver_header
@@ -83,8 +86,11 @@ XSEARCH
 + sl2_in_14 sl2_in_15 mlen rst_in sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6
 + sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1
 + sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13
-+ sl2_14 sl2_15 mlen_b mlrst mloff vddp vdda vss
-+ search_periphery
++ sl2_14 sl2_15 mlen_b mlrst vddp vdda vss vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ sleep_b search_periphery
 
 * -----------------------------------------------------------------------------
 * Words under test
@@ -97,7 +103,11 @@ XMATCH
 + sl2_12 sl2_13 sl2_14 sl2_15
 + vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda
 + vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss
-+ mlen_b mloff mlrst ml_match g_match trig_match mlso_match vdda vss word_sense
++ mlen_b mloff mlrst ml_match g_match trig_match mlso_match vdda vss
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl sleep_b word_sense
 
 XMISS
 + sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
@@ -106,7 +116,11 @@ XMISS
 + sl2_12 sl2_13 sl2_14 sl2_15
 + vdda vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda
 + vss vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss
-+ mlen_b mloff mlrst ml_miss g_miss trig_miss mlso_miss vddm vss word_sense
++ mlen_b mloff mlrst ml_miss g_miss trig_miss mlso_miss vddm vss
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl sleep_b word_sense
 
 XDUMMY
 + sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
@@ -129,148 +143,30 @@ XCSM mlso_match vss cparasitic c=3f
 XCSS mlso_miss  vss cparasitic c=3f
 
 * -----------------------------------------------------------------------------
-* Load words
+* Rows not held
 * -----------------------------------------------------------------------------
-* Fourteen words, so that every SL and control line carries 17 rows. Bit
-* lines sit at VDD, as precharged.
+* Fourteen words stand in for the rest of the array, so that every search
+* and control line carries 17 rows, and the two words under test get their
+* cell pairs' share of the search lines and their fillers. Bit lines sit at
+* VBL, as precharged.
 
-XLOAD0
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD1
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD2
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD3
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD4
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD5
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD6
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD7
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD8
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD9
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD10
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD11
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD12
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
-XLOAD13
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15
-+ sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11
-+ sl2_12 sl2_13 sl2_14 sl2_15
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
-+ mlen_b mloff mlrst vdda vss load_word
+XLOAD
++ mlen_b mloff mlrst sleep_b vdda vss sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5
++ sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0
++ sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12
++ sl2_13 sl2_14 sl2_15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl load_word words=14
+
+XPAIRS
++ vss sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10
++ sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5
++ sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl load_pairs rows=2
+
+XFILLM mlen_b mloff mlrst sleep_b vdda vss sense_filler
+XFILLS mlen_b mloff mlrst sleep_b vddm vss sense_filler

@@ -238,21 +238,21 @@ set inners = ( web wei datab nbl nblb )
 save von#branch varr#branch vdrv#branch v(hold) v(vctl)
 save v(xmacro.vdda) v(xmacro.vssa) v(xmacro.vddp)
 foreach w $words
-  save v(xmacro.wl_{$w}) v(xmacro.xwrite.xwl{$w}.mid)
+  save v(xmacro.wl_{$w}) v(xmacro.xwrite.xwr{$w}.xdrv_mid)
 end
 foreach h $halves
   foreach d $digits
     save v(xmacro.bl{$h}_{$d}) v(xmacro.blb{$h}_{$d})
-    save v(xmacro.sl{$h}_{$d}) v(xmacro.xsearch.xsd{$h}_{$d}.mid)
+    save v(xmacro.sl{$h}_{$d}) v(xmacro.xsearch.xsc{$d}.xsd{$h}_mid)
     foreach inner $inners
-      save v(xmacro.xwrite.xwd{$h}_{$d}.{$inner})
+      save v(xmacro.xwrite.xwc{$d}.xwd{$h}_{$inner})
     end
   end
 end
 foreach w $words
   foreach h $halves
     foreach d $digits
-      save v(xmacro.xw{$w}.d{$h}_{$d}) v(xmacro.xw{$w}.xd{$h}_{$d}.qb)
+      save v(xmacro.xw{$w}.d{$h}_{$d}) v(xmacro.xw{$w}.xp{$d}.xd{$h}_qb)
     end
   end
 end
@@ -273,7 +273,7 @@ foreach w $words
   foreach h $halves
     foreach d $digits
       let sign  = 2 * stored_{$w}_{$h}_{$d} - 1
-      let next  = sign * (v(xmacro.xw{$w}.d{$h}_{$d}) - v(xmacro.xw{$w}.xd{$h}_{$d}.qb))
+      let next  = sign * (v(xmacro.xw{$w}.d{$h}_{$d}) - v(xmacro.xw{$w}.xp{$d}.xd{$h}_qb))
       let split = (split + next - abs(split - next)) / 2
     end
   end
@@ -288,7 +288,7 @@ set holds = ( vdda vssa vddp )
 foreach w $words
   let level = v(xmacro.wl_{$w})[last]
   alter vfwl{$w} dc = $&level
-  let level = v(xmacro.xwrite.xwl{$w}.mid)[last]
+  let level = v(xmacro.xwrite.xwr{$w}.xdrv_mid)[last]
   alter vfwlmid{$w} dc = $&level
   set holds = ( $holds wl{$w} wlmid{$w} )
 end
@@ -300,11 +300,11 @@ foreach h $halves
     alter vfblb{$h}_{$d} dc = $&level
     let level = v(xmacro.sl{$h}_{$d})[last]
     alter vfsl{$h}_{$d} dc = $&level
-    let level = v(xmacro.xsearch.xsd{$h}_{$d}.mid)[last]
+    let level = v(xmacro.xsearch.xsc{$d}.xsd{$h}_mid)[last]
     alter vfslmid{$h}_{$d} dc = $&level
     set holds = ( $holds bl{$h}_{$d} blb{$h}_{$d} sl{$h}_{$d} slmid{$h}_{$d} )
     foreach inner $inners
-      let level = v(xmacro.xwrite.xwd{$h}_{$d}.{$inner})[last]
+      let level = v(xmacro.xwrite.xwc{$d}.xwd{$h}_{$inner})[last]
       alter vf{$inner}{$h}_{$d} dc = $&level
       set holds = ( $holds {$inner}{$h}_{$d} )
     end
@@ -335,7 +335,7 @@ end
 foreach w $words
   foreach h $halves
     foreach d $digits
-      save v(xmacro.xw{$w}.d{$h}_{$d}) v(xmacro.xw{$w}.xd{$h}_{$d}.qb)
+      save v(xmacro.xw{$w}.d{$h}_{$d}) v(xmacro.xw{$w}.xp{$d}.xd{$h}_qb)
     end
   end
 end
@@ -385,10 +385,10 @@ foreach w $words
   foreach h $halves
     foreach d $digits
       let sign = 2 * stored_{$w}_{$h}_{$d} - 1
-      let next = sign * (v(xmacro.xw{$w}.d{$h}_{$d})[at_sleep] - v(xmacro.xw{$w}.xd{$h}_{$d}.qb)[at_sleep])
+      let next = sign * (v(xmacro.xw{$w}.d{$h}_{$d})[at_sleep] - v(xmacro.xw{$w}.xp{$d}.xd{$h}_qb)[at_sleep])
       let sleep_split  = (sleep_split + next - abs(sleep_split - next)) / 2
       let cells_asleep = cells_asleep + (next ge 0.8 * rails)
-      let next = sign * (v(xmacro.xw{$w}.d{$h}_{$d})[at_awake] - v(xmacro.xw{$w}.xd{$h}_{$d}.qb)[at_awake])
+      let next = sign * (v(xmacro.xw{$w}.d{$h}_{$d})[at_awake] - v(xmacro.xw{$w}.xp{$d}.xd{$h}_qb)[at_awake])
       let awake_split  = (awake_split + next - abs(awake_split - next)) / 2
       let cells_awake  = cells_awake + (next ge 0.8 * supply)
     end

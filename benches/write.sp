@@ -9,7 +9,7 @@ Wramsa write bench
 .include $ROOT/cells/sleep_buffer.spice
 .include $ROOT/cells/array_switch.spice
 .include $ROOT/cells/driver_header.spice
-.include $ROOT/cells/wl_clamp.spice
+.include $ROOT/cells/load_word.spice
 
 .options num_threads=1
 
@@ -18,7 +18,7 @@ Wramsa write bench
 * -----------------------------------------------------------------------------
 * The macro supply net is VDDM, never VDD. ngspice puts braces around a node
 * that is named like a .param (vdd) when it stands past the 99th node of an
-* instance line, which leaves it floating, and the word has 105 ports.
+* instance line, which leaves it floating, and the word has 108 ports.
 
 VDDM VDDM 0 {vdd}
 VSS  VSS  0 0
@@ -81,7 +81,6 @@ XBD2_15   DATA2_15  EVEN_S VCTL VSS sg13g2_buf_1
 XSLEEP SLEEP SLEEP_GATE SLEEP_B VDDM VSS sleep_buffer
 XARRAY SLEEP_GATE SLEEP_B VDDA VSSA VDDM VSS array_switch
 XDRIVE SLEEP_GATE VDDP VDDM driver_header
-XWLC   WL SLEEP_GATE VSS wl_clamp
 
 * -----------------------------------------------------------------------------
 * Write path
@@ -101,78 +100,23 @@ XWRITE
 + BLB1_11 BLB1_12 BLB1_13 BLB1_14 BLB1_15 BL2_0 BL2_1 BL2_2 BL2_3 BL2_4 BL2_5
 + BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11 BL2_12 BL2_13 BL2_14 BL2_15 BLB2_0
 + BLB2_1 BLB2_2 BLB2_3 BLB2_4 BLB2_5 BLB2_6 BLB2_7 BLB2_8 BLB2_9 BLB2_10
-+ BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15 VDDP VSS
-+ write_periphery
++ BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15 VDDP VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS SLEEP_GATE VDDA VSSA VDDM write_periphery
 
-* bit-line loads
-* Each line carries the access drains of the 15 words not simulated,
-* 15 x 0.29 fF (junction and overlap, averaged over 0 to 1.2 V), besides its
-* wire in the periphery.
-
-XCJBL1_0   BL1_0    VSS cparasitic c=4.3f
-XCJBLB1_0  BLB1_0   VSS cparasitic c=4.3f
-XCJBL1_1   BL1_1    VSS cparasitic c=4.3f
-XCJBLB1_1  BLB1_1   VSS cparasitic c=4.3f
-XCJBL1_2   BL1_2    VSS cparasitic c=4.3f
-XCJBLB1_2  BLB1_2   VSS cparasitic c=4.3f
-XCJBL1_3   BL1_3    VSS cparasitic c=4.3f
-XCJBLB1_3  BLB1_3   VSS cparasitic c=4.3f
-XCJBL1_4   BL1_4    VSS cparasitic c=4.3f
-XCJBLB1_4  BLB1_4   VSS cparasitic c=4.3f
-XCJBL1_5   BL1_5    VSS cparasitic c=4.3f
-XCJBLB1_5  BLB1_5   VSS cparasitic c=4.3f
-XCJBL1_6   BL1_6    VSS cparasitic c=4.3f
-XCJBLB1_6  BLB1_6   VSS cparasitic c=4.3f
-XCJBL1_7   BL1_7    VSS cparasitic c=4.3f
-XCJBLB1_7  BLB1_7   VSS cparasitic c=4.3f
-XCJBL1_8   BL1_8    VSS cparasitic c=4.3f
-XCJBLB1_8  BLB1_8   VSS cparasitic c=4.3f
-XCJBL1_9   BL1_9    VSS cparasitic c=4.3f
-XCJBLB1_9  BLB1_9   VSS cparasitic c=4.3f
-XCJBL1_10  BL1_10   VSS cparasitic c=4.3f
-XCJBLB1_10 BLB1_10  VSS cparasitic c=4.3f
-XCJBL1_11  BL1_11   VSS cparasitic c=4.3f
-XCJBLB1_11 BLB1_11  VSS cparasitic c=4.3f
-XCJBL1_12  BL1_12   VSS cparasitic c=4.3f
-XCJBLB1_12 BLB1_12  VSS cparasitic c=4.3f
-XCJBL1_13  BL1_13   VSS cparasitic c=4.3f
-XCJBLB1_13 BLB1_13  VSS cparasitic c=4.3f
-XCJBL1_14  BL1_14   VSS cparasitic c=4.3f
-XCJBLB1_14 BLB1_14  VSS cparasitic c=4.3f
-XCJBL1_15  BL1_15   VSS cparasitic c=4.3f
-XCJBLB1_15 BLB1_15  VSS cparasitic c=4.3f
-XCJBL2_0   BL2_0    VSS cparasitic c=4.3f
-XCJBLB2_0  BLB2_0   VSS cparasitic c=4.3f
-XCJBL2_1   BL2_1    VSS cparasitic c=4.3f
-XCJBLB2_1  BLB2_1   VSS cparasitic c=4.3f
-XCJBL2_2   BL2_2    VSS cparasitic c=4.3f
-XCJBLB2_2  BLB2_2   VSS cparasitic c=4.3f
-XCJBL2_3   BL2_3    VSS cparasitic c=4.3f
-XCJBLB2_3  BLB2_3   VSS cparasitic c=4.3f
-XCJBL2_4   BL2_4    VSS cparasitic c=4.3f
-XCJBLB2_4  BLB2_4   VSS cparasitic c=4.3f
-XCJBL2_5   BL2_5    VSS cparasitic c=4.3f
-XCJBLB2_5  BLB2_5   VSS cparasitic c=4.3f
-XCJBL2_6   BL2_6    VSS cparasitic c=4.3f
-XCJBLB2_6  BLB2_6   VSS cparasitic c=4.3f
-XCJBL2_7   BL2_7    VSS cparasitic c=4.3f
-XCJBLB2_7  BLB2_7   VSS cparasitic c=4.3f
-XCJBL2_8   BL2_8    VSS cparasitic c=4.3f
-XCJBLB2_8  BLB2_8   VSS cparasitic c=4.3f
-XCJBL2_9   BL2_9    VSS cparasitic c=4.3f
-XCJBLB2_9  BLB2_9   VSS cparasitic c=4.3f
-XCJBL2_10  BL2_10   VSS cparasitic c=4.3f
-XCJBLB2_10 BLB2_10  VSS cparasitic c=4.3f
-XCJBL2_11  BL2_11   VSS cparasitic c=4.3f
-XCJBLB2_11 BLB2_11  VSS cparasitic c=4.3f
-XCJBL2_12  BL2_12   VSS cparasitic c=4.3f
-XCJBLB2_12 BLB2_12  VSS cparasitic c=4.3f
-XCJBL2_13  BL2_13   VSS cparasitic c=4.3f
-XCJBLB2_13 BLB2_13  VSS cparasitic c=4.3f
-XCJBL2_14  BL2_14   VSS cparasitic c=4.3f
-XCJBLB2_14 BLB2_14  VSS cparasitic c=4.3f
-XCJBL2_15  BL2_15   VSS cparasitic c=4.3f
-XCJBLB2_15 BLB2_15  VSS cparasitic c=4.3f
+* rows not held
+* The other 15 words load the bit lines with their cell pairs' access
+* drains and their rows' share of each line, as drawn.
+XLOAD
++ VDDM VDDM VSS SLEEP_B VDDM VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ VSS VSS BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10
++ BL1_11 BL1_12 BL1_13 BL1_14 BL1_15 BLB1_0 BLB1_1 BLB1_2 BLB1_3 BLB1_4
++ BLB1_5 BLB1_6 BLB1_7 BLB1_8 BLB1_9 BLB1_10 BLB1_11 BLB1_12 BLB1_13 BLB1_14
++ BLB1_15 BL2_0 BL2_1 BL2_2 BL2_3 BL2_4 BL2_5 BL2_6 BL2_7 BL2_8 BL2_9 BL2_10
++ BL2_11 BL2_12 BL2_13 BL2_14 BL2_15 BLB2_0 BLB2_1 BLB2_2 BLB2_3 BLB2_4
++ BLB2_5 BLB2_6 BLB2_7 BLB2_8 BLB2_9 BLB2_10 BLB2_11 BLB2_12 BLB2_13 BLB2_14
++ BLB2_15 load_word words=15
 
 * -----------------------------------------------------------------------------
 * Word
@@ -186,41 +130,41 @@ XWORD WL
 + BLB2_0 BLB2_1 BLB2_2 BLB2_3 BLB2_4 BLB2_5 BLB2_6 BLB2_7 BLB2_8 BLB2_9 BLB2_10 BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
-+ VDDM VSS VDDM ML TRIG MLSO VDDA VSSA VDDM VSS word
++ VDDM VSS VDDM ML TRIG MLSO VDDA VSSA VDDM VSS SLEEP_B word
 
 * stored values, the complement of the data
-.ic v(xword.d1_0)={vdd} v(xword.xd1_0.qb)=0
-.ic v(xword.d2_0)=0 v(xword.xd2_0.qb)={vdd}
-.ic v(xword.d1_1)=0 v(xword.xd1_1.qb)={vdd}
-.ic v(xword.d2_1)={vdd} v(xword.xd2_1.qb)=0
-.ic v(xword.d1_2)={vdd} v(xword.xd1_2.qb)=0
-.ic v(xword.d2_2)=0 v(xword.xd2_2.qb)={vdd}
-.ic v(xword.d1_3)=0 v(xword.xd1_3.qb)={vdd}
-.ic v(xword.d2_3)={vdd} v(xword.xd2_3.qb)=0
-.ic v(xword.d1_4)={vdd} v(xword.xd1_4.qb)=0
-.ic v(xword.d2_4)=0 v(xword.xd2_4.qb)={vdd}
-.ic v(xword.d1_5)=0 v(xword.xd1_5.qb)={vdd}
-.ic v(xword.d2_5)={vdd} v(xword.xd2_5.qb)=0
-.ic v(xword.d1_6)={vdd} v(xword.xd1_6.qb)=0
-.ic v(xword.d2_6)=0 v(xword.xd2_6.qb)={vdd}
-.ic v(xword.d1_7)=0 v(xword.xd1_7.qb)={vdd}
-.ic v(xword.d2_7)={vdd} v(xword.xd2_7.qb)=0
-.ic v(xword.d1_8)={vdd} v(xword.xd1_8.qb)=0
-.ic v(xword.d2_8)=0 v(xword.xd2_8.qb)={vdd}
-.ic v(xword.d1_9)=0 v(xword.xd1_9.qb)={vdd}
-.ic v(xword.d2_9)={vdd} v(xword.xd2_9.qb)=0
-.ic v(xword.d1_10)={vdd} v(xword.xd1_10.qb)=0
-.ic v(xword.d2_10)=0 v(xword.xd2_10.qb)={vdd}
-.ic v(xword.d1_11)=0 v(xword.xd1_11.qb)={vdd}
-.ic v(xword.d2_11)={vdd} v(xword.xd2_11.qb)=0
-.ic v(xword.d1_12)={vdd} v(xword.xd1_12.qb)=0
-.ic v(xword.d2_12)=0 v(xword.xd2_12.qb)={vdd}
-.ic v(xword.d1_13)=0 v(xword.xd1_13.qb)={vdd}
-.ic v(xword.d2_13)={vdd} v(xword.xd2_13.qb)=0
-.ic v(xword.d1_14)={vdd} v(xword.xd1_14.qb)=0
-.ic v(xword.d2_14)=0 v(xword.xd2_14.qb)={vdd}
-.ic v(xword.d1_15)=0 v(xword.xd1_15.qb)={vdd}
-.ic v(xword.d2_15)={vdd} v(xword.xd2_15.qb)=0
+.ic v(xword.d1_0)={vdd} v(xword.xp0.xd1_qb)=0
+.ic v(xword.d2_0)=0 v(xword.xp0.xd2_qb)={vdd}
+.ic v(xword.d1_1)=0 v(xword.xp1.xd1_qb)={vdd}
+.ic v(xword.d2_1)={vdd} v(xword.xp1.xd2_qb)=0
+.ic v(xword.d1_2)={vdd} v(xword.xp2.xd1_qb)=0
+.ic v(xword.d2_2)=0 v(xword.xp2.xd2_qb)={vdd}
+.ic v(xword.d1_3)=0 v(xword.xp3.xd1_qb)={vdd}
+.ic v(xword.d2_3)={vdd} v(xword.xp3.xd2_qb)=0
+.ic v(xword.d1_4)={vdd} v(xword.xp4.xd1_qb)=0
+.ic v(xword.d2_4)=0 v(xword.xp4.xd2_qb)={vdd}
+.ic v(xword.d1_5)=0 v(xword.xp5.xd1_qb)={vdd}
+.ic v(xword.d2_5)={vdd} v(xword.xp5.xd2_qb)=0
+.ic v(xword.d1_6)={vdd} v(xword.xp6.xd1_qb)=0
+.ic v(xword.d2_6)=0 v(xword.xp6.xd2_qb)={vdd}
+.ic v(xword.d1_7)=0 v(xword.xp7.xd1_qb)={vdd}
+.ic v(xword.d2_7)={vdd} v(xword.xp7.xd2_qb)=0
+.ic v(xword.d1_8)={vdd} v(xword.xp8.xd1_qb)=0
+.ic v(xword.d2_8)=0 v(xword.xp8.xd2_qb)={vdd}
+.ic v(xword.d1_9)=0 v(xword.xp9.xd1_qb)={vdd}
+.ic v(xword.d2_9)={vdd} v(xword.xp9.xd2_qb)=0
+.ic v(xword.d1_10)={vdd} v(xword.xp10.xd1_qb)=0
+.ic v(xword.d2_10)=0 v(xword.xp10.xd2_qb)={vdd}
+.ic v(xword.d1_11)=0 v(xword.xp11.xd1_qb)={vdd}
+.ic v(xword.d2_11)={vdd} v(xword.xp11.xd2_qb)=0
+.ic v(xword.d1_12)={vdd} v(xword.xp12.xd1_qb)=0
+.ic v(xword.d2_12)=0 v(xword.xp12.xd2_qb)={vdd}
+.ic v(xword.d1_13)=0 v(xword.xp13.xd1_qb)={vdd}
+.ic v(xword.d2_13)={vdd} v(xword.xp13.xd2_qb)=0
+.ic v(xword.d1_14)={vdd} v(xword.xp14.xd1_qb)=0
+.ic v(xword.d2_14)=0 v(xword.xp14.xd2_qb)={vdd}
+.ic v(xword.d1_15)=0 v(xword.xp15.xd1_qb)={vdd}
+.ic v(xword.d2_15)={vdd} v(xword.xp15.xd2_qb)=0
 
 * -----------------------------------------------------------------------------
 * Run and figures
@@ -237,13 +181,13 @@ set digits = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 
 save v(vddm) v(wlin) v(we) v(wl) v(bl1_0) v(blb1_0)
 foreach d $digits
-  save v(xword.d1_{$d}) v(xword.xd1_{$d}.qb) v(xword.d2_{$d}) v(xword.xd2_{$d}.qb)
+  save v(xword.d1_{$d}) v(xword.xp{$d}.xd1_qb) v(xword.d2_{$d}) v(xword.xp{$d}.xd2_qb)
 end
 tran 20p 12n
 
 * digit 0 for the datasheet's timing diagram
 set filetype=ascii
-write write.raw v(we) v(wlin) v(wl) v(bl1_0) v(blb1_0) v(xword.d1_0) v(xword.xd1_0.qb)
+write write.raw v(we) v(wlin) v(wl) v(bl1_0) v(blb1_0) v(xword.d1_0) v(xword.xp0.xd1_qb)
 
 * even digits go to 0 (D1 low, D2 high), odd digits to 1
 let wl_norm = v(wlin) / v(vddm)
@@ -252,21 +196,21 @@ let split   = 2 * v(vddm)
 foreach d $evens
   let next   = 0.1 * v(vddm) - v(xword.d1_{$d})
   let margin = (margin + next - abs(margin - next)) / 2
-  let next   = v(xword.xd1_{$d}.qb) - v(xword.d1_{$d})
+  let next   = v(xword.xp{$d}.xd1_qb) - v(xword.d1_{$d})
   let split  = (split + next - abs(split - next)) / 2
   let next   = v(xword.d2_{$d}) - 0.9 * v(vddm)
   let margin = (margin + next - abs(margin - next)) / 2
-  let next   = v(xword.d2_{$d}) - v(xword.xd2_{$d}.qb)
+  let next   = v(xword.d2_{$d}) - v(xword.xp{$d}.xd2_qb)
   let split  = (split + next - abs(split - next)) / 2
 end
 foreach d $odds
   let next   = v(xword.d1_{$d}) - 0.9 * v(vddm)
   let margin = (margin + next - abs(margin - next)) / 2
-  let next   = v(xword.d1_{$d}) - v(xword.xd1_{$d}.qb)
+  let next   = v(xword.d1_{$d}) - v(xword.xp{$d}.xd1_qb)
   let split  = (split + next - abs(split - next)) / 2
   let next   = 0.1 * v(vddm) - v(xword.d2_{$d})
   let margin = (margin + next - abs(margin - next)) / 2
-  let next   = v(xword.xd2_{$d}.qb) - v(xword.d2_{$d})
+  let next   = v(xword.xp{$d}.xd2_qb) - v(xword.d2_{$d})
   let split  = (split + next - abs(split - next)) / 2
 end
 

@@ -11,7 +11,7 @@
 .include sleep_buffer.spice
 .include array_switch.spice
 .include driver_header.spice
-.include wl_clamp.spice
+.include vddp_decap.spice
 
 * The supply port is named VDDM. ngspice puts braces around a node named like
 * a .param (vdd) when it stands past the 99th node of an instance line, which
@@ -38,7 +38,7 @@
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B RST MLOFF VDDP
-+ VDDM VSS
++ VDDM VSS SLEEP_B
 
 * search lines, on the gated driver supply
 XSD1_0   SLIN1_0   SEGEN SL1_0   VDDP VSS segment_sl_driver
@@ -76,48 +76,15 @@ XSD2_15  SLIN2_15  SEGEN SL2_15  VDDP VSS segment_sl_driver
 
 * sense control
 XENG  MLEN   SEGEN  MLEN_L VDDM VSS segment_en_gate
-XEN   MLEN_L MLEN_B VDDM   VSS  en_driver
+XEN   MLEN_L MLEN_B VDDM   VSS  RST SLEEP_B en_driver
 XRSTG MLRST  SEGEN  RST_L  VDDM VSS segment_rst_gate
-XRST  RST_L  RST    VDDM   VSS  rst_driver
+XRST  RST_L  RST    VDDM   VSS  MLEN_L rst_driver
 
-* wires
-* SEGEN runs along the segment's driver column, as the local MLEN_B does.
+* SEGEN wire
+* SEGEN runs along the segment's driver column beside the local MLEN_B. The
+* search and control lines themselves cross the drawn leaves, which carry
+* their wire.
 XCSEGEN  SEGEN  VSS cparasitic c=14f
-XCMLEN_B MLEN_B VSS cparasitic c=14f
-XCRST    RST    VSS cparasitic c=14f
-XCMLOFF  MLOFF  VSS cparasitic c=14f
-XCSL1_0   SL1_0   VSS cparasitic c=14f
-XCSL1_1   SL1_1   VSS cparasitic c=14f
-XCSL1_2   SL1_2   VSS cparasitic c=14f
-XCSL1_3   SL1_3   VSS cparasitic c=14f
-XCSL1_4   SL1_4   VSS cparasitic c=14f
-XCSL1_5   SL1_5   VSS cparasitic c=14f
-XCSL1_6   SL1_6   VSS cparasitic c=14f
-XCSL1_7   SL1_7   VSS cparasitic c=14f
-XCSL1_8   SL1_8   VSS cparasitic c=14f
-XCSL1_9   SL1_9   VSS cparasitic c=14f
-XCSL1_10  SL1_10  VSS cparasitic c=14f
-XCSL1_11  SL1_11  VSS cparasitic c=14f
-XCSL1_12  SL1_12  VSS cparasitic c=14f
-XCSL1_13  SL1_13  VSS cparasitic c=14f
-XCSL1_14  SL1_14  VSS cparasitic c=14f
-XCSL1_15  SL1_15  VSS cparasitic c=14f
-XCSL2_0   SL2_0   VSS cparasitic c=14f
-XCSL2_1   SL2_1   VSS cparasitic c=14f
-XCSL2_2   SL2_2   VSS cparasitic c=14f
-XCSL2_3   SL2_3   VSS cparasitic c=14f
-XCSL2_4   SL2_4   VSS cparasitic c=14f
-XCSL2_5   SL2_5   VSS cparasitic c=14f
-XCSL2_6   SL2_6   VSS cparasitic c=14f
-XCSL2_7   SL2_7   VSS cparasitic c=14f
-XCSL2_8   SL2_8   VSS cparasitic c=14f
-XCSL2_9   SL2_9   VSS cparasitic c=14f
-XCSL2_10  SL2_10  VSS cparasitic c=14f
-XCSL2_11  SL2_11  VSS cparasitic c=14f
-XCSL2_12  SL2_12  VSS cparasitic c=14f
-XCSL2_13  SL2_13  VSS cparasitic c=14f
-XCSL2_14  SL2_14  VSS cparasitic c=14f
-XCSL2_15  SL2_15  VSS cparasitic c=14f
 
 .ends tcam64_search
 
@@ -151,24 +118,6 @@ XSLEEP SLEEP      SLEEP_GATE SLEEP_B   VDDM VSS sleep_buffer
 XARRAY SLEEP_GATE SLEEP_B    VDDA VSSA VDDM VSS array_switch
 XDRIVE SLEEP_GATE VDDP       VDDM               driver_header
 
-* word lines held low in sleep
-XWLC0   WL_0  SLEEP_GATE VSS wl_clamp
-XWLC1   WL_1  SLEEP_GATE VSS wl_clamp
-XWLC2   WL_2  SLEEP_GATE VSS wl_clamp
-XWLC3   WL_3  SLEEP_GATE VSS wl_clamp
-XWLC4   WL_4  SLEEP_GATE VSS wl_clamp
-XWLC5   WL_5  SLEEP_GATE VSS wl_clamp
-XWLC6   WL_6  SLEEP_GATE VSS wl_clamp
-XWLC7   WL_7  SLEEP_GATE VSS wl_clamp
-XWLC8   WL_8  SLEEP_GATE VSS wl_clamp
-XWLC9   WL_9  SLEEP_GATE VSS wl_clamp
-XWLC10  WL_10 SLEEP_GATE VSS wl_clamp
-XWLC11  WL_11 SLEEP_GATE VSS wl_clamp
-XWLC12  WL_12 SLEEP_GATE VSS wl_clamp
-XWLC13  WL_13 SLEEP_GATE VSS wl_clamp
-XWLC14  WL_14 SLEEP_GATE VSS wl_clamp
-XWLC15  WL_15 SLEEP_GATE VSS wl_clamp
-
 * -----------------------------------------------------------------------------
 * Drivers and line wires
 * -----------------------------------------------------------------------------
@@ -181,7 +130,7 @@ XSEARCH
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B RST MLOFF VDDP
-+ VDDM VSS
++ VDDM VSS SLEEP_B
 + tcam64_search
 
 * write enable repeater
@@ -205,7 +154,30 @@ XWRITE
 + BL2_4 BL2_5 BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11 BL2_12 BL2_13 BL2_14
 + BL2_15 BLB2_0 BLB2_1 BLB2_2 BLB2_3 BLB2_4 BLB2_5 BLB2_6 BLB2_7 BLB2_8
 + BLB2_9 BLB2_10 BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15 VDDP VSS
++ SLIN1_0 SLIN1_1 SLIN1_2 SLIN1_3 SLIN1_4 SLIN1_5 SLIN1_6 SLIN1_7 SLIN1_8
++ SLIN1_9 SLIN1_10 SLIN1_11 SLIN1_12 SLIN1_13 SLIN1_14 SLIN1_15 SLIN2_0
++ SLIN2_1 SLIN2_2 SLIN2_3 SLIN2_4 SLIN2_5 SLIN2_6 SLIN2_7 SLIN2_8 SLIN2_9
++ SLIN2_10 SLIN2_11 SLIN2_12 SLIN2_13 SLIN2_14 SLIN2_15 SLEEP_GATE VDDA VSSA
++ VDDM
 + write_periphery
+
+* driver supply decoupling, one capacitor a digit column as in the macro
+XDC0  VDDP VSS SLIN1_0 SLIN2_0 BL1_0 BLB1_0 BL2_0 BLB2_0 vddp_decap
+XDC1  VDDP VSS SLIN1_1 SLIN2_1 BL1_1 BLB1_1 BL2_1 BLB2_1 vddp_decap
+XDC2  VDDP VSS SLIN1_2 SLIN2_2 BL1_2 BLB1_2 BL2_2 BLB2_2 vddp_decap
+XDC3  VDDP VSS SLIN1_3 SLIN2_3 BL1_3 BLB1_3 BL2_3 BLB2_3 vddp_decap
+XDC4  VDDP VSS SLIN1_4 SLIN2_4 BL1_4 BLB1_4 BL2_4 BLB2_4 vddp_decap
+XDC5  VDDP VSS SLIN1_5 SLIN2_5 BL1_5 BLB1_5 BL2_5 BLB2_5 vddp_decap
+XDC6  VDDP VSS SLIN1_6 SLIN2_6 BL1_6 BLB1_6 BL2_6 BLB2_6 vddp_decap
+XDC7  VDDP VSS SLIN1_7 SLIN2_7 BL1_7 BLB1_7 BL2_7 BLB2_7 vddp_decap
+XDC8  VDDP VSS SLIN1_8 SLIN2_8 BL1_8 BLB1_8 BL2_8 BLB2_8 vddp_decap
+XDC9  VDDP VSS SLIN1_9 SLIN2_9 BL1_9 BLB1_9 BL2_9 BLB2_9 vddp_decap
+XDC10 VDDP VSS SLIN1_10 SLIN2_10 BL1_10 BLB1_10 BL2_10 BLB2_10 vddp_decap
+XDC11 VDDP VSS SLIN1_11 SLIN2_11 BL1_11 BLB1_11 BL2_11 BLB2_11 vddp_decap
+XDC12 VDDP VSS SLIN1_12 SLIN2_12 BL1_12 BLB1_12 BL2_12 BLB2_12 vddp_decap
+XDC13 VDDP VSS SLIN1_13 SLIN2_13 BL1_13 BLB1_13 BL2_13 BLB2_13 vddp_decap
+XDC14 VDDP VSS SLIN1_14 SLIN2_14 BL1_14 BLB1_14 BL2_14 BLB2_14 vddp_decap
+XDC15 VDDP VSS SLIN1_15 SLIN2_15 BL1_15 BLB1_15 BL2_15 BLB2_15 vddp_decap
 
 * -----------------------------------------------------------------------------
 * Words
@@ -221,7 +193,7 @@ XW0 WL_0
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_0
-+ TRIG_0 MLSO_0 VDDA VSSA VDDM VSS word
++ TRIG_0 MLSO_0 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW1 WL_1
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -233,7 +205,7 @@ XW1 WL_1
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_1
-+ TRIG_1 MLSO_1 VDDA VSSA VDDM VSS word
++ TRIG_1 MLSO_1 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW2 WL_2
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -245,7 +217,7 @@ XW2 WL_2
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_2
-+ TRIG_2 MLSO_2 VDDA VSSA VDDM VSS word
++ TRIG_2 MLSO_2 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW3 WL_3
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -257,7 +229,7 @@ XW3 WL_3
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_3
-+ TRIG_3 MLSO_3 VDDA VSSA VDDM VSS word
++ TRIG_3 MLSO_3 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW4 WL_4
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -269,7 +241,7 @@ XW4 WL_4
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_4
-+ TRIG_4 MLSO_4 VDDA VSSA VDDM VSS word
++ TRIG_4 MLSO_4 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW5 WL_5
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -281,7 +253,7 @@ XW5 WL_5
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_5
-+ TRIG_5 MLSO_5 VDDA VSSA VDDM VSS word
++ TRIG_5 MLSO_5 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW6 WL_6
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -293,7 +265,7 @@ XW6 WL_6
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_6
-+ TRIG_6 MLSO_6 VDDA VSSA VDDM VSS word
++ TRIG_6 MLSO_6 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW7 WL_7
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -305,7 +277,7 @@ XW7 WL_7
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_7
-+ TRIG_7 MLSO_7 VDDA VSSA VDDM VSS word
++ TRIG_7 MLSO_7 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW8 WL_8
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -317,7 +289,7 @@ XW8 WL_8
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_8
-+ TRIG_8 MLSO_8 VDDA VSSA VDDM VSS word
++ TRIG_8 MLSO_8 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW9 WL_9
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -329,7 +301,7 @@ XW9 WL_9
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST ML_9
-+ TRIG_9 MLSO_9 VDDA VSSA VDDM VSS word
++ TRIG_9 MLSO_9 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW10 WL_10
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -341,7 +313,7 @@ XW10 WL_10
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_10 TRIG_10 MLSO_10 VDDA VSSA VDDM VSS word
++ ML_10 TRIG_10 MLSO_10 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW11 WL_11
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -353,7 +325,7 @@ XW11 WL_11
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_11 TRIG_11 MLSO_11 VDDA VSSA VDDM VSS word
++ ML_11 TRIG_11 MLSO_11 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW12 WL_12
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -365,7 +337,7 @@ XW12 WL_12
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_12 TRIG_12 MLSO_12 VDDA VSSA VDDM VSS word
++ ML_12 TRIG_12 MLSO_12 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW13 WL_13
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -377,7 +349,7 @@ XW13 WL_13
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_13 TRIG_13 MLSO_13 VDDA VSSA VDDM VSS word
++ ML_13 TRIG_13 MLSO_13 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW14 WL_14
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -389,7 +361,7 @@ XW14 WL_14
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_14 TRIG_14 MLSO_14 VDDA VSSA VDDM VSS word
++ ML_14 TRIG_14 MLSO_14 VDDA VSSA VDDM VSS SLEEP_B word
 
 XW15 WL_15
 + BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
@@ -401,7 +373,7 @@ XW15 WL_15
 + SL1_0 SL1_1 SL1_2 SL1_3 SL1_4 SL1_5 SL1_6 SL1_7 SL1_8 SL1_9 SL1_10 SL1_11
 + SL1_12 SL1_13 SL1_14 SL1_15 SL2_0 SL2_1 SL2_2 SL2_3 SL2_4 SL2_5 SL2_6 SL2_7
 + SL2_8 SL2_9 SL2_10 SL2_11 SL2_12 SL2_13 SL2_14 SL2_15 MLEN_B MLOFF RST
-+ ML_15 TRIG_15 MLSO_15 VDDA VSSA VDDM VSS word
++ ML_15 TRIG_15 MLSO_15 VDDA VSSA VDDM VSS SLEEP_B word
 
 * -----------------------------------------------------------------------------
 * Dummy word

@@ -1,6 +1,8 @@
 * =============================================================================
 * word_sense.spice  Match line, compare stacks and sense amplifier
 * =============================================================================
+* The four bit lines of every digit cross the compare band, and SLEEP_B the
+* sense amplifier, on their way up the array.
 
 .include compare.spice
 .include sense_amp.spice
@@ -15,6 +17,13 @@
 + D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 D2_7 D2_8 D2_9 D2_10 D2_11 D2_12 D2_13
 + D2_14 D2_15
 + MLEN_B MLOFF MLRST ML G TRIG MLSO VDD VSS
++ BL1_0 BL1_1 BL1_2 BL1_3 BL1_4 BL1_5 BL1_6 BL1_7 BL1_8 BL1_9 BL1_10 BL1_11
++ BL1_12 BL1_13 BL1_14 BL1_15 BLB1_0 BLB1_1 BLB1_2 BLB1_3 BLB1_4 BLB1_5
++ BLB1_6 BLB1_7 BLB1_8 BLB1_9 BLB1_10 BLB1_11 BLB1_12 BLB1_13 BLB1_14 BLB1_15
++ BL2_0 BL2_1 BL2_2 BL2_3 BL2_4 BL2_5 BL2_6 BL2_7 BL2_8 BL2_9 BL2_10 BL2_11
++ BL2_12 BL2_13 BL2_14 BL2_15 BLB2_0 BLB2_1 BLB2_2 BLB2_3 BLB2_4 BLB2_5
++ BLB2_6 BLB2_7 BLB2_8 BLB2_9 BLB2_10 BLB2_11 BLB2_12 BLB2_13 BLB2_14 BLB2_15
++ SLEEP_B
 
 * digits
 XD0  ML SL1_0  SL2_0  D1_0  D2_0  VSS compare

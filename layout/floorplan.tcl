@@ -49,13 +49,16 @@ set row_pitch   [expr {$band_height + $pair_height}]
 set sense_x     [expr {$digits * $digit_pitch}]
 set sense_width 12.8
 
-set x_mlrst   0.6
+set x_mlen_b  0.8
 set x_vss     2.8
-set x_mlen_b  6.25
+set x_mlrst   6.25
 set x_mloff   8.45
 set x_sleep_b 9.65
 set x_vdd     11.6
 set strap_width 1.2
+
+# The dummy's TRIG rises from its amplifier to mloff_driver above it.
+set x_trig_dummy 9.05
 
 # -----------------------------------------------------------------------------
 # Column band

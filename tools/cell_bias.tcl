@@ -67,7 +67,7 @@ dict for {word digits} $pattern {
         set bits [dict get $coding [lindex $digits [expr {15 - $digit}]]]
         foreach half {1 2} bit $bits {
             set q  "$prefix.xw$word.d${half}_$digit"
-            set qb "$prefix.xw$word.xd${half}_$digit.qb"
+            set qb "$prefix.xw$word.xp$digit.xd${half}_qb"
             lassign [expr {$bit ? [list $qb $q] : [list $q $qb]}] low high
             puts $channel [format "BHOLD_%d_%d_%d %s %s I={cell_hold}*5m*ln(1+exp((0.1-v(%s)+v(%s))/5m))*v(hold)*v(hold)*v(hold)" \
                 $word $half $digit $low $high $high $low]

@@ -29,10 +29,10 @@ for {set word 0} {$word < 16} {incr word} {
     for {set digit 0} {$digit < 16} {incr digit} {
         lassign [dict get $coding [expr {($word + $digit) % 3}]] d1 d2
         foreach half {1 2} bit [list $d1 $d2] {
-            set cell "xmacro.xw$word.xd${half}_$digit"
-            set q    "xmacro.xw$word.d${half}_$digit"
-            puts $channel [format ".ic v(%s)=%s v(%s.qb)=%s" \
-                $q [level $bit] $cell [level [expr {!$bit}]]]
+            set q  "xmacro.xw$word.d${half}_$digit"
+            set qb "xmacro.xw$word.xp$digit.xd${half}_qb"
+            puts $channel [format ".ic v(%s)=%s v(%s)=%s" \
+                $q [level $bit] $qb [level [expr {!$bit}]]]
         }
     }
 }

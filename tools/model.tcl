@@ -285,6 +285,7 @@ proc model::spice {name fields parameters} {
         ".include [file join [environment PDK_ROOT] $stdcell]" \
         ".include [file join $root cells periphery.spice]" \
         ".include [file join $root cells load_word.spice]" \
+        ".include [file join $root cells sense_filler.spice]" \
         ".include [file join $root cells sleep_buffer.spice]" \
         ".include [file join $root cells driver_header.spice]"]
     dict for {parameter value} $parameters {

@@ -120,15 +120,15 @@ proc sleep_vectors::unreached {bits keys} {
 proc sleep_vectors::holds {} {
     set holds {VDDA xmacro.vdda VSSA xmacro.vssa VDDP xmacro.vddp}
     for {set word 0} {$word < 16} {incr word} {
-        lappend holds WL$word xmacro.wl_$word WLMID$word xmacro.xwrite.xwl$word.mid
+        lappend holds WL$word xmacro.wl_$word WLMID$word xmacro.xwrite.xwr$word.xdrv_mid
     }
     foreach half {1 2} {
         for {set digit 0} {$digit < 16} {incr digit} {
             set tag ${half}_$digit
             lappend holds BL$tag xmacro.bl$tag BLB$tag xmacro.blb$tag \
-                SL$tag xmacro.sl$tag SLMID$tag xmacro.xsearch.xsd$tag.mid
+                SL$tag xmacro.sl$tag SLMID$tag xmacro.xsearch.xsc$digit.xsd${half}_mid
             foreach inner {web wei datab nbl nblb} {
-                lappend holds [string toupper $inner]$tag xmacro.xwrite.xwd$tag.$inner
+                lappend holds [string toupper $inner]$tag xmacro.xwrite.xwc$digit.xwd${half}_$inner
             }
         }
     }
@@ -195,7 +195,7 @@ proc sleep_vectors::write {output} {
         for {set digit 0} {$digit < 16} {incr digit} {
             foreach half {1 2} bit [lindex $bits $digit] {
                 set q  "xmacro.xw$word.d${half}_$digit"
-                set qb "xmacro.xw$word.xd${half}_$digit.qb"
+                set qb "xmacro.xw$word.xp$digit.xd${half}_qb"
                 lassign [expr {$bit ? [list $q $qb] : [list $qb $q]}] high low
                 puts $channel [format "STIEH_%d_%d_%d xmacro.vdda %s hold 0 cell_tie" $word $half $digit $high]
                 puts $channel [format "STIEL_%d_%d_%d %s xmacro.vssa hold 0 cell_tie" $word $half $digit $low]

@@ -14,6 +14,7 @@ Wramsa model bench, match-line and dummy-line capacitance
 
 VDD vdd  0 {vdd}
 VSS vss  0 0
+VBL vbl  0 {vdd}
 VMW ml_w 0 pwl(0 0 0.2n 0 1.2n {vsw})
 VMD ml_d 0 pwl(0 0 0.2n 0 1.2n {vsw})
 
@@ -28,7 +29,11 @@ XW
 + vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
 + vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss
-+ vdd vss vss ml_w g_w trig_w mlso_w vdd vss word_sense
++ vdd vss vss ml_w g_w trig_w mlso_w vdd vss
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vss word_sense
 
 * dummy word, its MLOFF loaded by its own feed only
 XD

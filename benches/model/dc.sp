@@ -14,6 +14,7 @@ Wramsa model bench, switching point, start current, leakage and leg
 
 VDD  vdd     0 {vdd}
 VSS  vss     0 0
+VBL  vbl     0 {vdd}
 VSWP swp     0 0
 VLK  swp ml_leak 0
 VLG  swp ml_leg  0
@@ -30,7 +31,11 @@ XLEAK
 + vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
 + vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss
-+ vdd vss vss ml_leak g_leak trig_leak mlso_leak vdd vss word_sense
++ vdd vss vss ml_leak g_leak trig_leak mlso_leak vdd vss
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vss word_sense
 
 * digit 0 mismatched, feed off: one conducting leg beside the same leakage
 XLEG
@@ -38,7 +43,11 @@ XLEG
 + vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
 + vdd vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
 + vss vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss
-+ vdd vss vss ml_leg g_leg trig_leg mlso_leg vdd vss word_sense
++ vdd vss vss ml_leg g_leg trig_leg mlso_leg vdd vss
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vss word_sense
 
 * feed on, search lines and cells low so that no leg conducts
 XFEED
@@ -46,7 +55,11 @@ XFEED
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
-+ vss vss vss ml_feed g_feed trig_feed mlso_feed vdd vss word_sense
++ vss vss vss ml_feed g_feed trig_feed mlso_feed vdd vss
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vss word_sense
 
 * -----------------------------------------------------------------------------
 * Analysis

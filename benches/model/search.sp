@@ -25,7 +25,11 @@ Xk0
 + sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
 + vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss
-+ mlen_b mloff mlrst ml_k0 g_k0 trig_k0 mlso_k0 vdd vss word_sense
++ mlen_b mloff mlrst ml_k0 g_k0 trig_k0 mlso_k0 vdd vss
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl sleep_b word_sense
 
 Xk1
 + sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
@@ -33,7 +37,11 @@ Xk1
 + sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
 + vdd vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
 + vss vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss
-+ mlen_b mloff mlrst ml_k1 g_k1 trig_k1 mlso_k1 vdd vss word_sense
++ mlen_b mloff mlrst ml_k1 g_k1 trig_k1 mlso_k1 vdd vss
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl sleep_b word_sense
 
 Xk2
 + sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
@@ -41,7 +49,11 @@ Xk2
 + sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
 + vdd vss vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
 + vss vdd vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss
-+ mlen_b mloff mlrst ml_k2 g_k2 trig_k2 mlso_k2 vdd vss word_sense
++ mlen_b mloff mlrst ml_k2 g_k2 trig_k2 mlso_k2 vdd vss
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl sleep_b word_sense
 
 Xk16
 + sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
@@ -49,7 +61,11 @@ Xk16
 + sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss
 + vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd
-+ mlen_b mloff mlrst ml_k16 g_k16 trig_k16 mlso_k16 vdd vss word_sense
++ mlen_b mloff mlrst ml_k16 g_k16 trig_k16 mlso_k16 vdd vss
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl sleep_b word_sense
 
 XDUMMY
 + sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
@@ -68,70 +84,34 @@ XC2  mlso_k2  vss cparasitic c=3f
 XC16 mlso_k16 vss cparasitic c=3f
 
 * -----------------------------------------------------------------------------
-* Load rows
+* Rows not held
 * -----------------------------------------------------------------------------
-* Twelve, so that with four words and the dummy every line carries 17.
+* Four word rows are held, so 12 words stand in for the rest and every
+* line carries 17 rows. The held words get their cell pairs' share of the
+* search lines and their fillers. Bit lines sit at VBL, as precharged.
 
-XLOAD0
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD1
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD2
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD3
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD4
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD5
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD6
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD7
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD8
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD9
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD10
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
-XLOAD11
-+ sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11
-+ sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7
-+ sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15
-+ mlen_b mloff mlrst vdd vss load_row
+XLOAD
++ mlen_b mloff mlrst sleep_b vdd vss sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5
++ sl1_6 sl1_7 sl1_8 sl1_9 sl1_10 sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0
++ sl2_1 sl2_2 sl2_3 sl2_4 sl2_5 sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12
++ sl2_13 sl2_14 sl2_15 vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl load_word words=12
+
+XPAIRS
++ vss sl1_0 sl1_1 sl1_2 sl1_3 sl1_4 sl1_5 sl1_6 sl1_7 sl1_8 sl1_9 sl1_10
++ sl1_11 sl1_12 sl1_13 sl1_14 sl1_15 sl2_0 sl2_1 sl2_2 sl2_3 sl2_4 sl2_5
++ sl2_6 sl2_7 sl2_8 sl2_9 sl2_10 sl2_11 sl2_12 sl2_13 sl2_14 sl2_15 vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
++ vbl vbl vbl vbl vbl load_pairs rows=4
+
+XFILL0 mlen_b mloff mlrst sleep_b vdd vss sense_filler
+XFILL1 mlen_b mloff mlrst sleep_b vdd vss sense_filler
+XFILL2 mlen_b mloff mlrst sleep_b vdd vss sense_filler
+XFILL3 mlen_b mloff mlrst sleep_b vdd vss sense_filler
 
 * -----------------------------------------------------------------------------
 * Analysis
