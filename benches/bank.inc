@@ -23,7 +23,7 @@
 * -----------------------------------------------------------------------------
 * The search-line drivers sit behind the segment's driver header.
 
-XDRIVE SLEEP_GATE VDDP VDDM driver_header
+XDRIVE SLEEP_GATE VDDP VDDM VSS VDDM VSS driver_header
 
 XSEARCH
 + SLIN1_0 SLIN1_1 SLIN1_2 SLIN1_3 SLIN1_4 SLIN1_5 SLIN1_6 SLIN1_7 SLIN1_8

@@ -114,7 +114,7 @@ XBD2_15  data2_15  datab  vsup vss sg13g2_buf_1
 * supply, since no cell is written here.
 
 XSLEEP sleep_in sleep_gate sleep_b vsup vss sleep_buffer
-XDRIVE sleep_gate vddp vsup driver_header
+XDRIVE sleep_gate vddp vsup vss vsup vss driver_header
 
 XSEARCH
 + slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8

@@ -183,7 +183,7 @@ XBSLEEP     sleep     vss         vio vss sg13g2_buf_1
 
 XSLEEP sleep sleep_gate sleep_b vdda vss sleep_buffer
 XARRAY sleep_gate sleep_b rail_vdda rail_vssa vdda vss array_switch
-XDRIVE sleep_gate rail_vddp vdda driver_header
+XDRIVE sleep_gate rail_vddp vdda vss rail_vdda rail_vssa driver_header
 
 XSEARCH
 + slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8

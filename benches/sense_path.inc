@@ -76,7 +76,7 @@ XBS2_15 sl2_in_15 vdda    vdda vss sg13g2_buf_1
 * search half and the compare bands sit at VBL, as precharged.
 
 XSLEEP sleep_in sleep_gate sleep_b vdda vss sleep_buffer
-XDRIVE sleep_gate vddp vdda driver_header
+XDRIVE sleep_gate vddp vdda vss vdda vss driver_header
 
 XSEARCH
 + sl1_in_0 sl1_in_1 sl1_in_2 sl1_in_3 sl1_in_4 sl1_in_5 sl1_in_6 sl1_in_7

@@ -80,7 +80,7 @@ XBD2_15   DATA2_15  EVEN_S VCTL VSS sg13g2_buf_1
 
 XSLEEP SLEEP SLEEP_GATE SLEEP_B VDDM VSS sleep_buffer
 XARRAY SLEEP_GATE SLEEP_B VDDA VSSA VDDM VSS array_switch
-XDRIVE SLEEP_GATE VDDP VDDM driver_header
+XDRIVE SLEEP_GATE VDDP VDDM VSS VDDA VSSA driver_header
 
 * -----------------------------------------------------------------------------
 * Write path

@@ -45,7 +45,7 @@
 
 XSLEEP  SLEEP      SLEEP_GATE SLEEP_B   VDD_ON    VSS sleep_buffer
 XARRAY  SLEEP_GATE SLEEP_B    VDDA VSSA VDD_ARRAY VSS array_switch
-XDRIVE  SLEEP_GATE VDDP       VDD_DRIVE             driver_header
+XDRIVE  SLEEP_GATE VDDP       VDD_DRIVE VSS VDDA VSSA driver_header
 
 * -----------------------------------------------------------------------------
 * Drivers

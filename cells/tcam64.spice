@@ -116,7 +116,7 @@ XCSEGEN  SEGEN  VSS cparasitic c=14f
 
 XSLEEP SLEEP      SLEEP_GATE SLEEP_B   VDDM VSS sleep_buffer
 XARRAY SLEEP_GATE SLEEP_B    VDDA VSSA VDDM VSS array_switch
-XDRIVE SLEEP_GATE VDDP       VDDM               driver_header
+XDRIVE SLEEP_GATE VDDP       VDDM VSS VDDA VSSA driver_header
 
 * -----------------------------------------------------------------------------
 * Drivers and line wires

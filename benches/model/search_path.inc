@@ -27,7 +27,7 @@ XBSLP sleep_in vss     vdd vss sg13g2_buf_1
 * The search-line drivers sit behind the macro's driver header, SLEEP low.
 
 XSLEEP sleep_in sleep_gate sleep_b vdd vss sleep_buffer
-XDRIVE sleep_gate vddp vdd driver_header
+XDRIVE sleep_gate vddp vdd vss vdd vss driver_header
 
 XSEARCH
 + vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vdd vss vss vdd vss
