@@ -14,7 +14,7 @@ COSIM   := build/cosim/function_top.vvp
 RTL     := rtl/tcam_ctrl.sv
 SEQ     := benches/cosim/function_seq.sv benches/cosim/function_top.sv
 
-.PHONY: all build layout function crossings flow test test-tcl test-model model-sleep-test test-ctrl reset-test logic-test signoff check-extracted clean
+.PHONY: all build layout function crossings flow test test-tcl test-model model-sleep-test test-ctrl reset-test logic-test signoff check-extracted load-word check-load-word line-loads clean
 
 # -----------------------------------------------------------------------------
 # Default: build, then the function bench at the typical corner
@@ -47,17 +47,23 @@ $(COSIM): $(RTL) $(SEQ)
 	$(IVERILOG) -g2012 -Wall -s function_top -o $@ $(RTL) $(SEQ)
 
 # -----------------------------------------------------------------------------
-# Drawn sense core
+# Drawn leaves
 # -----------------------------------------------------------------------------
-# Redrawn on every call, because its sizes come from the cells' SPICE files.
+# Redrawn on every call, because their sizes come from the cells' SPICE files.
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+LEAVES := word_sense dummy_sense sense_filler bitcell cell_pair wl_row \
+          sl_column vddp_decap write_column en_driver rst_driver \
+          sleep_buffer array_switch driver_header
 
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
-	test -s build/layout/word_sense.gds && test -s build/layout/dummy_sense.gds
+	@for leaf in $(LEAVES); do \
+	  test -s build/layout/$$leaf.gds || { echo "layout/core.tcl wrote no $$leaf.gds"; exit 1; }; \
+	done
 
 function: build layout
 	$(SIGNOFF) sim signoff/wramsa.toml function --corner tt
@@ -77,13 +83,13 @@ CROSSINGS := pvt cap_wcs cap_bcs sleep
 
 crossings: build layout
 	mkdir -p build/crossings
-	$(SIGNOFF) extract signoff/core.toml word_sense dummy_sense
+	$(SIGNOFF) extract signoff/core.toml $(LEAVES)
 	@for variant in hrhc lrlc; do \
 	  echo "== extract $$variant"; \
 	  WRAMSA_EXTRACT=$$variant $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) \
 	    crossings/extract.tcl < /dev/null > build/crossings/extract_$$variant.log 2>&1 \
 	    || { tail -5 build/crossings/extract_$$variant.log; exit 1; }; \
-	  for cell in word_sense dummy_sense; do \
+	  for cell in $(LEAVES); do \
 	    $(TCLSH) crossings/same_devices.tcl $$cell build/extracted/$$cell.spice \
 	      build/crossings/extract/$$variant/$$cell.spice || exit 1; \
 	  done; \
@@ -107,10 +113,11 @@ flow:
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: test-tcl test-model model-sleep-test test-ctrl reset-test signoff
+test: test-tcl test-model model-sleep-test test-ctrl reset-test check-load-word signoff
 
 test-tcl:
 	$(TCLSH) tests/margin.test
+	$(TCLSH) tests/line_load.test
 	$(TCLSH) tests/hold_margin.test
 	$(TCLSH) tests/sleep_vectors.test
 	$(TCLSH) tests/datasheet.test
@@ -152,28 +159,67 @@ signoff: build layout
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 	$(MAKE) -s check-extracted
+	$(MAKE) -s line-loads
 	$(MAKE) -s check-datasheet
 
 # signoff's report of a configuration of kind models says "on the schematic"
-# for every row, also where a bench simulated the extracted drawn cells. The
-# run folders of signoff/wramsa.toml are read instead: every run of a bench
-# that holds the sense path must carry both cells as Magic extracted them.
+# for every row, also where a bench simulated the extracted drawn leaves. The
+# run folders of signoff/wramsa.toml are read instead: in every run of every
+# bench, each drawn leaf that the run holds must be the netlist Magic
+# extracted, and every run of a bench that holds the sense path must hold
+# word_sense and dummy_sense.
 
-DRAWN_BENCHES := function sense mismatch hold bank power leakage model sleep
+DRAWN_BENCHES := function sense mismatch hold bank power leakage model sleep droop
 
 check-extracted:
+	@runs=0; for cells in build/signoff/wramsa/spec/*/*/cells.spice; do \
+	  test -f "$$cells" || { echo "no run in build/signoff/wramsa"; exit 1; }; \
+	  for leaf in $(LEAVES); do \
+	    if grep -qi "^\.subckt $$leaf " "$$cells"; then \
+	      grep -q "^\* $$leaf, extracted by Magic" "$$cells" \
+	        || { echo "$$cells: $$leaf is not the extracted netlist"; exit 1; }; \
+	    fi; \
+	  done; \
+	  runs=$$((runs + 1)); \
+	done; \
+	echo "every drawn leaf in all $$runs runs is extracted"
 	@for bench in $(DRAWN_BENCHES); do \
 	  runs=0; \
 	  for cells in build/signoff/wramsa/spec/$$bench/*/cells.spice; do \
 	    test -f "$$cells" || { echo "no run of bench $$bench in build/signoff/wramsa"; exit 1; }; \
-	    for cell in word_sense dummy_sense; do \
-	      grep -q "^\* $$cell, extracted by Magic" "$$cells" \
-	        || { echo "$$cells: $$cell is not the extracted netlist"; exit 1; }; \
+	    held=""; \
+	    for leaf in $(LEAVES); do \
+	      grep -q "^\* $$leaf, extracted by Magic" "$$cells" && held="$$held $$leaf"; \
 	    done; \
+	    case "$$held" in *word_sense*dummy_sense*) ;; \
+	      *) echo "$$cells: the sense rows are not both extracted"; exit 1;; esac; \
 	    runs=$$((runs + 1)); \
 	  done; \
-	  echo "$$bench: word_sense and dummy_sense extracted in all $$runs runs"; \
+	  echo "$$bench: all $$runs runs hold$$held extracted"; \
 	done
+
+# -----------------------------------------------------------------------------
+# Stand-in rows
+# -----------------------------------------------------------------------------
+# load_word.spice carries one word row's share of every line, measured on the
+# extracted leaves. make load-word rewrites it, naming RUN; check-load-word,
+# part of make test, fails when the leaves have moved since.
+
+STAND_IN := cell_pair word_sense sense_filler
+
+load-word: layout
+	@test -n "$(RUN)" || { echo "RUN must name the run, e.g. RUN=\"make load-word on 1e4155f\""; exit 1; }
+	$(SIGNOFF) extract signoff/core.toml $(STAND_IN)
+	$(TCLSH) tools/line_load.tcl write cells/load_word.spice build/extracted "$(RUN)"
+
+# The wire capacitance of a search line, a bit line and MLEN_B in the sense,
+# function and power runs of the last sign-off, against the macro's own.
+line-loads:
+	$(TCLSH) tools/line_load.tcl compare build/signoff/wramsa/spec
+
+check-load-word: layout
+	$(SIGNOFF) extract signoff/core.toml $(STAND_IN)
+	$(TCLSH) tools/line_load.tcl check cells/load_word.spice build/extracted
 
 # -----------------------------------------------------------------------------
 # Datasheet tables and plots

@@ -356,11 +356,52 @@ proc line_load::check_load {file directory} {
 }
 
 # -----------------------------------------------------------------------------
+# Benches against the whole macro
+# -----------------------------------------------------------------------------
+# The wire capacitance on one search line, one bit line and MLEN_B as the
+# sense, function and power runs at tt hold them, and as the macro alone
+# holds them: tcam16x16 built from the power run's extracted leaves with
+# nothing of the bench around it. The sense deck holds its bit lines at a
+# source, so it carries none of them.
+
+proc line_load::compare {spec} {
+    set nets {
+        sense    {sl1_0 - mlen_b}
+        function {sl1_0 bl1_0 mlen_b}
+        power    {xmacro.sl1_0 xmacro.bl1_0 xmacro.mlen_b}
+    }
+    set table {}
+    dict for {bench names} $nets {
+        set deck [file join $spec $bench tt run.sp]
+        if {![file exists $deck]} {error "no run of bench $bench at tt: $deck"}
+        set netlist [read_netlist $deck]
+        if {$bench eq "power"} {
+            set macro $netlist
+            set ports [dict get $netlist subckts tcam16x16_domains ports]
+            dict set macro top [list [list X $ports tcam16x16_domains {} xmacro]]
+            dict set table macro [lmap name $names {carried $macro $name}]
+        }
+        dict set table $bench [lmap name $names {
+            expr {$name eq "-" ? "-" : [carried $netlist $name]}
+        }]
+    }
+    set lines [list [format "%-10s %10s %10s %10s" "" "SL1_0" "BL1_0" "MLEN_B"]]
+    foreach bench {sense function power macro} {
+        set row [format "%-10s" $bench]
+        foreach value [dict get $table $bench] {
+            append row [expr {$value eq "-" ? [format " %10s" "at a source"] : [format " %7.2f fF" [expr {$value * 1e15}]]}]
+        }
+        lappend lines $row
+    }
+    join $lines \n
+}
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
 if {[info exists argv0] && [file tail $argv0] eq "line_load.tcl"} {
-    set usage "usage: tclsh tools/line_load.tcl write OUTPUT EXTRACTED RUN | check FILE EXTRACTED | carried DECK NET ..."
+    set usage "usage: tclsh tools/line_load.tcl write OUTPUT EXTRACTED RUN | check FILE EXTRACTED | carried DECK NET ... | compare SPEC"
     if {[catch {
         switch -- [lindex $argv 0] {
             write {
@@ -386,6 +427,11 @@ if {[info exists argv0] && [file tail $argv0] eq "line_load.tcl"} {
                 foreach net [lrange $argv 2 end] {
                     puts [format "%s = %.2f fF" $net [expr {[line_load::carried $netlist $net] * 1e15}]]
                 }
+            }
+            compare {
+                if {$argc != 2} {error $usage}
+                puts "Wire capacitance of three lines, device capacitance excluded:"
+                puts [line_load::compare [lindex $argv 1]]
             }
             default {error $usage}
         }
