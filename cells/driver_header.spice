@@ -6,11 +6,13 @@
 
 .subckt driver_header SLEEP VDDP VDD VSS VDDA VSSA
 
-* The decoupling on VDDP (vddp_decap, 1.2 pF in each digit column) carries
-* a search's or a precharge's charge, and the header only restores it within
-* the 10 ns slot. At 24 um and 1.2 pF a column, VDDP fell 8.2% of VDD at
-* ss_hot in a precharge; at 64 um it is held near 6.5%, for about 0.1 uA
-* more standby at ff_hot (2.4 nA/um of off current at L 0.3 um).
-XMPH VDDP SLEEP VDD VDD sg13_lv_pmos w=64.0u l=0.3u ng=16
+* The decoupling on VDDP (vddp_decap, 0.78 pF in each digit column) carries
+* a search's or a precharge's charge, and the header restores it within the
+* slot and charges it at wake-up. At 64 um and 1.2 pF a column, VDDP fell 7.0%
+* of VDD in a precharge at ss_hot but took over 10 ns to come within 30 mV of
+* VDD after sleep. At 128 um and 0.78 pF it falls about 6.7% and recovers
+* about three times faster, for 0.12 uA more standby at ff_hot (1.9 nA/um of
+* off current at L 0.3 um, the lowest for its drive of the lengths tried).
+XMPH VDDP SLEEP VDD VDD sg13_lv_pmos w=128.0u l=0.3u ng=32
 
 .ends driver_header

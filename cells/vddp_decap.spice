@@ -7,6 +7,6 @@
 
 .subckt vddp_decap VDDP VSS SLIN1 SLIN2 BL1 BLB1 BL2 BLB2
 
-XMC VDDP VSS VDDP VDDP sg13_lv_pmos w=50.0u l=2.0u   ; 1.2 pF, a sixteenth of the decoupling
+XMC VDDP VSS VDDP VDDP sg13_lv_pmos w=32.0u l=2.0u ng=16   ; 0.78 pF, a sixteenth of the decoupling, in 2 um fingers across the digit
 
 .ends vddp_decap
