@@ -595,6 +595,19 @@ proc strap_stack {x y} {
     }
 }
 
+# Rails, ties and well of a block, the VSS rail ending at right and the VDD
+# rail running on to its strap
+proc block_rails {top right vss vdd} {
+    set left $::sense_left
+    rect m1 [expr {$left - 0.4}] [expr {$vss - 0.4}] $right $vss
+    tie p [expr {$left - 0.3}] [expr {$vss - 0.35}] [expr {$right - 0.1}] [expr {$vss - 0.05}]
+    rect m1 [expr {$left - 0.4}] $vdd [expr {$::x_vdd + 0.6}] [expr {$vdd + 0.4}]
+    tie n [expr {$left - 0.3}] [expr {$vdd + 0.05}] [expr {$::x_vdd + 0.5}] [expr {$vdd + 0.35}]
+    rect nwell [expr {$left - 0.7}] [expr {$top - 0.31}] [expr {$::x_vdd + 0.8}] [expr {$vdd + 0.65}]
+    strap_stack $::x_vss [expr {$vss - 0.2}]
+    strap_stack $::x_vdd [expr {$vdd + 0.2}]
+}
+
 # A row of inverters, each entry an nMOS, its pMOS and the contact column of
 # both, counted in contact pitches. Returns the rail heights.
 proc driver_block {spice cell stages} {
@@ -628,14 +641,7 @@ proc driver_block {spice cell stages} {
         }
         set right [expr {max($right, [contact $n $fingers] + 0.5)}]
     }
-    set left $::sense_left
-    rect m1 [expr {$left - 0.4}] [expr {$vss - 0.4}] $right $vss
-    tie p [expr {$left - 0.3}] [expr {$vss - 0.35}] [expr {$right - 0.1}] [expr {$vss - 0.05}]
-    rect m1 [expr {$left - 0.4}] $vdd [expr {$::x_vdd + 0.6}] [expr {$vdd + 0.4}]
-    tie n [expr {$left - 0.3}] [expr {$vdd + 0.05}] [expr {$::x_vdd + 0.5}] [expr {$vdd + 0.35}]
-    rect nwell [expr {$left - 0.7}] [expr {$top - 0.31}] [expr {$::x_vdd + 0.8}] [expr {$vdd + 0.65}]
-    strap_stack $::x_vss [expr {$vss - 0.2}]
-    strap_stack $::x_vdd [expr {$vdd + 0.2}]
+    block_rails $top $right $vss $vdd
     dict create vss $vss vdd $vdd top $top
 }
 
@@ -664,37 +670,99 @@ proc stage_gate {name index} {
 }
 
 # en_driver --------------------------------------------------------------------
+# The stages are drawn for wide multi-finger devices, and the nMOS and pMOS
+# of a stage need not have the same number of fingers. Sources sit on the
+# even contact columns of a stage and outputs on the odd ones, so that the
+# smaller device takes the first columns. Every output column is strapped
+# straight across the channel, and the fingers are joined by a poly bar
+# instead, which is contacted in the free column left of the stage.
 
-set en [driver_block en_driver en_driver_core {XMN1 XMP1 0  XMN2 XMP2 3  XMN3 XMP3 6}]
+proc stage_fingers {n p} {
+    expr {max([dict get $::fingers $n], [dict get $::fingers $p])}
+}
+
+# A chain of such stages, each entry an nMOS, its pMOS and the track of its
+# gate. Each stage starts two pitches after the last contact of the one
+# before and drives the next gate on Metal1 at that gate's track.
+proc chain_block {spice cell stages} {
+    load $cell
+    set top 1.0
+    set column 0
+    set wn 0
+    set wp 0
+    foreach {n p track} $stages {
+        put_mos $spice $n 0 $top
+        set x [expr {$::sense_left + $column * [pitch $n]}]
+        shift $n $x 0
+        put_mos $spice $p $x $top
+        set wn [expr {max($wn, [size $spice $n w])}]
+        set wp [expr {max($wp, [size $spice $p w])}]
+        incr column [expr {[stage_fingers $n $p] + 2}]
+    }
+    set vss [expr {-$wn - 0.3}]
+    set vdd [expr {$top + $wp + 0.3}]
+
+    set right 0
+    foreach {n p track} $stages {
+        set fingers [stage_fingers $n $p]
+        set y [track_y $track]
+        set half [expr {[size $spice $n l] / 2}]
+
+        # Fingers, bar and gate contact. A finger that one device lacks
+        # stops at the bar.
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set x [gate $n $finger]
+            set y1 [expr {$finger < [dict get $::fingers $n] ? 0.1 : $y - 0.1}]
+            set y2 [expr {$finger < [dict get $::fingers $p] ? $top - 0.1 : $y + 0.1}]
+            rect poly [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+        }
+        set pad [contact $n -1]
+        rect poly $pad [expr {$y - 0.1}] [expr {[gate $n [expr {$fingers - 1}]] + $half}] \
+            [expr {$y + 0.1}]
+        gate_contact $pad $y
+
+        # Sources to the rails, outputs across the channel
+        for {set index 0} {$index <= $fingers} {incr index} {
+            set x [contact $n $index]
+            if {$index % 2} {
+                rect m1 [expr {$x - 0.13}] -0.1 [expr {$x + 0.13}] [expr {$top + 0.1}]
+                continue
+            }
+            if {$index <= [dict get $::fingers $n]} {drop $x $vss -0.1}
+            if {$index <= [dict get $::fingers $p]} {drop $x [expr {$top + 0.1}] $vdd}
+        }
+        set right [expr {max($right, [contact $n $fingers] + 0.5)}]
+    }
+
+    # Each output to the next gate
+    foreach {n p -} [lrange $stages 0 end-3] {next - track} [lrange $stages 3 end] {
+        set y [track_y $track]
+        rect m1 [expr {[contact $n 1] - 0.13}] [expr {$y - 0.105}] \
+            [contact $next -1] [expr {$y + 0.105}]
+    }
+
+    block_rails $top $right $vss $vdd
+    dict create vss $vss vdd $vdd top $top
+}
+
+set en [chain_block en_driver en_driver_core {XMN1 XMP1 0  XMN2 XMP2 0  XMN3 XMP3 1}]
 set top [dict get $en top]
 
 # IN on track 0 from the MLEN_B line
-stage_gate XMN1 0
-via 1 [gate XMN1] [track_y 0] v h
-lane 0 [list [gate XMN1] $x_mlen_b]
+set in_x [contact XMN1 -1]
+via 1 $in_x [track_y 0] v h
+lane 0 [list $in_x $x_mlen_b]
 line_stack $x_mlen_b [track_y 0] -1
 
-# MID on Metal1 to the middle stage
-set mid_x [strap [contact XMN1 1] 1 [size en_driver XMN1 w] $top]
-stage_gate XMN2 0
-rect m1 [expr {$mid_x - 0.08}] [expr {[track_y 0] - 0.105}] \
-    [expr {[gate XMN2] + 0.105}] [expr {[track_y 0] + 0.105}]
-
-# MIDB on track 1 to the output stage
-set midb [strap [contact XMN2 1] 1 [size en_driver XMN2 w] $top]
-via 1 $midb [track_y 1] v h
-stage_gate XMN3 1
-via 1 [gate XMN3] [track_y 1] v h
-lane 1 [list $midb [gate XMN3]]
-
-# OUT on track 2 up the MLEN_B line
+# OUT joined under the output stage's bar, up the MLEN_B line on track 2
 set outs {}
-foreach index {0 2} d {-1 1} {
-    set x [strap [contact XMN3 $index] $d [size en_driver XMN3 w] $top]
-    via 1 $x [track_y 2] v h
-    lappend outs $x
+for {set index 1} {$index <= [stage_fingers XMN3 XMP3]} {incr index 2} {
+    lappend outs [contact XMN3 $index]
 }
-lane 2 [list {*}$outs $x_mlen_b]
+rect m1 [expr {[lindex $outs 0] - 0.13}] [expr {[track_y 0] - 0.105}] \
+    [expr {[lindex $outs end] + 0.13}] [expr {[track_y 0] + 0.105}]
+via 1 [lindex $outs 0] [track_y 2] v h
+lane 2 [list [lindex $outs 0] $x_mlen_b]
 line_stack $x_mlen_b [track_y 2] 1
 
 # The VSS rail meets the bottom rail of sl_column, and SLEEP_B crosses the
