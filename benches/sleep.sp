@@ -339,7 +339,7 @@ foreach w $words
     end
   end
 end
-option reltol=1e-3
+option reltol=5e-4
 stop when time > $&thold_on
 tran 20p $&tend 0 2n
 foreach node $holds
