@@ -284,10 +284,10 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * -----------------------------------------------------------------------------
 * rst_n is released at 2.52 ns. The controller's reset synchroniser lets go
 * after the clock edge at 6.25 ns, and a reset is followed by the wake-up
-* count, so req_ready rises at 11.25 ns and the first e0 is the edge at
-* 13.75 ns. Each operation takes one 10 ns slot: four writes, then twelve
-* searches. The result of search k is registered at e1 of the slot after it
-* and is read 5 ns later, at 71.25 + 10 (k - 1) ns.
+* count of three cycles, so req_ready rises at 13.75 ns and the first e0 is
+* the edge at 16.25 ns. Each operation takes one 10 ns slot: four writes,
+* then twelve searches. The result of search k is registered at e1 of the slot after it
+* and is read 5 ns later, at 73.75 + 10 (k - 1) ns.
 *
 * d_cosim gives the controller's outputs as low at the operating point, before
 * Icarus has applied the reset, so each match line, its feed nodes and its
@@ -304,9 +304,15 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * least 0.8 VDD). If any is not, correct is set to 0.
 
 * The KLU solver took the ss_cold run from 19.0 to 9.2 min of CPU with the
-* same figures.
-.options num_threads=1 klu
-.tran 20p 185n
+* same figures. With the leaves extracted, the transient operating point at
+* ss_cold also failed, on a singular matrix at a floating feed node, until
+* gshunt gave every node 1 fA/V to ground, as in the sleep bench (tree of
+* 52e5e21; 48 of 48 then).
+.options num_threads=1 klu gshunt=1e-15
+* The step may grow to 100 ps between edges, where the truncation error
+* allows it, which took the tt run from 597 to 449 s of CPU with every
+* result the same (signoff sim at tt on the tree of 52e5e21).
+.tran 20p 187.5n 0 100p
 
 .control
 set num_threads=1
@@ -364,7 +370,7 @@ echo "latch_ns = $&latch_ns"
 let correct = 0
 let key = 1
 repeat 12
-  let t_read = 71.25n + (key - 1) * 10n
+  let t_read = 73.75n + (key - 1) * 10n
   meas tran flag0  find v(match0_a)     at=$&t_read
   meas tran flag1  find v(match1_a)     at=$&t_read
   meas tran hit    find v(hit_a)        at=$&t_read

@@ -144,7 +144,9 @@ XFF15 q15 qn15 vss mlso_15 vctl vctl vss sg13g2_dfrbp_1
 * noopiter goes straight to gmin stepping.
 
 .options num_threads=1 noopiter klu
-.tran 20p 30n
+* The step may grow to 100 ps between edges, which took the run from 413 to
+* 315 s of CPU and moved power_mw by 0.06% (tree of 52e5e21).
+.tran 20p 30n 0 100p
 
 .control
 set num_threads=1

@@ -29,7 +29,10 @@ Wramsa sense path, matched, one-digit-miss and dummy word
 .csparam vsup = {vdd}
 .save v(mlen) v(mloff) v(ml_match) v(trig_match) v(mlso_match) v(ml_miss)
 + v(trig_miss) v(g_miss) i(vmis)
-.tran 20p 11n
+* The step may grow to 50 ps between edges. At ss_hot that moved the search
+* time by 0.4 ps and cut the transient by a sixth (tree of 52e5e21); at
+* 100 ps it moved by 7 ps.
+.tran 20p 11n 0 50p
 
 .control
 set num_threads=1
@@ -50,7 +53,9 @@ set filetype=ascii
 write sense.raw v(trig_match) v(trig_miss) v(mloff)
 
 * static switching point of the miss word
-dc iprb 0 400u 2u
+* G falls steeply as ML crosses V_SW, and steps of 2 uA read V_SW 5 mV
+* high against 1 uA and 0.5 uA (a mismatch sample at ss_cold).
+dc iprb 0 400u 1u
 let vhalf = vsup/2
 meas dc v_sw find v(ml_miss) when v(g_miss)=$&vhalf fall=1
 setplot tran1

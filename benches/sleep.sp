@@ -19,7 +19,7 @@ Wramsa sleep bench, two words written, slept from the balance, woken and searche
 * The cell ties open at tties. Writes at tw1 to tw4 (WE and data at tw, WL
 * from tw + twl for twh), SLEEP raised at tsleep with the clock stopped, the
 * holds closed from thold_on to thold_off, the drift window from twin_open
-* to twake, SLEEP lowered at twake and the first key 10 ns later, as
+* to twake, SLEEP lowered at twake and the first key 12.5 ns later, as
 * WAKE_CYCLES allows. Key n reaches the search lines at tsn while MLRST is
 * high, MLEN rises at tsn + ten and the flags are read at tsn + tread.
 
@@ -31,9 +31,9 @@ Wramsa sleep bench, two words written, slept from the balance, woken and searche
 .param thold_off = 27.5n
 .param twin_open = 30n
 .param twake     = 70n
-.param ts1 = 80n  ts2 = 84n  ts3 = 88n  ts4 = 92n
+.param ts1 = 82.5n  ts2 = 86.5n  ts3 = 90.5n  ts4 = 94.5n
 .param ten = 1n   tread = 3.5n tmlen = 3.6n
-.param tend = 96n
+.param tend = 98.5n
 
 .csparam twin_open  = {twin_open}
 .csparam twin_close = {twake-0.1n}
@@ -204,14 +204,15 @@ XFF15 q15 qn15 vss mlso_15 vctl vctl vss sg13g2_dfrbp_1
 * so that each write flips every one of their cells.
 *
 * From thold_on to thold_off the rails, VDDP and every line and inner node
-* of the drivers on VDDP are held at their balance levels through 1 ohm.
+* of the drivers on VDDP are held at their balance levels through 100 ohm.
 * The deck closes and opens the holds between time steps, because 67
 * behavioural holds faded in the transient tripled its Newton iterations.
 * The driver domain is held too, because its lines and inner nodes fall from
 * their awake levels by leakage alone. With the rails and bit lines held
 * alone, and before the word lines were clamped, the word lines sat at 0 V
 * against 48 mV at the balance, and VDDA and VSSA drifted by 16 mV in the
-* window at ff_hot.
+* window at ff_hot. Through 1 ohm, the transient resumed at ff_hot with the
+* drawn leaves stopped on too many iterations as the holds closed.
 
 .model cell_tie sw vt=0.5 vh=0 ron=10k roff=1e15
 VHOLD hold 0 dc 1 pwl(0 1 {tties} 1 {tties+50p} 0)
@@ -343,7 +344,7 @@ option reltol=5e-4
 stop when time > $&thold_on
 tran 20p $&tend 0 2n
 foreach node $holds
-  alter rf{$node} resistance = 1
+  alter rf{$node} resistance = 100
 end
 delete all
 stop when time > $&thold_off

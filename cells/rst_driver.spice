@@ -7,10 +7,10 @@
 
 * input stage
 XMN1 MID IN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMP1 MID IN  VDD VDD sg13_lv_pmos w=2.0u l=0.13u   ; the timed MID rise
+XMP1 MID IN  VDD VDD sg13_lv_pmos w=1.0u l=0.13u
 
-* output stage, 34 reset gates and 14 fF of wire
-XMN2 OUT MID VSS VSS sg13_lv_nmos w=4.0u l=0.13u   ; release edge sets when the feed can start, 35 fF of drawn MLRST
+* output stage, 34 reset gates and the drawn line
+XMN2 OUT MID VSS VSS sg13_lv_nmos w=2.0u l=0.13u   ; release edge sets when the feed can start
 XMP2 OUT MID VDD VDD sg13_lv_pmos w=4.0u l=0.13u
 
 .ends rst_driver

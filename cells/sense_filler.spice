@@ -7,6 +7,6 @@
 
 .subckt sense_filler MLEN_B MLOFF MLRST SLEEP_B VDD VSS
 
-XMC VDD VSS VDD VDD sg13_lv_pmos w=3.0u l=1.0u   ; 37 fF; its gate leaks about 1.5 nA at ff_hot, in sleep too
+XMC VDD VSS VDD VDD sg13_lv_pmos w=2.0u l=1.0u   ; 25 fF; its gate leaks about 1 nA at ff_hot, in sleep too
 
 .ends sense_filler

@@ -16,7 +16,8 @@ reviewed once the schematic macro worked, which added R11 to R16, and the
 plan of the model, the controller's constraints and flow, the datasheet and
 standby was reviewed once the drawn core signed off, which added R17 to R21.
 The standby-mode plan was reviewed once the specification stood, which added
-R22 to R26.
+R22 to R26, and the plan of the whole macro drawn as tiled leaves was
+reviewed once the standby mode signed off, which added R27 to R31.
 The findings below are those that were shown by a worked failing case. Each
 was fixed in the plan before design, and each is tied to the bench, row or
 run of this project that covers it.
@@ -332,6 +333,63 @@ covers it.
        not through lost data.
      - fault_standby, caught by sleep_rails.
 
+   * - R27
+     - word_sense was 7.54 um tall with its stacks, SL stubs and D pins in
+       the lower 2.69 um, and it carried no bit line. With the top only
+       abutting leaves, every bit line would be cut at 16 compare bands and
+       MLEN_B, MLRST and MLOFF at 16 cell-pair bands, and if the top drew the
+       gaps, a leaf-extracted bench would carry about half of each line.
+     - serious
+     - No wire outside a leaf. word_sense and dummy_sense were redrawn with
+       SL and D at the band's top edge, the four bit lines of each digit as
+       Metal4 feed-throughs and the sense column's lines through the
+       amplifier; sense_filler carries the column beside each cell-pair
+       band; the stand-in rows (load_word) take their share of every line
+       from the extracted leaves.
+     - LVS of every leaf with its feed-through ports in signoff/core.toml;
+       make check-load-word; the printed comparison of make line-loads. LVS
+       of the flat macro follows with the top.
+   * - R28
+     - The whole macro holds about 5,200 devices. Sixteen writes and four
+       searches would take 25 to 28 CPU minutes a corner and take CI to 265
+       to 310 CPU minutes.
+     - serious
+     - The macro's own deck (two words written, every other cell set, four
+       keys, about 30 ns) comes with the top. Room for it is taken from the
+       sense deck, which the 60 mismatch runs repeat: its 14 stand-in words
+       are one stand-in of 14 words' width, and the longest runs start
+       first.
+     - The CPU time of every run in a clean-clone CI run, in the README.
+   * - R29
+     - dummy_sense was 86.66 um long against word_sense's 63.81 um, so its
+       amplifier sat 19 um right of the words' and the column's lines would
+       jog through the dummy row.
+     - medium
+     - The dummy's six replica digits sit in a band above its first six key
+       digits on a second strip of its match line of the same width and
+       layer, and mloff_driver sits over its amplifier, so the dummy row is
+       64.0 um wide like a word row.
+     - The leaves' footprints checked by layout/core.tcl; search_time and
+       the lag rows with the redrawn dummy.
+   * - R30
+     - Every extraction is capacitance only, so VDDM, VDDP, VDDA and VSSA are
+       single nodes and no bench can show a supply drop along a strap.
+     - medium
+     - The drops are bounded by hand from the drawn straps and rails and the
+       benches' currents, and each figure says how it was found.
+     - make supply-drops, recorded in the README.
+   * - R31
+     - Labelling the macro's supply pin VDD would mismatch the schematic's
+       VDDM in LVS, and renaming the port would place a node named vdd past
+       the 100th node of an instance line, which ngspice floats.
+     - minor
+     - Feed-through ports go after every existing port, supplies included,
+       the macro's supply keeps the name VDDM, and no deck names a node vdd
+       at or past the 100th node of an instance line (load_word takes its
+       supplies first for that reason).
+     - Every bench on the extracted leaves; LVS of the flat macro and the
+       LEF check follow with the top.
+
 3 Cases worked with no fault
 ============================
 
@@ -359,3 +417,13 @@ sleep entry during a search, reset during sleep or the controller's new
 ports in the flow. The wake-up time is held by the sleep bench's wake_time
 row, reset during sleep and sleep entry by the logic bench, and the new
 ports by the flow rows.
+
+In the review of the whole-macro plan, the drawn control and search-line
+loads against the search budget and the dummy race, the macro power with
+75 fF search lines, a 6T cell of generator devices in 3.2 x 4.5 um,
+feed-through ports matched by name in netgen, and VDDP within its budget by
+header and decoupling together were worked through and showed no fault. The
+last needed a header twice the planned width, because the decoupling also
+slows the wake-up (doc/failures.rst, 7.1). That review did not check the
+kit's latch-up tap spacing, DRC of any drawn leaf, the LEF check or the
+macro's CPU time from a run.

@@ -428,3 +428,104 @@ default width the model's search time at ss_hot read 2.149 ns (2.074 ns
 before), in ``signoff sim`` of the model bench on a copy of the tree of
 commit 4044044 with the fault patch applied and the layout redrawn, so
 model_search_time_own still catches fault_circuit_model.
+
+7 Drawn leaves
+==============
+
+Each entry gives what failed when the macro's leaves were drawn and the
+benches moved onto them, its cause and the fix, with the run that showed
+it. Runs named by a commit are ``signoff sim`` of signoff/wramsa.toml, or of
+a copy of it, on that commit's tree.
+
+7.1 VDDP without decoupling
+---------------------------
+
+VDDP, behind a 24 um header, fell 18.9% of VDD at ss_hot when all 32 search
+lines switched and 21.8% when the 64 bit lines precharged after a write,
+because nothing but the drivers' own junctions held it up (droop bench on
+the tree of 96939f7, the header's schematic resized in the run folder). A
+pMOS capacitor of 1.2 pF in each digit column with a 64 um header brought
+the droop to 7.0%, but the sleep bench at ss_hot then found VDDP still
+60 mV short of VDD 11 ns after SLEEP fell, over the 10 ns of wake_time
+(tree of 4c0b578 before its header change). The header's time constant
+with the decoupling was about 3.7 ns there. At 128 um and 0.78 pF a column
+the droop is 6.5% and the wake-up 5.5 ns at ss_hot (tree of 52e5e21), and
+the header's off current adds about 0.12 uA to standby at ff_hot. The
+header stays at L 0.3 um, which leaks 1.9 nA for 7.2 uA of drive at a 50 mV
+drop per um, against 12.1 nA for 16.2 uA at L 0.13 um.
+
+7.2 Search time with the drawn lines
+------------------------------------
+
+With the rows, filler and column cells drawn, the search at ss_hot took
+1.692 ns against 1.618 ns before and the guard's 1.606 to 1.626 ns (sense
+bench, tree of 4c0b578). MLEN_B crossed half swing 15 ps later, because it
+now carries its drawn line (29 fF of wire against 14 fF estimated), and its
+slower edge held the feed off longer, while MLRST was released at about the
+same time as before. The redrawn rows added the rest on their own nets: ML
+13.3 fF of wire against 12.4 fF, TRIG 2.9 against 2.3 fF and MLOFF, which the
+sense column's lines cross, 3.4 against 0.5 fF a row. en_driver's timed
+stages were made two to two and a half times as wide (XMN1 2 um, XMP2 and
+XMN3 10 um in four fingers), which brought the search time at ss_hot to
+1.621 ns on the drawn driver. A release path of rst_driver twice as wide
+moved it by under 1 ps in the same runs, so rst_driver keeps its sizes.
+
+7.3 Write time with the drawn word line
+---------------------------------------
+
+The write at ss_hot took 1.040 ns against write_time_with_standby's 1.0 ns
+(write bench, tree of 4c0b578). The word line reached half swing 263 ps
+after the pin, because it now carries its two drawn Metal2 lines and 64
+access gates behind a 2.4 um pull-up. With the pull-up at 4.8 um in six
+fingers the write took 0.93 ns (the same run folder with the extracted
+wl_row's pull-up scaled). Doubling the input stage too gave 0.87 ns but did
+not fit under the cell pair's rails.
+
+7.4 Sleep bench time steps
+--------------------------
+
+With the leaves extracted, the sleep bench stopped on a time step at tt at
+86 ns, during the second search after wake-up, with reltol eased to 2e-3
+for its transient (tree of 96939f7). At 1e-3 it ran at tt and at ss_cold,
+but stopped at ss_hot at 10.5 ns, during the writes, once the header was
+128 um (tree of 558dace). At 5e-4 every corner runs. The balance keeps the
+project's 1e-4.
+
+7.5 Leaves drawn in one interpreter
+-----------------------------------
+
+Every part of layout/ is sourced into one Magic interpreter, and the column
+part's own proc track, with other arguments, replaced the block procedures'
+track of primitives.tcl, so the corner part, drawn after it, stopped with a
+wrong number of arguments. The column part's proc is now called lane. A
+part may define its own procedures, but never one of primitives.tcl's.
+
+7.6 A filler with no device
+---------------------------
+
+sense_filler first held only the sense column's lines and rails, and
+signoff's LVS refuses a schematic that holds no device. The filler now
+holds a 2/1 um pMOS capacitor on the feeds' supply beside the amplifier
+below it (25 fF), whose gate leaks about 1 nA at ff_hot, also in sleep.
+
+7.7 Rails of the mirrored cell pair
+-----------------------------------
+
+The D1 cell is the D2 cell mirrored, so the two share only their VSS rail,
+and each keeps its own n-well, VDDA and VSSA rail. No layer was left to join
+them inside the 3.2 um pair, because the word-line lines and the VSS rail
+run across it and every Metal3 slot is taken somewhere. The word-line row
+cell joins them at every rail's height, and the cell pair's configuration
+entries say so (joined = VDD, VDDA, VSSA), so LVS of the pair alone takes
+the pieces as one net.
+
+7.8 Stages of unequal fingers
+-----------------------------
+
+en_driver was first drawn for stages whose nMOS and pMOS have as many
+fingers and whose outputs are their two outer contacts. With XMP2 and XMN3
+at four fingers and XMP3 at two, neighbouring stages' diffusions overlapped
+(DRC and LVS of core.toml). The driver's stages are now placed from their
+finger counts, their fingers joined by a poly bar at the input track and
+every output column strapped across the channel.
+

@@ -172,6 +172,40 @@ proc bit_lines {height} {
     }
 }
 
+# VDDP line from the decoupling up to the search drivers, on the D1 slot,
+# which holds no Metal3 below the compare band. It is as wide as the Metal3
+# spacing to the lines on the slots beside it allows.
+set x_vddp     $x_d1
+set vddp_width 0.28
+set cut_pitch  0.41
+
+proc vddp_line {y1 y2} {
+    set half [expr {$::vddp_width / 2}]
+    rect m3 [expr {$::x_vddp - $half}] $y1 [expr {$::x_vddp + $half}] $y2
+}
+
+# A column of stacked Via1 and Via2 cuts up the line from y, its Metal1 run
+# on to rail_y if given. A cut is 20 ohm at the high corner, about 55 um
+# of line, so a tap takes as many cuts as there is room for.
+proc vddp_tap {y cuts {rail_y ""}} {
+    set x $::x_vddp
+    set top [expr {$y + ($cuts - 1) * $::cut_pitch}]
+    set y1 [expr {$y - 0.105}]
+    set y2 [expr {$top + 0.105}]
+    if {$rail_y ne ""} {
+        set y1 [expr {min($y1, $rail_y)}]
+        set y2 [expr {max($y2, $rail_y)}]
+    }
+    rect m1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    set half [expr {$::vddp_width / 2}]
+    rect m2 [expr {$x - $half}] [expr {$y - 0.145}] [expr {$x + $half}] [expr {$top + 0.145}]
+    for {set cut 0} {$cut < $cuts} {incr cut} {
+        set cut_y [expr {$y + $cut * $::cut_pitch}]
+        via 1 $x $cut_y h v
+        via 2 $x $cut_y v v
+    }
+}
+
 # =============================================================================
 # sl_column
 # =============================================================================
@@ -245,6 +279,15 @@ rail_drop $slot_mid 0.3
 rail_drop $slot_mid [expr {$sl_height - 0.2}]
 well [expr {$vddp_y - 0.2}] [expr {$vddp_y + $rail_height + 0.2}]
 
+# VDDP line down to vddp_decap. SLEEP_B covers the rail on Metal2, so the
+# cuts sit on a spur below the rail, their Metal2 0.21 um under SLEEP_B. The
+# line must stop short of the top edge, where the compare band's D1 line
+# stands on the same slot.
+set sleep_y [expr {$vddp_y + $rail_height / 2}]
+set top_cut [expr {$sleep_y - 0.1 - 0.21 - 0.145}]
+vddp_tap [expr {$top_cut - 2 * $cut_pitch}] 3 $vddp_y
+vddp_line 0 [expr {$top_cut + 0.145}]
+
 # Search lines in and out
 set sl_y(1,in)  [expr {$sd1_y + 0.42}]
 set sl_y(1,out) [expr {$sd1_y + 0.94}]
@@ -258,7 +301,6 @@ foreach driver {1 2} x [list $x_sl1 $x_sl2] {
 }
 
 bit_lines $sl_height
-set sleep_y [expr {$vddp_y + $rail_height / 2}]
 rect m2 0 [expr {$sleep_y - 0.1}] $column_width [expr {$sleep_y + 0.1}]
 pin SLEEP_B m2 0.1 $sleep_y
 pin SLEEP_B m2 [expr {$column_width - 0.1}] $sleep_y
@@ -545,6 +587,7 @@ for {set group 0} {$group < $cap_groups} {incr group} {
     incr left -$in_group
 }
 set tie_top [expr {$y - 0.21}]
+set top_row $row_y
 
 # Strips, rails and lines
 set decap_vss_y [expr {$tie_top + 0.15}]
@@ -559,6 +602,16 @@ foreach net {SLIN1 SLIN2} x [list $x_slin1 $x_slin2] {
     edge_pins $net m3 $x $decap_height
 }
 bit_lines $decap_height
+
+# VDDP line up to sl_column, tapped on the bottom rail and on the top source
+# row, where its Metal1 bridges to the tie row above. The top tap joins the
+# search drivers to the nearest fingers, which would otherwise be reached
+# down the strip and back up the whole line.
+set bottom_cut 0.2
+vddp_tap $bottom_cut 3
+vddp_tap $top_row 2
+vddp_line [expr {$bottom_cut - 0.145}] $decap_height
+
 pin VDDP m1 0.2 0.4
 pin VSS m1 0.2 [expr {$decap_vss_y + $rail_height / 2}]
 write_leaf vddp_decap $column_width $decap_height

@@ -232,13 +232,19 @@ proc rail_drop {x y} {
 # a name and 0, 1 (mirrored) or abut (on the previous source); an nMOS entry
 # adds the pMOS whose drain it sits under, or abut.
 
-proc pmos_row {cell entries dummies} {
+# room gives a device the slot that it would take at a longer channel, so
+# that a shorter one leaves every other device of the row where it was.
+proc pmos_row {cell entries dummies {room {}}} {
     set cursor 0
     set previous ""
     foreach {name mode} $entries {
         device $cell $name [expr {$mode eq "1"}] bottom
         lassign [first $name G] x y
         shift $name [expr {-$x}] [expr {$::gate_y - $y}]
+        set spare 0
+        if {[dict exists $room $name]} {
+            set spare [expr {max(0, [dict get $room $name] - [size $cell $name l]) / 2}]
+        }
         if {$mode eq "abut"} {
             lassign [first $previous S] x y
             lassign [first $name D] now_x now_y
@@ -248,12 +254,16 @@ proc pmos_row {cell entries dummies} {
             set gap [expr {$previous eq "" ? 0 : 0.3}]
             foreach other [list $previous $name] {
                 if {$other in $dummies} {
-                    set gap [expr {max($gap, [size $cell $other l] + 0.17)}]
+                    set length [size $cell $other l]
+                    if {[dict exists $room $other]} {
+                        set length [expr {max($length, [dict get $room $other])}]
+                    }
+                    set gap [expr {max($gap, $length + 0.17)}]
                 }
             }
-            shift $name [expr {$cursor + $gap - [lindex [diffusion $name] 0]}] 0
+            shift $name [expr {$cursor + $gap + $spare - [lindex [diffusion $name] 0]}] 0
         }
-        set cursor [lindex [diffusion $name] 1]
+        set cursor [expr {[lindex [diffusion $name] 1] + $spare}]
         set previous $name
     }
     return $cursor

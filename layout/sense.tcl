@@ -110,9 +110,11 @@ foreach gate $sl_x line [list $x_sl1 $x_sl2] {
 
 load sense_amp
 set pmos {XMPE XMPO XMPS XMPF XMPG XMPT XMKP XMKPL XMP1 XMP2}
+# MPS keeps the slot of its 0.3 um channel when drawn shorter, so that the
+# sense column's lines still land clear of the amplifier's risers.
 set amp_right [pmos_row sense_amp {
     XMPE 1  XMPO 1  XMPS 1  XMPF 0  XMPG 0  XMPT 1  XMKP 0  XMKPL abut  XMP1 0  XMP2 0
-} {XMPS XMPG}]
+} {XMPS XMPG} {XMPS 0.3}]
 nmos_row sense_amp {
     XMNR 0 XMPF  XMNG 0 XMPG  XMNT 1 XMPT  XMKN 0 XMKP  XMKNL 0 abut  XMN1 0 XMP1  XMN2 0 XMP2
 }

@@ -10,9 +10,9 @@ module tcam_ctrl #(
   parameter int SEGMENTS    = (WORDS + 15) / 16,
 
   // Macro wake-up time at the slowest corner in cycles, at least 1. The
-  // sleep bench woke the macro in 3.50 ns at ss_hot, its slowest corner, so
-  // two 2.5 ns cycles cover it.
-  parameter int WAKE_CYCLES = 2
+  // sleep bench woke the macro in 5.5 ns at ss_hot, its slowest corner,
+  // once VDDP carried its decoupling, so three 2.5 ns cycles cover it.
+  parameter int WAKE_CYCLES = 3
 ) (
   input  logic                     clk,
   input  logic                     rst_n,
