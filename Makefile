@@ -14,7 +14,7 @@ COSIM   := build/cosim/function_top.vvp
 RTL     := rtl/tcam_ctrl.sv
 SEQ     := benches/cosim/function_seq.sv benches/cosim/function_top.sv
 
-.PHONY: all build layout function crossings flow test test-tcl test-model model-sleep-test test-ctrl reset-test logic-test signoff check-extracted load-word check-load-word line-loads clean
+.PHONY: all build layout function crossings flow test test-tcl test-model model-sleep-test test-ctrl reset-test logic-test signoff check-extracted load-word check-load-word line-loads header-trade supply-drops clean
 
 # -----------------------------------------------------------------------------
 # Default: build, then the function bench at the typical corner
@@ -101,6 +101,30 @@ crossings: build layout
 	done; \
 	test -z "$$failed" || { echo "crossings failed:$$failed"; exit 1; }
 	$(MAKE) -s check-crossings
+
+# -----------------------------------------------------------------------------
+# Driver supply and supply drops, outside CI
+# -----------------------------------------------------------------------------
+# header-trade redraws copies of the tree with the driver header at each
+# width and runs the droop and sleep benches at ss_hot and the leakage bench
+# at ff_hot in them, for the datasheet's table. supply-drops bounds the drops
+# along the drawn straps by hand, with the peak currents at
+# ff_hot as the sense, droop and write benches print them.
+
+HEADER_WIDTHS ?= 64 112 160
+
+header-trade: build layout
+	@test -n "$(RUN)" || { echo "RUN must name the run, e.g. RUN=\"make header-trade on 1e4155f\""; exit 1; }
+	$(TCLSH) tools/header_trade.tcl doc/datasheet/header_trade.rst "$(RUN)" $(HEADER_WIDTHS)
+
+supply-drops: layout
+	$(SIGNOFF) sim signoff/wramsa.toml sense --corner ff_hot --out build/supply_drops/sense
+	$(SIGNOFF) sim signoff/wramsa.toml droop --corner ff_hot --out build/supply_drops/droop
+	$(SIGNOFF) sim signoff/wramsa.toml write --corner ff_hot --out build/supply_drops/write
+	WRAMSA_FEED_UA=$$(sed -n 's/^feed_peak_ua *= *//p' build/supply_drops/sense/spec/sense/ff_hot/run.log) \
+	WRAMSA_HEADER_MA=$$(sed -n 's/^header_peak_ma *= *//p' build/supply_drops/droop/spec/droop/ff_hot/run.log) \
+	WRAMSA_ARRAY_MA=$$(sed -n 's/^array_peak_ma *= *//p' build/supply_drops/write/spec/write/ff_hot/run.log) \
+	  python3 tools/supply_drops.py
 
 # -----------------------------------------------------------------------------
 # Controller through the OpenROAD flow

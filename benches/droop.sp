@@ -16,6 +16,7 @@ Wramsa driver supply droop, two searches and a write with its precharge
 * -----------------------------------------------------------------------------
 
 VSUP vsup 0 {vdd}
+VHDR vhdr 0 {vdd}
 VSS  vss  0 0
 
 * -----------------------------------------------------------------------------
@@ -110,11 +111,13 @@ XBD2_15  data2_15  datab  vsup vss sg13g2_buf_1
 * Driver domain
 * -----------------------------------------------------------------------------
 * The drivers' supply VDDP behind its header, with the macro's decoupling.
+* The header has its own source, whose peak current bounds the drop along
+* the column band's VDDP rails.
 * The array rails and the n-well of the word-line column are held at the
 * supply, since no cell is written here.
 
 XSLEEP sleep_in sleep_gate sleep_b vsup vss sleep_buffer
-XDRIVE sleep_gate vddp vsup vss vsup vss driver_header
+XDRIVE sleep_gate vddp vhdr vss vsup vss driver_header
 
 XSEARCH
 + slin1_0 slin1_1 slin1_2 slin1_3 slin1_4 slin1_5 slin1_6 slin1_7 slin1_8
@@ -183,7 +186,7 @@ XWLG vss wl_0 vss vss sg13_lv_nmos w=19.2u l=0.13u
 
 .options num_threads=1
 .csparam vsup = {vdd}
-.save v(vddp) v(sl1_0) v(bl1_0) v(blb1_0) v(wl_0) i(vsup)
+.save v(vddp) v(sl1_0) v(bl1_0) v(blb1_0) v(wl_0) i(vsup) i(vhdr)
 .tran 20p 34n
 
 .control
@@ -196,6 +199,7 @@ meas tran precharge_min min v(vddp) from=30n to=34n
 meas tran sl_settled  find v(sl1_0) at=5n
 meas tran bl_written  find v(blb1_0) at=29.9n
 meas tran bl_restored find v(blb1_0) at=33.9n
+meas tran i_header min i(vhdr) from=2n to=34n
 
 let vddp_search_droop_pct    = (vsup - search_min)/vsup*100
 let vddp_write_droop_pct     = (vsup - write_min)/vsup*100
@@ -209,6 +213,8 @@ if vddp_precharge_droop_pct > vddp_droop_pct
 end
 print vddp_search_droop_pct vddp_write_droop_pct vddp_precharge_droop_pct vddp_droop_pct
 print sl_settled bl_written bl_restored
+let header_peak_ma = -i_header*1e3
+print header_peak_ma
 .endc
 
 .end

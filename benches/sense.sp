@@ -28,7 +28,7 @@ Wramsa sense path, matched, one-digit-miss and dummy word
 .options num_threads=1
 .csparam vsup = {vdd}
 .save v(mlen) v(mloff) v(ml_match) v(trig_match) v(mlso_match) v(ml_miss)
-+ v(trig_miss) v(g_miss) i(vmis)
++ v(trig_miss) v(g_miss) i(vmis) i(vmat)
 * The step may grow to 50 ps between edges. At ss_hot that moved the search
 * time by 0.4 ps and cut the transient by a sixth (tree of 52e5e21); at
 * 100 ps it moved by 7 ps.
@@ -44,6 +44,7 @@ meas tran t_mlso   when v(mlso_match)=$&vsup/2 rise=1
 meas tran t_trig   when v(trig_match)=0.8*$&vsup rise=1
 meas tran t_mloff  when v(mloff)=$&vsup/2 rise=1
 meas tran q_miss   integ i(vmis) from=0 to=10n
+meas tran i_match  min i(vmat) from=$&t_mlen to=$&t_mloff
 let t_latch = t_mlen + 5n
 meas tran v_match  find v(trig_match) at=$&t_latch
 meas tran v_miss   find v(trig_miss) at=$&t_latch
@@ -66,6 +67,8 @@ let trig_latch_mv    = (v_match - v_miss)*1e3
 let miss_headroom_mv = (dc1.v_sw - v_plat)*1e3
 let dummy_lag_ps     = (t_mloff - t_trig)*1e12
 print search_time_ns energy_miss_fj trig_latch_mv miss_headroom_mv dummy_lag_ps
+let feed_peak_ua = -i_match*1e6
+print feed_peak_ua
 .endc
 
 .end

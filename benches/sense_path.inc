@@ -13,11 +13,13 @@
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
-* The miss word has its own supply for the energy figure.
+* The miss word has its own supply for the energy figure, and the matched
+* word for the peak feed current that the supply drops are bounded with.
 
 VDD  vdda  0 {vdd}
 VSS  vss  0 0
 VMIS vddm 0 {vdd}
+VMAT vmat 0 {vdd}
 VBL  vbl  0 {vdd}
 
 * -----------------------------------------------------------------------------
@@ -103,7 +105,7 @@ XMATCH
 + sl2_12 sl2_13 sl2_14 sl2_15
 + vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda
 + vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss vdda vss
-+ mlen_b mloff mlrst ml_match g_match trig_match mlso_match vdda vss
++ mlen_b mloff mlrst ml_match g_match trig_match mlso_match vmat vss
 + vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 + vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl
 + vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl vbl

@@ -21,6 +21,7 @@ Wramsa write bench
 * instance line, which leaves it floating, and the word has 108 ports.
 
 VDDM VDDM 0 {vdd}
+VARR VARR 0 {vdd}
 VSS  VSS  0 0
 VCTL VCTL 0 {vdd}
 
@@ -77,9 +78,11 @@ XBD2_15   DATA2_15  EVEN_S VCTL VSS sg13g2_buf_1
 * -----------------------------------------------------------------------------
 * SLEEP is held low. The cells' rails come through the array header and
 * footer, and the drivers' supply through their own header, as in the macro.
+* The array header has its own source, whose peak current in the write bounds
+* the drop along the rows' VDDA and VSSA rails.
 
 XSLEEP SLEEP SLEEP_GATE SLEEP_B VDDM VSS sleep_buffer
-XARRAY SLEEP_GATE SLEEP_B VDDA VSSA VDDM VSS array_switch
+XARRAY SLEEP_GATE SLEEP_B VDDA VSSA VARR VSS array_switch
 XDRIVE SLEEP_GATE VDDP VDDM VSS VDDA VSSA driver_header
 
 * -----------------------------------------------------------------------------
@@ -179,7 +182,7 @@ set evens = ( 0 2 4 6 8 10 12 14 )
 set odds  = ( 1 3 5 7 9 11 13 15 )
 set digits = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 
-save v(vddm) v(wlin) v(we) v(wl) v(bl1_0) v(blb1_0)
+save v(vddm) v(wlin) v(we) v(wl) v(bl1_0) v(blb1_0) i(varr)
 foreach d $digits
   save v(xword.d1_{$d}) v(xword.xp{$d}.xd1_qb) v(xword.d2_{$d}) v(xword.xp{$d}.xd2_qb)
 end
@@ -220,6 +223,9 @@ meas tran split_end find split at=11.9n
 let write_ns    = (t_write - t_wl) * 1e9
 let min_cell_mv = split_end * 1e3
 print write_ns
+meas tran i_array min i(varr) from=3n to=9n
+let array_peak_ma = -i_array*1e3
+print array_peak_ma
 print min_cell_mv
 .endc
 

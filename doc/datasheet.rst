@@ -369,6 +369,21 @@ The miss energy at every corner is printed for reference.
 
 .. include:: datasheet/energy_corners.rst
 
+The search-line, word-line and write drivers run on VDDP, their gated supply
+behind driver_header, with a pMOS capacitor of 0.78 pF in each digit column
+(12.5 pF in all). The droop bench flips every digit of the key twice, so
+that all 32 search lines switch, and then writes a word whose 32 low bit
+lines precharge at once when WE falls. VDDP must stay within 10% of VDD.
+
+.. include:: datasheet/droop.rst
+
+The header's width sets a trade between the droop, the wake-up time after
+sleep, when the header charges the decoupling again, and the standby
+current, of which the header's off current is a part. It is given below
+from copies of the macro that differ only in the header's width.
+
+.. include:: datasheet/header_trade.rst
+
 10 Standby
 ==========
 
@@ -412,12 +427,13 @@ The controller takes a sleep request only at a slot boundary with nothing in
 flight. It finishes the slot that is running, holds MLRST high, MLEN and WE
 low and every search line low, and raises SLEEP at the next e0. The macro
 then draws only the standby current. SLEEP falls at the first edge after
-sleep_req falls, and req_ready stays low for WAKE_CYCLES = 2 cycles, so that
-the first request after a sleep is taken 7.5 ns after SLEEP falls and its
-key reaches the search lines at 10 ns. The wake-up time runs from SLEEP low
+sleep_req falls, and req_ready stays low for WAKE_CYCLES = 3 cycles, so that
+the first request after a sleep is taken 10 ns after SLEEP falls and its
+key reaches the search lines at 12.5 ns. The wake-up time runs from SLEEP low
 at the pin to VDDA, VSSA and VDDP within 30 mV of their supplies and every
-bit line precharged within 30 mV of VDD. Its slowest corner is ss_hot, and
-two 2.5 ns cycles cover it. rst_n asserted in sleep returns the controller
+bit line precharged within 30 mV of VDD. Its slowest corner is ss_hot, where
+the driver header recharges VDDP's decoupling, and three 2.5 ns cycles cover
+it. rst_n asserted in sleep returns the controller
 to idle with SLEEP low through the same count. A search or write issued in
 sleep, or inside the wake-up time, leaves its flags or its word unknown, as
 the model shows.
@@ -472,21 +488,48 @@ computed from the rows above them.
 
 .. include:: datasheet/mismatch.rst
 
-12 Drawn sense core
-===================
+12 Drawn leaves
+===============
 
-word_sense and dummy_sense are drawn in Magic from the kit's device
-generators, with a digit pitch of 3.2 um and one sense_amp layout cell in
-both rows. Every bench that holds the sense path simulates them as Magic
-extracted them, with capacitance only. The picture is rendered from the GDS
-by tools/layout_png.py.
+The macro is drawn as a memory is, from leaf cells that abut at their pitch.
+Every line runs through the leaves that it crosses: a line that crosses a
+leaf without touching a device in it is a feed-through port of that leaf,
+drawn from edge to edge, so the level above only abuts leaves and labels
+pins. Every leaf is drawn in Magic from the kit's device generators with the
+sizes of its schematic, and every bench simulates the leaves as Magic
+extracted them, with capacitance only. Rows not held by a bench are stood in
+for by load_word, whose share of every line is measured on the extracted
+leaves.
 
-.. image:: layout.png
-   :alt: word_sense (top) and dummy_sense (bottom)
+A word row is word_sense's compare band, 4.0 um tall, with a cell_pair
+(3.2 x 9.0 um) over each digit, so the row pitch is 13.0 um. The sense
+amplifier sits at the row's right end, in a sense column 12.8 um wide, and
+sense_filler takes the rest of the row pitch above it. The dummy row holds
+its six replica digits in a band above its first six key digits and
+mloff_driver over its amplifier, so it is as wide as a word row. A wl_row
+cell at the left end of each row drives its word line. Under the array, each
+digit column holds write_column, vddp_decap and sl_column, with en_driver and
+rst_driver in the sense column and sleep_buffer, array_switch and
+driver_header in the corner under the word-line column.
 
-The areas of the drawn cells are given below.
+The lines cross the leaves on fixed tracks: in each 3.2 um digit the search
+lines on Metal3 at 0.68 and 2.48 um, the cells' D1 and D2 down into the
+compare band on Metal3 at 1.13 and 2.03 um, and the four bit lines on Metal4
+at 0.23, 1.58, 2.03 and 2.93 um. MLEN_B, MLRST, MLOFF and SLEEP_B run up the
+sense column on Metal4 with its VDD and VSS straps. Every word row and the
+dummy row have one orientation, so every sense amplifier and compare stack is
+drawn the same way.
+
+The areas of the drawn leaves are given below.
 
 .. include:: datasheet/core.rst
+
+The picture below shows a word row's compare band and amplifier, the filler
+above it, and the dummy row. It is rendered from the GDS by
+tools/layout_png.py.
+
+.. image:: layout.png
+   :alt: word_sense, sense_filler and dummy_sense
 
 13 Model
 ========

@@ -83,6 +83,12 @@ table energy_corners "Miss-word energy at every corner" -corners $corners -group
 # Standby
 # -----------------------------------------------------------------------------
 
+table droop "Driver supply during searches and writes" -corners $corners {
+    line "VDDP droop, two searches flipping every digit" wramsa:vddp_droop_search    %.2f % ""
+    line "VDDP droop, 64 bit lines precharging"          wramsa:vddp_droop_precharge %.2f % ""
+    line "VDDP droop, largest"                            wramsa:vddp_droop           %.2f % "at most 10"
+}
+
 table standby "Standby and idle leakage" -corners $corners {
     line "Standby, whole macro"             wramsa:standby_corners   %.4g uA "at most 2 at ff_hot (stretch)"
     line "Standby, always-on domain"        wramsa:standby_always_on %.4g uA ""
@@ -149,10 +155,22 @@ table mismatch "Mismatch, 30 fixed seeds" {
 # Drawn core
 # -----------------------------------------------------------------------------
 
-table core "Drawn sense core" -group next_run \
-    -off "The areas of the drawn core have no row in this run." {
-    line "word_sense area"              area:word_sense_area      %.1f um2 "" -at {{the bounding box of word_sense}}
-    line "dummy_sense area"             area:dummy_sense_area     %.1f um2 "" -at {{the bounding box of dummy_sense}}
+table core "Drawn leaves" -group next_run \
+    -off "The areas of the drawn leaves have no row in this run." {
+    line "word_sense" area:word_sense_area %.1f um2 "" -at {{its bounding box}}
+    line "dummy_sense" area:dummy_sense_area %.1f um2 "" -at {{its bounding box}}
+    line "sense_filler" area:sense_filler_area %.1f um2 "" -at {{its bounding box}}
+    line "bitcell" area:bitcell_area %.1f um2 "" -at {{its bounding box}}
+    line "cell_pair" area:cell_pair_area %.1f um2 "" -at {{its bounding box}}
+    line "wl_row" area:wl_row_area %.1f um2 "" -at {{its bounding box}}
+    line "sl_column" area:sl_column_area %.1f um2 "" -at {{its bounding box}}
+    line "vddp_decap" area:vddp_decap_area %.1f um2 "" -at {{its bounding box}}
+    line "write_column" area:write_column_area %.1f um2 "" -at {{its bounding box}}
+    line "en_driver" area:en_driver_area %.1f um2 "" -at {{its bounding box}}
+    line "rst_driver" area:rst_driver_area %.1f um2 "" -at {{its bounding box}}
+    line "sleep_buffer" area:sleep_buffer_area %.1f um2 "" -at {{its bounding box}}
+    line "array_switch" area:array_switch_area %.1f um2 "" -at {{its bounding box}}
+    line "driver_header" area:driver_header_area %.1f um2 "" -at {{its bounding box}}
 }
 
 # -----------------------------------------------------------------------------

@@ -64,6 +64,7 @@ foreach width $widths {
     copy_tree $root $tree
     set_width $tree $width
     exec make -C $tree -s build layout >@ stdout 2>@ stderr
+    file mkdir [file join $tree build runs]
     foreach {bench corner row unit} $benches {
         set out [file join $tree build runs $bench]
         lappend jobs [open "|sh -c {cd $tree && signoff sim signoff/wramsa.toml $bench --corner $corner --out $out > $out.log 2>&1; echo \$?}"]

@@ -2,11 +2,11 @@
 # supply_drops.py  Supply drops along the drawn straps, bounded by hand
 # =============================================================================
 # Every extraction of the macro is capacitance only, so no bench sees a
-# supply drop. The bounds below take the length and width of each drawn
-# strap or rail from the leaves' GDS and the floorplan, the kit's sheet
-# resistance at its high corner, and a current that bounds what the bench
-# named beside it draws, spread evenly along the strap and fed from one end
-# (drop I R / 2) or drawn at its far end (I R).
+# supply drop. Each bound below takes the length and width of a drawn strap
+# or rail from the leaves' GDS and the floorplan, the kit's sheet resistance
+# at its high corner, and a peak current that a bench measured at ff_hot,
+# spread evenly along the strap and fed from one end, so the far end drops
+# I R / 2. Vias are not counted.
 
 import os
 import subprocess
@@ -21,25 +21,21 @@ GDS = "build/layout"
 METAL1 = 0.135
 METAL4 = 0.103
 
-# Currents, A. Each is an upper bound that the named bench or cell gives.
-CURRENTS = {
-    # 17 amplifiers, each feeding a matched line through MPE, MPO and MPF,
-    # at the sense bench's largest feed current (measured below at ff_hot)
-    "feed": float(os.environ.get("WRAMSA_FEED_A", "0")),
-    # 16 search-line drivers rising at once, each at its pull-up's
-    # saturation current at ff_hot
-    "search_lines": 16 * 0.45e-3,
-    # 32 precharge devices of the write columns at once, each 0.8 um at
-    # ff_hot
-    "precharge": 32 * 0.35e-3,
-    # 32 cells writing at once through the array header, each at most its
-    # access device's current, and the same back through the footer
-    "write": 32 * 0.12e-3,
-}
+
+def current(name):
+    text = os.environ.get(name, "")
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"supply_drops: {name} must give a current, not '{text}'")
+    if value <= 0:
+        raise SystemExit(f"supply_drops: {name} must be positive, not {value}")
+    return value
 
 
 def floorplan():
-    script = "source layout/floorplan.tcl; foreach v [info vars] {if {[string is double -strict [set $v]]} {puts \"$v [set $v]\"}}"
+    script = ("source layout/floorplan.tcl; foreach v [info vars] "
+              "{if {[string is double -strict [set $v]]} {puts \"$v [set $v]\"}}")
     out = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True).stdout
     return {name: float(value) for name, value in (line.split() for line in out.splitlines())}
 
@@ -54,44 +50,45 @@ def height(cell):
 
 
 def main():
+    feed = current("WRAMSA_FEED_UA") * 1e-6
+    header = current("WRAMSA_HEADER_MA") * 1e-3
+    array = current("WRAMSA_ARRAY_MA") * 1e-3
     plan = floorplan()
-    if CURRENTS["feed"] <= 0:
-        raise SystemExit("supply_drops: WRAMSA_FEED_A must give the feed current of one amplifier")
-    band = sum(height(cell) for cell in ("write_column", "vddp_decap", "sl_column"))
-    rows = 16 * plan["row_pitch"]
-    amplifier = height("word_sense")
     width = plan["digits"] * plan["digit_pitch"]
+    band = sum(height(cell) for cell in ("write_column", "vddp_decap", "sl_column"))
+    length = band + 16 * plan["row_pitch"] + height("word_sense") / 2
 
-    lines = []
+    rows = []
 
-    # VDDM up the sense column's strap to the dummy's amplifier, and VSS back
-    length = band + rows + amplifier / 2
+    # VDDM up the sense column's strap to the dummy's amplifier, and VSS
+    # back down its own strap, with all 17 amplifiers at the matched word's
+    # peak feed current
     resistance = METAL4 * length / plan["strap_width"]
-    current = 17 * CURRENTS["feed"]
-    drop = 2 * current * resistance / 2
-    lines.append(("VDDM and VSS at the dummy's amplifier, Metal4 straps "
-                  f"{plan['strap_width']:.1f} um x {length:.0f} um", resistance, current, drop))
+    rows.append((f"VDDM and VSS at the dummy's amplifier, two Metal4 straps of "
+                 f"{plan['strap_width']:.1f} x {length:.0f} um, 17 feeds",
+                 2 * resistance, 17 * feed))
 
-    # VDDP along the column band's rails from the header at its left end
-    for label, rail, key in (("sl_column's rail, search lines rising", 0.4, "search_lines"),
-                             ("write_column's rails, bit lines precharging", 3 * 0.4 + 0.8, "precharge")):
-        resistance = METAL1 * width / rail
-        current = CURRENTS[key]
-        drop = current * resistance / 2
-        lines.append((f"VDDP along {label}, Metal1 {rail:.1f} um x {width:.1f} um",
-                      resistance, current, drop))
+    # VDDP along the column band's Metal1 rails from the header at the left
+    # end: write_column's three (0.6, 0.4 and 0.6 um), vddp_decap's (0.8 um)
+    # and sl_column's (0.4 um), joined in every digit, carrying the header's
+    # peak current into the decoupling
+    rails = 0.6 + 0.4 + 0.6 + 0.8 + 0.4
+    rows.append((f"VDDP along the column band, Metal1 rails {rails:.1f} um wide x {width:.1f} um",
+                 METAL1 * width / rails, header))
 
-    # VDDA and VSSA along a word row's rails from the word-line column
-    for label in ("VDDA", "VSSA"):
-        resistance = METAL1 * width / 0.26
-        current = CURRENTS["write"] / 2
-        drop = current * resistance / 2
-        lines.append((f"{label} along a row's two rails in a write, Metal1 2 x 0.26 um x {width:.1f} um",
-                      resistance / 2, current, drop / 2))
+    # VDDA and VSSA along one row's two Metal1 rails of 0.26 um from the
+    # word-line column, with the array header's peak current in a write
+    rows.append((f"VDDA, and VSSA alike, along a written row's two rails of 0.26 x {width:.1f} um",
+                 METAL1 * width / (2 * 0.26), array))
 
-    print("Supply drops bounded by hand from the drawn straps (resistance at the high corner):")
-    for label, resistance, current, drop in lines:
-        print(f"  {label}: {resistance:.1f} ohm, {current * 1e3:.2f} mA, {drop * 1e3:.1f} mV")
+    total = 0.0
+    print("Supply drops bounded by hand from the drawn straps (sheet resistance at the high corner, ff_hot currents):")
+    for label, resistance, amps in rows:
+        drop = amps * resistance / 2
+        total += drop
+        print(f"  {label}: {resistance:.1f} ohm, {amps * 1e3:.3f} mA, {drop * 1e3:.2f} mV")
+    print(f"  VDDA and VSSA together: {2 * rows[2][2] * rows[2][1] / 2 * 1e3:.2f} mV")
+    return 0
 
 
 if __name__ == "__main__":
