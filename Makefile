@@ -109,7 +109,9 @@ crossings: build layout
 # width and runs the droop and sleep benches at ss_hot and the leakage bench
 # at ff_hot in them, for the datasheet's table. supply-drops bounds the drops
 # along the drawn straps by hand, with the peak currents at
-# ff_hot as the sense, droop and write benches print them.
+# ff_hot as the sense, droop and write benches print them. signoff sim
+# also judges rows of other corners at ff_hot, so its status is not used, and
+# the script stops when a run printed no current.
 
 HEADER_WIDTHS ?= 64 112 160
 
@@ -118,9 +120,9 @@ header-trade: build layout
 	$(TCLSH) tools/header_trade.tcl doc/datasheet/header_trade.rst "$(RUN)" $(HEADER_WIDTHS)
 
 supply-drops: layout
-	$(SIGNOFF) sim signoff/wramsa.toml sense --corner ff_hot --out build/supply_drops/sense
-	$(SIGNOFF) sim signoff/wramsa.toml droop --corner ff_hot --out build/supply_drops/droop
-	$(SIGNOFF) sim signoff/wramsa.toml write --corner ff_hot --out build/supply_drops/write
+	-$(SIGNOFF) sim signoff/wramsa.toml sense --corner ff_hot --out build/supply_drops/sense
+	-$(SIGNOFF) sim signoff/wramsa.toml droop --corner ff_hot --out build/supply_drops/droop
+	-$(SIGNOFF) sim signoff/wramsa.toml write --corner ff_hot --out build/supply_drops/write
 	WRAMSA_FEED_UA=$$(sed -n 's/^feed_peak_ua *= *//p' build/supply_drops/sense/spec/sense/ff_hot/run.log) \
 	WRAMSA_HEADER_MA=$$(sed -n 's/^header_peak_ma *= *//p' build/supply_drops/droop/spec/droop/ff_hot/run.log) \
 	WRAMSA_ARRAY_MA=$$(sed -n 's/^array_peak_ma *= *//p' build/supply_drops/write/spec/write/ff_hot/run.log) \

@@ -10,7 +10,7 @@ module tcam_ctrl #(
   parameter int SEGMENTS    = (WORDS + 15) / 16,
 
   // Macro wake-up time at the slowest corner in cycles, at least 1. The
-  // sleep bench woke the macro in 5.5 ns at ss_hot, its slowest corner,
+  // sleep bench woke the macro in 6.0 ns at ss_hot, its slowest corner,
   // once VDDP carried its decoupling, so three 2.5 ns cycles cover it.
   parameter int WAKE_CYCLES = 3
 ) (

@@ -394,7 +394,7 @@ module tcam_model #(
   // asleep. A word whose unknown cells meet a high search line also gives an
   // unknown flag, because the word's compare counts an unknown leg as off.
 
-  real t_wake_ns = 3.50;   // sleep bench, ss_hot, the slowest corner: SLEEP low to rails and bit lines settled
+  real t_wake_ns = 6.01;   // sleep bench, ss_hot, the slowest corner: SLEEP low to rails, VDDP and bit lines settled
 
   initial void'($value$plusargs("t_wake_ns=%f", t_wake_ns));
 
