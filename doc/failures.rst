@@ -529,3 +529,17 @@ at four fingers and XMP3 at two, neighbouring stages' diffusions overlapped
 finger counts, their fingers joined by a poly bar at the input track and
 every output column strapped across the channel.
 
+7.9 VDDM along the sense column
+-------------------------------
+
+The sense amplifiers' supply runs up the sense column on one Metal4 strap
+1.2 um wide, and VSS on another, 281 um from the column band to the dummy's
+amplifier, 24 ohm each at the high corner. With all 16 words and the dummy
+matched, each amplifier draws up to 379 uA at ff_hot (sense bench, peak
+feed current of the matched word), and spread evenly along the straps that
+drops the far end by up to 156 mV (make supply-drops on the tree of
+8efc9c3), against the plan's 5% of VDD for every drop together. No bench can
+show it, because every extraction is capacitance only. The straps are not
+widened here: the macro's Metal5 straps across the rows, which tie every
+row's rails to the supply pins, come with the top, and the bound is
+recorded as open on signoff/pending until then.

@@ -319,8 +319,8 @@ row dummy_sense $replicas $replica_y
 vss_rail_at 0 $row_width 0
 vss_rail_at 0 [expr {$replicas * $pitch}] $replica_y
 
-foreach band [list 0 $replica_y] digits [list $keys $replicas] {
-    for {set digit 0} {$digit < $digits} {incr digit} {
+foreach band [list 0 $replica_y] count [list $keys $replicas] {
+    for {set digit 0} {$digit < $count} {incr digit} {
         lassign [digit_x $digit [list $x_sl1 $x_sl2]] sl1 sl2
         foreach from [digit_x $digit $d_x] to [list $sl2 $sl1] y $strap_y {
             set y [expr {$band + $lift + $y}]
@@ -419,12 +419,3 @@ rect nwell 0 0 $sense_width [expr {1.2 + $w + 0.31}]
 stack $filler_line(VDD) 0.5 1
 stack $filler_line(VSS) [expr {$filler_height - 0.2}] 1
 write_leaf sense_filler $sense_width $filler_height
-
-# Picture ----------------------------------------------------------------------
-# Not listed for sign-off: the dummy row over a word row and its filler
-
-load sense_rows
-place word_sense 0 0
-place sense_filler $sense_x $amp_top
-place dummy_sense 0 $row_pitch
-gds write $out/sense_rows.gds

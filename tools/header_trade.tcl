@@ -7,6 +7,7 @@
 # bench at ff_hot. The table names the run.
 
 set usage "usage: tclsh tools/header_trade.tcl OUTPUT RUN WIDTH ..."
+
 if {$argc < 3} {
     puts stderr $usage
     exit 2
@@ -16,7 +17,7 @@ set widths [lrange $argv 2 end]
 set root [pwd]
 set work [file join $root build header_trade]
 
-set benches {droop ss_hot vddp_droop pct sleep ss_hot wake_time ns leakage ff_hot standby_leakage uA}
+set benches {droop ss_hot vddp_droop % sleep ss_hot wake_time ns leakage ff_hot standby_leakage uA}
 
 proc copy_tree {from to} {
     file delete -force $to
@@ -57,9 +58,10 @@ proc value {folder row corner} {
     error "no row $row at $corner in $file"
 }
 
-# Trees and layouts, then every run at once
+# Trees and layouts, then every run at once. With HEADER_TRADE_TABLE set,
+# the table is written again from the runs already in build/header_trade/.
 set jobs {}
-foreach width $widths {
+foreach width [expr {[info exists env(HEADER_TRADE_TABLE)] ? {} : $widths}] {
     set tree [file join $work w$width]
     copy_tree $root $tree
     set_width $tree $width

@@ -1,5 +1,5 @@
 # =============================================================================
-# layout_png.py  Picture of the word and dummy sense rows
+# layout_png.py  Picture of a slice of the drawn macro
 # =============================================================================
 
 import os
@@ -8,10 +8,10 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/sense_rows.gds"
-TOP = "sense_rows"
+GDS = "build/layout/macro_slice.gds"
+TOP = "macro_slice"
 PNG = "doc/layout.png"
-WIDTH = 1200
+WIDTH = 560
 MARGIN = 0.02
 
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
@@ -32,8 +32,8 @@ def main(gds=GDS, png=PNG):
     frame = extent.enlarged(extent.width() * MARGIN, extent.width() * MARGIN)
     height = round(WIDTH * frame.height() / frame.width())
 
-    # Oversampling smooths the hatching at this scale.
-    view.save_image_with_options(png, WIDTH, height, 1, 2, 0, frame, False)
+    # One sample a pixel keeps the picture of the whole slice small.
+    view.save_image_with_options(png, WIDTH, height, 1, 1, 0, frame, False)
 
 
 if __name__ == "__main__":

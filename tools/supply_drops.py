@@ -35,7 +35,7 @@ def current(name):
 
 def floorplan():
     script = ("source layout/floorplan.tcl; foreach v [info vars] "
-              "{if {[string is double -strict [set $v]]} {puts \"$v [set $v]\"}}")
+              "{if {![array exists $v] && [string is double -strict [set $v]]} {puts \"$v [set $v]\"}}")
     out = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True).stdout
     return {name: float(value) for name, value in (line.split() for line in out.splitlines())}
 
