@@ -272,9 +272,12 @@ XCSS mlso_miss  vss cparasitic c=3f
 * Analysis
 * -----------------------------------------------------------------------------
 * The step is held to 20 ps. At 100 ps between edges it read the search time
-* 17 ps short at ss_hot, against 1 ps at 10 ps.
+* 17 ps short at ss_hot, against 1 ps at 10 ps. The KLU solver took the tt
+* run from 46 to 27 s of CPU, every printed figure the same to six digits
+* but the disabled segment's idle current, 9.634250 against 9.634247 nA
+* (clean-clone CI run of 8efc9c3).
 
-.options num_threads=1
+.options num_threads=1 klu
 .csparam vsup = {vdd}
 .csparam te1  = {te1}
 .csparam te2  = {te2}

@@ -307,8 +307,14 @@ XFF1 q1 qn1 vss mlso1 vio vio vss sg13g2_dfrbp_1
 * same figures. With the leaves extracted, the transient operating point at
 * ss_cold also failed, on a singular matrix at a floating feed node, until
 * gshunt gave every node 1 fA/V to ground, as in the sleep bench (tree of
-* 52e5e21; 48 of 48 then).
-.options num_threads=1 klu gshunt=1e-15
+* 52e5e21; 48 of 48 then). With the leaves of a2def0e the operating point
+* failed again at ss_cold (every other corner converged by dynamic gmin
+* stepping). itl1=1000 raises the DC iteration limit from 100 to 1000, and
+* the ss_cold point then converges by dynamic gmin stepping as the other
+* corners do; gshunt=1e-12 converged too, but loads every node a thousand
+* times harder (operating point alone, on the extracted leaves of the
+* clean-clone CI run of 8efc9c3).
+.options num_threads=1 klu gshunt=1e-15 itl1=1000
 * The step may grow to 100 ps between edges, where the truncation error
 * allows it, which took the tt run from 597 to 449 s of CPU with every
 * result the same (signoff sim at tt on the tree of 52e5e21).

@@ -25,7 +25,10 @@ Wramsa sense path, matched, one-digit-miss and dummy word
 * Analysis
 * -----------------------------------------------------------------------------
 
-.options num_threads=1
+* The KLU solver took one ss_cold mismatch sample from 47 to 18 s of CPU,
+* every printed figure the same to six digits but v_miss, which moved by a
+* part in five million (sample 1 of the clean-clone CI run of 8efc9c3).
+.options num_threads=1 klu
 .csparam vsup = {vdd}
 .save v(mlen) v(mloff) v(ml_match) v(trig_match) v(mlso_match) v(ml_miss)
 + v(trig_miss) v(g_miss) i(vmis) i(vmat)

@@ -543,3 +543,27 @@ show it, because every extraction is capacitance only. The straps are not
 widened here: the macro's Metal5 straps across the rows, which tie every
 row's rails to the supply pins, come with the top, and the bound is
 recorded as open on signoff/pending until then.
+
+7.10 Operating point of the function bench at ss_cold
+-----------------------------------------------------
+
+With the leaves of a2def0e the function bench's operating point failed at
+ss_cold once more, gmin and source stepping and then the transient
+operating point each giving up (clean-clone CI run of 8efc9c3); the other
+four corners converged by dynamic gmin stepping. The deck now raises the DC
+iteration limit, itl1, from 100 to 1000, and the ss_cold point converges by
+dynamic gmin stepping too, with 48 of 48 flags right (signoff sim at ss_cold
+on the tree of 5b82bfa). gshunt at 1e-12 also converged, but was not taken,
+as it loads every node a thousand times harder.
+
+7.11 A standby fault that missed the drawn leaf
+-----------------------------------------------
+
+fault_standby removed the VSSA clamp from array_switch's schematic only.
+Once array_switch was drawn, the sleep bench read the extracted leaf, which
+still held the clamp, and sleep_rails_ff_hot stayed at 605.5 mV, so the
+fault went uncaught (clean-clone CI run of 8efc9c3). The patch now leaves
+the clamp out of the drawn leaf as well, at the leaf's own height, and the
+fault's build step redraws the layout; a patched copy passes DRC and LVS,
+and its sleep run at ff_hot gives a span of 159.0 mV against the row's
+500 mV.

@@ -116,4 +116,18 @@ test check-load-same {the written file checks clean} -body {
     set moved
 } -result {}
 
+test run-netlist-extracted {a run folder's extracted leaf stands over the deck's own} -body {
+    set netlist [line_load::run_netlist [file join $cases line_load_run]]
+    format %.3f [expr {[line_load::carried $netlist line] * 1e15}]
+} -result 7.000
+
+test run-netlist-missing {a run folder with no cells.spice fails} -body {
+    set directory [file join [temporaryDirectory] run_missing]
+    file mkdir $directory
+    file copy -force [file join $cases line_load_run run.sp] $directory
+    set failed [catch {line_load::run_netlist $directory} message]
+    file delete -force $directory
+    list $failed [string match "no *cells.spice" $message]
+} -result {1 1}
+
 cleanupTests

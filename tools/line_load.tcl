@@ -364,6 +364,25 @@ proc line_load::check_load {file directory} {
 # nothing of the bench around it. The sense deck holds its bit lines at a
 # source, so it carries none of them.
 
+# A run folder's deck with the extracted leaves that it includes: signoff
+# writes run.sp with `.include cells.spice` ahead of the project's netlists,
+# so ngspice keeps the extracted definition of a leaf that both hold, and so
+# does this reader. The kit's model and cell files are not read; they hold
+# devices, and no wire of the macro.
+proc line_load::run_netlist {folder} {
+    set deck [file join $folder run.sp]
+    set cells [file join $folder cells.spice]
+    foreach file [list $deck $cells] {
+        if {![file exists $file]} {error "no $file"}
+    }
+    set netlist [read_netlist $deck]
+    set extracted [read_netlist $cells]
+    dict for {name subckt} [dict get $extracted subckts] {
+        dict set netlist subckts $name $subckt
+    }
+    return $netlist
+}
+
 proc line_load::compare {spec} {
     set nets {
         sense    {sl1_0 - mlen_b}
@@ -372,9 +391,9 @@ proc line_load::compare {spec} {
     }
     set table {}
     dict for {bench names} $nets {
-        set deck [file join $spec $bench tt run.sp]
-        if {![file exists $deck]} {error "no run of bench $bench at tt: $deck"}
-        set netlist [read_netlist $deck]
+        set folder [file join $spec $bench tt]
+        if {![file isdirectory $folder]} {error "no run of bench $bench at tt: $folder"}
+        set netlist [run_netlist $folder]
         if {$bench eq "power"} {
             set macro $netlist
             set ports [dict get $netlist subckts tcam16x16_domains ports]
@@ -384,6 +403,11 @@ proc line_load::compare {spec} {
         dict set table $bench [lmap name $names {
             expr {$name eq "-" ? "-" : [carried $netlist $name]}
         }]
+    }
+    dict for {bench values} $table {
+        foreach value $values name {SL1_0 BL1_0 MLEN_B} {
+            if {$value ne "-" && $value <= 0} {error "$bench: $name carries no capacitor"}
+        }
     }
     set lines [list [format "%-10s %10s %10s %10s" "" "SL1_0" "BL1_0" "MLEN_B"]]
     foreach bench {sense function power macro} {
