@@ -153,7 +153,7 @@ set num_threads=1
 set words  = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 set digits = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
 
-save vddm#branch v(vddm)
+save vddm#branch v(vddm) v(mlen) v(xmacro.mloff) v(xmacro.trig_dummy)
 foreach w $words
   save v(mlso_{$w})
   foreach d $digits
@@ -200,9 +200,21 @@ if min_cell_mv < floor_mv
   unlet power_mw
 end
 
+* MLOFF's bump as all 17 feeds start, from each MLEN edge until the dummy's
+* TRIG reaches a fifth of VDD; the sense bench holds three feeds and reads a
+* smaller bump.
+let mloff_bump_mv = 0
+foreach n 1 2 3
+  meas tran t_bump_from when v(mlen)=$&vsupply/2 rise=$n
+  meas tran t_bump_to   when v(xmacro.trig_dummy)=0.2*$&vsupply rise=$n
+  meas tran v_bump max v(xmacro.mloff) from=$&t_bump_from to=$&t_bump_to
+  let mloff_bump_mv = (mloff_bump_mv + v_bump*1e3 + abs(mloff_bump_mv - v_bump*1e3)) / 2
+end
+
 print power_mw
 print flags_correct
 print min_cell_mv
+print mloff_bump_mv
 .endc
 
 .end

@@ -28,10 +28,15 @@ Wramsa sense path, matched, one-digit-miss and dummy word
 * The KLU solver took one ss_cold mismatch sample from 47 to 18 s of CPU,
 * every printed figure the same to six digits but v_miss, which moved by a
 * part in five million (sample 1 of the clean-clone CI run of 8efc9c3).
-.options num_threads=1 klu
+* With KLU the operating point of the DC sweep at sf_cold failed, gmin and
+* source stepping each giving up (clean-clone CI run of 412518c); with the
+* DC iteration limit at 1000 instead of 100 it converges by dynamic gmin
+* stepping, and the miss headroom at sf_cold reads 307.7191 mV, as without
+* KLU.
+.options num_threads=1 klu itl1=1000
 .csparam vsup = {vdd}
 .save v(mlen) v(mloff) v(ml_match) v(trig_match) v(mlso_match) v(ml_miss)
-+ v(trig_miss) v(g_miss) i(vmis) i(vmat)
++ v(trig_miss) v(g_miss) v(trig_dummy) i(vmis) i(vmat)
 * The step may grow to 50 ps between edges. At ss_hot that moved the search
 * time by 0.4 ps and cut the transient by a sixth (tree of 52e5e21); at
 * 100 ps it moved by 7 ps.
@@ -52,6 +57,11 @@ let t_latch = t_mlen + 5n
 meas tran v_match  find v(trig_match) at=$&t_latch
 meas tran v_miss   find v(trig_miss) at=$&t_latch
 meas tran v_plat   max v(ml_miss) from=$&t_mlen to=$&t_mloff
+* MLOFF's bump as the feeds start: 17 MPO gates couple the rising FA nodes
+* into MLOFF, which mloff_driver holds low, until the dummy's TRIG reaches
+* a fifth of VDD, below any threshold of the driver's input stage.
+meas tran t_dummy  when v(trig_dummy)=0.2*$&vsup rise=1
+meas tran v_bump   max v(mloff) from=$&t_mlen to=$&t_dummy
 
 set filetype=ascii
 write sense.raw v(trig_match) v(trig_miss) v(mloff)
@@ -71,7 +81,8 @@ let miss_headroom_mv = (dc1.v_sw - v_plat)*1e3
 let dummy_lag_ps     = (t_mloff - t_trig)*1e12
 print search_time_ns energy_miss_fj trig_latch_mv miss_headroom_mv dummy_lag_ps
 let feed_peak_ua = -i_match*1e6
-print feed_peak_ua
+let mloff_bump_mv = v_bump*1e3
+print feed_peak_ua mloff_bump_mv
 .endc
 
 .end

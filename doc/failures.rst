@@ -567,3 +567,23 @@ the clamp out of the drawn leaf as well, at the leaf's own height, and the
 fault's build step redraws the layout; a patched copy passes DRC and LVS,
 and its sleep run at ff_hot gives a span of 159.0 mV against the row's
 500 mV.
+
+7.12 MLOFF's bump behind the NAND
+---------------------------------
+
+Since mloff_driver became a NAND with SLEEP_B, MLOFF is held low through two
+1 um nMOS in series, and the bump that 17 MPO gates couple into it as the
+feeds start grew. The power bench, which alone holds all 17 feeds, read
+256.4 mV at tt in its first search, against 231.8 mV with the series device
+shorted in the extracted dummy_sense, which stands for the single 1 um nMOS
+before the NAND; the sense bench, with three feeds, read 32.7 to 49.5 mV
+against 28.7 to 43.4 mV over the five corners (runs on the tree of 412518c).
+Widening the pair would have raised the amplifier's nMOS row and with it
+the row pitch, so a second pair of 1 um devices now stands beside the first,
+mirrored about their shared VSS, and the drawn dummy_sense keeps its
+footprint. The bump is 28.3 to 42.7 mV in the sense bench and 225.2 mV in
+the power bench at tt, at or below the figures before the NAND, and both
+benches print it (signoff sim at each corner on the working tree after
+412518c). The extra gate and drain load on MID and MLOFF delays MLOFF:
+the dummy lag rose by 22 to 35 ps (436.1 ps at tt), the miss energy at tt
+from 73.4 to 74.5 fJ and the macro power at tt from 0.2943 to 0.2965 mW.

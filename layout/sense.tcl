@@ -164,17 +164,18 @@ rail_drop $tie [expr {$amp_vdd + 0.2}]
 
 # MLOFF driver -----------------------------------------------------------------
 
-# The sleep pair: XMP2S beside the output pull-up, XMN2S in series under XMN2
+# The sleep pairs: XMP2S beside the output pull-up, XMN2S in series under
+# XMN2, and the second pair (XMN2T, XMN2B) mirrored about their shared VSS
 load mloff_driver
 set driver_right [pmos_row mloff_driver {XMP1 0  XMP2 0  XMP2S 0} {}]
-nmos_row mloff_driver {XMN1 0 XMP1  XMN2 0 XMP2  XMN2S 0 abut}
+nmos_row mloff_driver {XMN1 0 XMP1  XMN2 0 XMP2  XMN2S 0 abut  XMN2T 0 abut  XMN2B 0 abut}
 set driver_vdd [pmos_well mloff_driver {XMP1 XMP2 XMP2S} $driver_right]
 supply {XMP1.S XMP2.S XMP2S.S} [expr {$driver_vdd + 0.2}]
 supply {XMN1.S XMN2S.S} $vss_mid
-wire mloff_driver MID     1 {XMP1.D XMN1.D XMP2.G XMN2.G}
-wire mloff_driver SLEEP_B 2 {XMP2S.G XMN2S.G}
+wire mloff_driver MID     1 {XMP1.D XMN1.D XMP2.G XMN2.G XMN2B.G}
+wire mloff_driver SLEEP_B 2 {XMP2S.G XMN2S.G XMN2T.G}
 wire mloff_driver TRIG    4 {XMP1.G XMN1.G}
-wire mloff_driver MLOFF   5 {XMP2.D XMN2.D XMP2S.D}
+wire mloff_driver MLOFF   5 {XMP2.D XMN2.D XMP2S.D XMN2B.S}
 
 
 # =============================================================================
