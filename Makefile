@@ -193,9 +193,11 @@ signoff: build layout
 # run folders of signoff/wramsa.toml are read instead: in every run of every
 # bench, each drawn leaf that the run holds must be the netlist Magic
 # extracted, and every run of a bench that holds the sense path must hold
-# word_sense and dummy_sense.
+# word_sense and dummy_sense. The droop bench holds the dummy and the column
+# band with a stand-in for the words, and no word's sense path.
 
-DRAWN_BENCHES := function sense mismatch hold bank power leakage model sleep droop
+SENSE_BENCHES := function sense mismatch hold bank power leakage model sleep
+DRAWN_BENCHES := $(SENSE_BENCHES) droop
 
 check-extracted:
 	@runs=0; for cells in build/signoff/wramsa/spec/*/*/cells.spice; do \
@@ -217,12 +219,25 @@ check-extracted:
 	    for leaf in $(LEAVES); do \
 	      grep -q "^\* $$leaf, extracted by Magic" "$$cells" && held="$$held $$leaf"; \
 	    done; \
-	    case "$$held" in *word_sense*dummy_sense*) ;; \
-	      *) echo "$$cells: the sense rows are not both extracted"; exit 1;; esac; \
+	    case " $(SENSE_BENCHES) " in *" $$bench "*) \
+	      case "$$held" in *word_sense*dummy_sense*) ;; \
+	        *) echo "$$cells: the sense rows are not both extracted"; exit 1;; esac;; \
+	    esac; \
+	    test -n "$$held" || { echo "$$cells: no drawn leaf"; exit 1; }; \
 	    runs=$$((runs + 1)); \
 	  done; \
 	  echo "$$bench: all $$runs runs hold$$held extracted"; \
 	done
+	@for cells in build/signoff/wramsa/spec/cell_sleep/*/cells.spice; do \
+	  test -f "$$cells" || { echo "no run of bench cell_sleep in build/signoff/wramsa"; exit 1; }; \
+	  for device in "X5 VDDA qb Q VDD sg13_lv_pmos" "X1 qb Q VDDA VDD sg13_lv_pmos" \
+	      "X0 VSSA qb Q VSS sg13_lv_nmos" "X3 qb Q VSSA VSS sg13_lv_nmos" \
+	      "X2 Q WL BL VSS sg13_lv_nmos" "X4 BLB WL qb VSS sg13_lv_nmos"; do \
+	    grep -q "^$$device " "$$cells" \
+	      || { echo "$$cells: the bitcell has no device $$device, which benches/cell_sleep.sp reads by name"; exit 1; }; \
+	  done; \
+	done; \
+	echo "cell_sleep: the bitcell's devices are where benches/cell_sleep.sp reads them"
 
 # -----------------------------------------------------------------------------
 # Stand-in rows

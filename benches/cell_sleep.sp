@@ -90,12 +90,16 @@ foreach index 1 2 3
   let {$point}_vdda_na        = -vdda#branch * 1e9
   let {$point}_vssa_na        = vssa#branch * 1e9
   let {$point}_bit_lines_na   = (vbl#branch + vblb#branch) * 1e9
-  let {$point}_pu_off_na      = abs(@n.xcell.xmp1.nsg13_lv_pmos[ids]) * 1e9
-  let {$point}_pu_on_na       = abs(@n.xcell.xmp2.nsg13_lv_pmos[ids]) * 1e9
-  let {$point}_pd_on_na       = abs(@n.xcell.xmn1.nsg13_lv_nmos[ids]) * 1e9
-  let {$point}_pd_off_na      = abs(@n.xcell.xmn2.nsg13_lv_nmos[ids]) * 1e9
-  let {$point}_access_low_na  = abs(@n.xcell.xma1.nsg13_lv_nmos[ids]) * 1e9
-  let {$point}_access_high_na = abs(@n.xcell.xma2.nsg13_lv_nmos[ids]) * 1e9
+  * The cell is the drawn bitcell as Magic extracted it, whose devices are
+  * named X0 to X5. Read from the extracted netlist: X5 is XMP1 (VDDA, QB,
+  * Q), X1 XMP2, X0 XMN1 (VSSA, QB, Q), X3 XMN2, X2 XMA1 (Q, WL, BL) and X4
+  * XMA2. make check-extracted fails when a run's bitcell no longer has them.
+  let {$point}_pu_off_na      = abs(@n.xcell.x5.nsg13_lv_pmos[ids]) * 1e9
+  let {$point}_pu_on_na       = abs(@n.xcell.x1.nsg13_lv_pmos[ids]) * 1e9
+  let {$point}_pd_on_na       = abs(@n.xcell.x0.nsg13_lv_nmos[ids]) * 1e9
+  let {$point}_pd_off_na      = abs(@n.xcell.x3.nsg13_lv_nmos[ids]) * 1e9
+  let {$point}_access_low_na  = abs(@n.xcell.x2.nsg13_lv_nmos[ids]) * 1e9
+  let {$point}_access_high_na = abs(@n.xcell.x4.nsg13_lv_nmos[ids]) * 1e9
   print {$point}_rails_mv {$point}_vdda_na {$point}_vssa_na {$point}_bit_lines_na
   print {$point}_pu_off_na {$point}_pu_on_na {$point}_pd_on_na {$point}_pd_off_na
   print {$point}_access_low_na {$point}_access_high_na

@@ -203,12 +203,22 @@ end
 * MLOFF's bump as all 17 feeds start, from each MLEN edge until the dummy's
 * TRIG reaches a fifth of VDD; the sense bench holds three feeds and reads a
 * smaller bump.
+* A search whose measure fails leaves v_bump unset, so its count does not
+* rise, and mloff_bump_mv is then not printed at all. The window ends at the
+* dummy's first rise after that search's MLEN edge.
 let mloff_bump_mv = 0
+let bumps_read = 0
 foreach n 1 2 3
+  unlet t_bump_from t_bump_to v_bump
   meas tran t_bump_from when v(mlen)=$&vsupply/2 rise=$n
-  meas tran t_bump_to   when v(xmacro.trig_dummy)=0.2*$&vsupply rise=$n
+  meas tran t_bump_to   when v(xmacro.trig_dummy)=0.2*$&vsupply rise=1 td=$&t_bump_from
   meas tran v_bump max v(xmacro.mloff) from=$&t_bump_from to=$&t_bump_to
+  let bumps_read = bumps_read + 1 + 0 * v_bump
   let mloff_bump_mv = (mloff_bump_mv + v_bump*1e3 + abs(mloff_bump_mv - v_bump*1e3)) / 2
+end
+if bumps_read < 3
+  echo "MLOFF's bump was not read in every search"
+  unlet mloff_bump_mv
 end
 
 print power_mw

@@ -524,12 +524,15 @@ The areas of the drawn leaves are given below.
 
 .. include:: datasheet/core.rst
 
-The picture below shows a word row's compare band and amplifier, the filler
-above it, and the dummy row. It is rendered from the GDS by
+The picture below shows a slice of the macro abutted from the leaves as the
+floorplan places them: the column band of 16 digits with rst_driver and
+en_driver in the sense column, one word row with a cell pair over each digit
+and the filler beside them, the dummy row above it and, at the left, one
+word-line row cell and the corner leaves. It is rendered from the GDS by
 tools/layout_png.py.
 
 .. image:: layout.png
-   :alt: word_sense, sense_filler and dummy_sense
+   :alt: a slice of the macro: column band, one word row, the dummy row, the word-line column
 
 13 Model
 ========

@@ -587,3 +587,18 @@ benches print it (signoff sim at each corner on the working tree after
 412518c). The extra gate and drain load on MID and MLOFF delays MLOFF:
 the dummy lag rose by 22 to 35 ps (436.1 ps at tt), the miss energy at tt
 from 73.4 to 74.5 fJ and the macro power at tt from 0.2943 to 0.2965 mW.
+
+7.13 Device currents of the extracted bitcell
+---------------------------------------------
+
+The cell_sleep bench reads each of the cell's six device currents by name,
+and named them as the schematic does (XMP1 and so on). Once the bitcell
+carried its layout key, the bench held Magic's extraction, whose devices
+are X0 to X5, and all five of its rows were noted as not measured (clean-
+clone CI run of 46df4c2). The bench now reads the extracted names, mapped by
+reading each device's terminals in the extracted netlist, and make
+check-extracted fails when a run's bitcell no longer holds those six
+devices with those terminals. At ff_hot the currents balance as they
+should: the on pull-down carries the off pull-up's and the off access
+device's leakage, 4.92 nA against 2.81 + 2.05 nA at the idle point (signoff
+sim at ff_hot on the working tree after 46df4c2).

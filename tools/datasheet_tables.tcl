@@ -157,20 +157,20 @@ table mismatch "Mismatch, 30 fixed seeds" {
 
 table core "Drawn leaves" -group next_run \
     -off "The areas of the drawn leaves have no row in this run." {
-    line "word_sense" area:word_sense_area %.1f um2 "" -at {{its bounding box}}
-    line "dummy_sense" area:dummy_sense_area %.1f um2 "" -at {{its bounding box}}
-    line "sense_filler" area:sense_filler_area %.1f um2 "" -at {{its bounding box}}
-    line "bitcell" area:bitcell_area %.1f um2 "" -at {{its bounding box}}
-    line "cell_pair" area:cell_pair_area %.1f um2 "" -at {{its bounding box}}
-    line "wl_row" area:wl_row_area %.1f um2 "" -at {{its bounding box}}
-    line "sl_column" area:sl_column_area %.1f um2 "" -at {{its bounding box}}
-    line "vddp_decap" area:vddp_decap_area %.1f um2 "" -at {{its bounding box}}
-    line "write_column" area:write_column_area %.1f um2 "" -at {{its bounding box}}
-    line "en_driver" area:en_driver_area %.1f um2 "" -at {{its bounding box}}
-    line "rst_driver" area:rst_driver_area %.1f um2 "" -at {{its bounding box}}
-    line "sleep_buffer" area:sleep_buffer_area %.1f um2 "" -at {{its bounding box}}
-    line "array_switch" area:array_switch_area %.1f um2 "" -at {{its bounding box}}
-    line "driver_header" area:driver_header_area %.1f um2 "" -at {{its bounding box}}
+    line "word_sense" area:word_sense_area %.1f um2 "" -at {{the bounding box of word_sense}}
+    line "dummy_sense" area:dummy_sense_area %.1f um2 "" -at {{the bounding box of dummy_sense}}
+    line "sense_filler" area:sense_filler_area %.1f um2 "" -at {{the bounding box of sense_filler}}
+    line "bitcell" area:bitcell_area %.1f um2 "" -at {{the bounding box of bitcell}}
+    line "cell_pair" area:cell_pair_area %.1f um2 "" -at {{the bounding box of cell_pair}}
+    line "wl_row" area:wl_row_area %.1f um2 "" -at {{the bounding box of wl_row}}
+    line "sl_column" area:sl_column_area %.1f um2 "" -at {{the bounding box of sl_column}}
+    line "vddp_decap" area:vddp_decap_area %.1f um2 "" -at {{the bounding box of vddp_decap}}
+    line "write_column" area:write_column_area %.1f um2 "" -at {{the bounding box of write_column}}
+    line "en_driver" area:en_driver_area %.1f um2 "" -at {{the bounding box of en_driver}}
+    line "rst_driver" area:rst_driver_area %.1f um2 "" -at {{the bounding box of rst_driver}}
+    line "sleep_buffer" area:sleep_buffer_area %.1f um2 "" -at {{the bounding box of sleep_buffer}}
+    line "array_switch" area:array_switch_area %.1f um2 "" -at {{the bounding box of array_switch}}
+    line "driver_header" area:driver_header_area %.1f um2 "" -at {{the bounding box of driver_header}}
 }
 
 # -----------------------------------------------------------------------------
