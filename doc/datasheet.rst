@@ -469,6 +469,17 @@ whole macro from its own balance, wakes it and searches the words. It counts
 every cell kept in sleep (against 0.8 of VDDA - VSSA) and after wake
 (against 0.8 VDD) and every MLSO flag of the four searches.
 
+The data-retention voltage of a cell is the smallest VDDA - VSSA, centred in
+VDD, at which the cell's N-curve has two stable points between the rails,
+with the word line low, both bit lines at VSSA, the n-well at VDD and the
+substrate at VSS. The retention bench draws the N-curve of one bitcell at
+spans from 20 to 400 mV in 5 mV steps and gives the smallest span from which
+every larger one has two stable points; it does not check where they lie.
+At ss_cold and ss_hot the stable points lie outside the array rails at small
+spans, held there by junction leakage while the cell's devices barely
+conduct, so no retention voltage is given for those two corners and their
+cells in the table are empty.
+
 .. include:: datasheet/sleep.rst
 
 The hold margin of a cell at the sleep rails of ff_hot, its worst CI corner,

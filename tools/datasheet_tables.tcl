@@ -100,10 +100,13 @@ table standby "Standby and idle leakage" -corners $corners {
     line "Idle, driver domain"              wramsa:idle_drivers      %.4g uA ""
 }
 
+# The retention voltage is left empty at ss_cold and ss_hot, where the
+# N-curve's stable points lie outside the array rails at small spans
+# (datasheet, section 10.3).
 table sleep "Sleep, retention and wake-up" -corners $corners {
     line "Cells kept and flags right after wake"  wramsa:retention_flags %.0f ""  "1088 of 1088"
     line "VDDA - VSSA at the balance"             wramsa:sleep_rails     %.1f mV "at least 500"
-    line "Data-retention voltage of a cell"       wramsa:retention_drv   %.0f mV "at most 250"
+    line "Data-retention voltage of a cell"       wramsa:retention_drv   %.0f mV "at most 250" -at {tt ff_hot sf_cold}
     line "Wake-up, SLEEP low to rails and lines"  wramsa:wake_time       %.2f ns "at most 10"
     line "Standby of the sleep bench"             wramsa:sleep_standby   %.4g uA ""
     line "VDDA drift over the window"             wramsa:sleep_drift_vdda %.2f mV ""

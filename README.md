@@ -52,7 +52,7 @@ The macro holds no linear feedback amplifier and no self-biased block, so no sta
 
 ## 4 Results
 
-The tables below give each row from `signoff run` on signoff/core.toml and signoff/wramsa.toml in `.ci/run` on a clean clone of commit 46df4c2, with an empty HOME. Every row and goal was met, both configurations ended SIGNOFF PASS and all five faults were caught. That run then stopped on the extraction check after sign-off, which required both sense rows in the droop bench, which holds no word; the check now asks that only of the benches that hold the sense path. The datasheet's tables were written from the run's folders afterwards, and its drift check then found every cell unchanged. In that run the five cell_sleep rows, which only print, were noted as not measured, because the bench read the bitcell's devices by their schematic names (doc/failures.rst, 7.13); it now reads the extracted names. signoff/pending lists one item, the supply-drop bound of section 4.2. The last column says which netlist made the figure. Extracted means that every drawn leaf the bench holds (section 5) is simulated as Magic extracted it, with capacitance only, and the words that the bench does not hold are the stand-in rows written from the extracted leaves. Schematic means that the bench holds no drawn leaf. Model means the real-number model with the parameters that the model bench measured on the extracted leaves at that corner. The worst corner is the one that sets the figure. The datasheet's tables, generated from the same run, give every corner.
+The tables below give each row from `signoff run` on signoff/core.toml and signoff/wramsa.toml in `.ci/run` on a clean clone of commit 46df4c2, with an empty HOME. Every row and goal was met, both configurations ended SIGNOFF PASS and all five faults were caught. That run then stopped on the extraction check after sign-off, which required both sense rows in the droop bench, which holds no word; the check now asks that only of the benches that hold the sense path. The datasheet's tables were written from the run's folders afterwards, and its drift check then found every cell unchanged. In that run the five cell_sleep rows, which only print, were noted as not measured, because the bench read the bitcell's devices by their schematic names (doc/failures.rst, 7.13); it now reads the extracted names. signoff/pending lists one item, the supply-drop bound of section 4.2. The last column says which netlist made the figure. Extracted means that every drawn leaf the bench holds (section 5) is simulated as Magic extracted it, with capacitance only, and the words that the bench does not hold are the stand-in rows written from the extracted leaves. Schematic means that the bench holds no drawn leaf. Model means the real-number model with the parameters that the model bench measured on the extracted leaves at that corner. The worst corner is the one that sets the figure. The datasheet's tables, generated from the same run, give every corner, except the sleep table of its section 10.3, which was written from `.ci/run` on a clean clone of 6a5fb1e, in which every table's figures were those of 46df4c2's run.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The tables below give each row from `signoff run` on signoff/core.toml and signo
 | core: DRC errors, all 14 leaves | 0 | 0 in each | | layout |
 | core: LVS, all 14 leaves | match | 14 of 14, word_sense 81 devices and 138 ports, dummy_sense 113 devices and 40 ports | | layout |
 | core: core_trigger_margin | at least 400 mV | 1056.7 mV | ss_hot | extracted |
-| core: core_write_time, core_retention_drv | at most 5 ns, at most 250 mV | 0.927 ns, 105 mV | ss_hot, sf_cold | extracted |
+| core: core_write_time, core_retention_drv | at most 5 ns, at most 250 mV | 0.927 ns; 105 mV, the largest of tt, ff_hot and sf_cold, with no figure at ss_cold and ss_hot (section 9) | ss_hot, sf_cold | extracted |
 
 The search time at ss_hot is 16 ps over the plan's budget of 1.6 ns and 384 ps inside the limit (doc/failures.rst, 1.8), and 2 ps below its 1.618 ns before the leaves were drawn (clean-clone CI run of 7f9d3da), inside the guard of search_time_with_standby (1.606 to 1.626 ns): en_driver's timed stages were widened to take back what the drawn MLEN_B added (doc/failures.rst, 7.2). The macro power rose from 0.245 mW on estimated loads to 0.297 mW with the drawn lines, and macro_power_with_standby now guards the figure of the drawn leaves (section 9).
 
@@ -248,12 +248,14 @@ The settled sleep rails are the DC balance of the whole macro, all 512 cells on 
 | retention_flags, 1024 cell checks and 64 flags after wake | 1088 of 1088 | 1088 at all five corners | | extracted |
 | sleep_rails, VDDA - VSSA at the balance | at least 500 mV | 605.5 mV | ff_hot | extracted |
 | wake_time, SLEEP low to rails and bit lines settled | at most 10 ns | 6.01 ns | ss_hot | extracted |
-| retention_drv, a cell's data-retention voltage | at most 250 mV | 105 mV | sf_cold | extracted |
+| retention_drv, a cell's data-retention voltage | at most 250 mV | 105 mV, the largest of tt, ff_hot and sf_cold, with no figure at ss_cold and ss_hot | sf_cold | extracted |
 | cell hold margin at the sleep rails, mean - 4 sigma over 30 samples | above 0 mV | 253.2 mV | ff_hot | extracted |
 | standby_rail_drift, array rails over the leakage bench's window | at most 5 mV | 4.21 mV | sf_cold | extracted |
 | search_time_with_standby, search time at ss_hot | 1.606 to 1.626 ns | 1.616 ns | ss_hot | extracted |
 | macro_power_with_standby, macro power at tt | 0.2796 to 0.3090 mW | 0.2965 mW | tt | extracted |
 | write_time_with_standby, write time at ss_hot | at most 1.0 ns | 0.926 ns | ss_hot | extracted |
+
+The retention voltage is the smallest VDDA - VSSA, centred in VDD, at which a cell's N-curve has two stable points between the rails, in the arrangement that the datasheet's section 10.3 gives. The retention bench returns the smallest span from which every larger one has two stable points and does not check where they lie. At ss_cold and ss_hot they lie outside the array rails at small spans, held there by junction leakage, so the span returned there is not a retention voltage, and those two corners have no figure.
 
 The plan's budget for standby, 1.6 uA, is missed by 0.31 uA, and the limit of 2 uA is met. Before the leaves were drawn the figure was 1.603 uA (clean-clone CI run of 7f9d3da). The drivers' share rose from 0.049 to 0.220 uA with driver_header at 112 um, which holds VDDP's droop (section 4.2 gives the trade), and the always-on share from 0.925 to 1.050 uA, the domain of en_driver and rst_driver, whose timed stages were widened for the drawn lines. The always-on domain is the largest share, and doc/failures.rst, section 4.5, gives the steps of the mode and what is left. macro_power_with_standby was a guard on the mode's cost around 0.245 mW on estimated loads; it now keeps its 5% width around the drawn leaves' 0.294 mW (clean-clone CI run of 8efc9c3), and vddp_droop bounds the mode's active cost. The controller's side of the sleep sequence is section 7.1, and the datasheet's section 10 gives every corner.
 
