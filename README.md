@@ -255,7 +255,7 @@ The settled sleep rails are the DC balance of the whole macro, all 512 cells on 
 | macro_power_with_standby, macro power at tt | 0.2796 to 0.3090 mW | 0.2965 mW | tt | extracted |
 | write_time_with_standby, write time at ss_hot | at most 1.0 ns | 0.926 ns | ss_hot | extracted |
 
-The retention voltage is the smallest VDDA - VSSA, centred in VDD, at which a cell's N-curve has two stable points between the rails, in the arrangement that the datasheet's section 10.3 gives. The retention bench returns the smallest span from which every larger one has two stable points and does not check where they lie. At ss_cold and ss_hot they lie outside the array rails at small spans, held there by junction leakage, so the span returned there is not a retention voltage, and those two corners have no figure.
+At ss_cold and ss_hot the retention bench's N-curves have their stable points outside the array rails at small spans, so those two corners have no retention voltage; the datasheet's section 10.3 gives the arrangement and the measurement.
 
 The plan's budget for standby, 1.6 uA, is missed by 0.31 uA, and the limit of 2 uA is met. Before the leaves were drawn the figure was 1.603 uA (clean-clone CI run of 7f9d3da). The drivers' share rose from 0.049 to 0.220 uA with driver_header at 112 um, which holds VDDP's droop (section 4.2 gives the trade), and the always-on share from 0.925 to 1.050 uA, the domain of en_driver and rst_driver, whose timed stages were widened for the drawn lines. The always-on domain is the largest share, and doc/failures.rst, section 4.5, gives the steps of the mode and what is left. macro_power_with_standby was a guard on the mode's cost around 0.245 mW on estimated loads; it now keeps its 5% width around the drawn leaves' 0.294 mW (clean-clone CI run of 8efc9c3), and vddp_droop bounds the mode's active cost. The controller's side of the sleep sequence is section 7.1, and the datasheet's section 10 gives every corner.
 
